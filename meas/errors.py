@@ -1,0 +1,5 @@
+"""Measurement errors"""
+
+
+class MeasError(Exception):
+    """A measurement could not be made from the data given."""
