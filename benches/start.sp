@@ -1,0 +1,14 @@
+Argo-bandpass bias start-up out of power-down
+.include ip/argo_core.spice
+.include ip/argo_bandpass.spice
+.include benches/fixture.inc
+.include benches/code.inc
+Vpd pds 0 pulse({vdd} 0 1u 5n 5n 1 2)
+Vsig vs 0 {vdd/2}
+.options method=gear reltol=1e-4
+
+.control
+tran 2n 6u
+wrdata start.dat i(vsup) i(viref)
+.endc
+.end

@@ -1,0 +1,21 @@
+Argo-bandpass tuning curve, AC at every code
+.include ip/argo_core.spice
+.include ip/argo_bandpass.spice
+.include benches/fixture.inc
+.param code=0
+.include benches/code.inc
+Vpd pds 0 0
+Vsig vs 0 dc {vdd/2} ac 1
+.options method=gear reltol=1e-4
+
+.control
+let step = 0
+while step < 32
+  alterparam code = $&step
+  reset
+  ac dec 100 0.3e6 60e6
+  wrdata tune_{$&step}.dat v(bp)
+  let step = step + 1
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+"""Shared steps of the command benches"""
+
+import os
+import sys
+from pathlib import Path
+
+from meas import acfit
+from meas.errors import MeasError
+from meas.spicedata import read_ac
+from meas.spicerun import run, signoff_env
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = 32
+
+
+def deck_body(name):
+    """Return a bench deck without its title line, with its includes made absolute."""
+    path = ROOT / "benches" / name
+    if not path.is_file():
+        raise MeasError(f"{path}: no such deck")
+    lines = path.read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not fields[1].startswith("/"):
+            line = f".include {ROOT / fields[1]}"
+        if line.strip().lower() == ".end":
+            continue
+        body.append(line)
+    return "\n".join(body)
+
+
+class Bench:
+    """A command bench: one run folder, the sign-off header and the cell netlist."""
+
+    def __init__(self):
+        self.folder, self.header, self.netlist = signoff_env()
+
+    def simulate(self, name, deck, params=None):
+        return run(self.folder, name, deck_body(deck), self.header, self.netlist, params)
+
+    def tuning_curve(self):
+        """Run the AC of every code and return f0 per code."""
+        self.simulate("search", "tune.sp")
+        curve = []
+        for code in range(CODES):
+            freq, response = read_ac(self.folder / f"tune_{code}.dat")
+            curve.append(acfit.peak(freq, response)[0])
+        return curve
+
+    def centre(self, code):
+        """Run the AC at one code and return its f0."""
+        self.simulate(f"ac_{code}", "q.sp", {"code": code})
+        freq, response = read_ac(self.folder / "q.dat")
+        return acfit.peak(freq, response)[0]
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(body):
+    """Run a bench body, turning a measurement error into a non-zero exit."""
+    try:
+        body()
+    except MeasError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    sys.exit(0)
+
+
+def environment_code():
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None:
+        raise MeasError("SIGNOFF_CODE is unset")
+    return int(float(text))

@@ -1,0 +1,63 @@
+"""Run a block bench at named corners, outside sign-off"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from meas.corners import ROOT, SPICEINIT, header
+from meas.errors import MeasError
+
+
+def prepare(deck, corner, seed=None):
+    """Copy a block deck into its run folder with the corner header and absolute includes."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasError(f"{deck}: no such deck")
+    label = corner if seed is None else f"{corner}_seed{seed}"
+    folder = ROOT / "build" / "blocks" / deck.stem / label
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "corner.spice").write_text(header(corner, seed))
+    lines = []
+    for line in deck.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1] != "corner.spice" \
+                and not fields[1].startswith("/"):
+            line = f".include {ROOT / fields[1]}"
+        lines.append(line)
+    (folder / deck.name).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def simulate(deck, corner, seed=None):
+    """Run one block deck at one corner and return its folder and log text."""
+    folder = prepare(deck, corner, seed)
+    print(f"running {Path(deck).name} at {corner}" + ("" if seed is None else f" seed {seed}"), flush=True)
+    result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or "\nError" in log or log.startswith("Error"):
+        raise MeasError(f"{folder / 'run.log'}: ngspice failed")
+    return folder, log
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("corners", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        for corner in args.corners:
+            _, log = simulate(args.deck, corner)
+            for line in log.splitlines():
+                if " = " in line and not line.startswith((" ", "*")):
+                    print(f"{corner}: {line.strip()}", flush=True)
+    except MeasError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

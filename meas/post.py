@@ -1,0 +1,109 @@
+"""Figures from the plain benches' data files"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from meas import acfit, settle, tune
+from meas.errors import MeasError
+from meas.spicedata import read_ac, read_tran
+
+CODES = 32
+
+
+def folder():
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise MeasError("SIGNOFF_DIR is unset")
+    return Path(name)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasError("SIGNOFF_VDD is unset")
+    return float(text)
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise MeasError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def tuning_curve(where):
+    """f0 of every code from tune_N.dat files."""
+    curve = []
+    for code in range(CODES):
+        freq, response = read_ac(where / f"tune_{code}.dat")
+        curve.append(acfit.peak(freq, response)[0])
+    return curve
+
+
+def post_tune():
+    curve = tuning_curve(folder())
+    for code, f0 in enumerate(curve):
+        print(f"code {code:2d}: f0 {f0 / 1e6:8.4f} MHz", flush=True)
+    result = tune.figures(curve)
+    for name in ("err_3mhz_pct", "err_10mhz_pct", "step_max_pct", "code_3mhz", "code_10mhz"):
+        report(name, result[name])
+    report("f0_min_mhz", min(curve) / 1e6)
+    report("f0_max_mhz", max(curve) / 1e6)
+
+
+def post_q():
+    freq, response = read_ac(folder() / "q.dat")
+    f0, quality, top = acfit.quality(freq, response)
+    report("q", quality)
+    report("f0_mhz", f0 / 1e6)
+    report("gain_db", 20 * math.log10(top))
+
+
+def supply_current(time, currents):
+    """Total current drawn from the counted sources (ngspice gives source current as negative)."""
+    return -sum(currents)
+
+
+def post_power():
+    time, currents = read_tran(folder() / "power.dat", 2)
+    current = settle.mean(time, supply_current(time, currents), 2e-6, time[-1])
+    report("i_ua", current * 1e6)
+    report("p_mw", supply() * current * 1e3)
+
+
+def post_pd():
+    time, (i_supply, i_reference, i_divider, v_reference) = read_tran(folder() / "pd.dat", 4)
+    start = time[-1] - 5e-6
+    report("i_pd_ua", 1e6 * settle.mean(time, -(i_supply + i_reference), start, time[-1]))
+    report("i_div_ua", 1e6 * settle.mean(time, -i_divider, start, time[-1]))
+    report("v_iref", settle.mean(time, v_reference, start, time[-1]))
+
+
+def post_start():
+    time, currents = read_tran(folder() / "start.dat", 2)
+    current = supply_current(time, currents)
+    final = settle.mean(time, current, time[-1] - 1e-6, time[-1])
+    if final <= 0:
+        raise MeasError("no supply current after power-down is released")
+    report("i_final_ua", final * 1e6)
+    report("t_start_us", 1e6 * settle.settle_time(time, current, 1e-6, final, 0.05 * final))
+
+
+POSTS = {"tune": post_tune, "q": post_q, "power": post_power, "pd": post_pd, "start": post_start}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: python3 -m meas.post {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    try:
+        POSTS[argv[1]]()
+    except MeasError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
