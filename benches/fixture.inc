@@ -1,15 +1,10 @@
 * Channel fixture around argo_bandpass
 
-* supply, counted in the power figures
-Vsup vdd 0 {vdd}
-
 * bias generator model: ideal PTAT current into a PMOS mirror
 * The diode branch runs from its own source (Vbg) because it belongs to the channel's
-* generator. The output device runs from Viref, which the power figures count.
-Vbg vbg 0 {vdd}
+* generator. The output device runs from Viref, which the power figures count with Vsup.
 Bptat nref 0 i = 10u*(temper+273.15)/300.15
 XMref nref nref vbg vbg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Viref viref 0 {vdd}
 XMiref iref nref viref viref sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * preamplifier source impedance

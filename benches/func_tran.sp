@@ -1,6 +1,7 @@
 Argo-bandpass tone through the whole circuit, from power-down
 .include ip/argo_core.spice
 .include ip/argo_bandpass.spice
+.include benches/supply.inc
 .include benches/fixture.inc
 .include benches/code.inc
 Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)

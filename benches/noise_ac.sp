@@ -1,6 +1,7 @@
 Argo-bandpass output noise at one code
 .include ip/argo_core.spice
 .include ip/argo_bandpass.spice
+.include benches/supply.inc
 .include benches/fixture.inc
 .include benches/code.inc
 Vpd pds 0 0

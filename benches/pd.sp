@@ -1,6 +1,7 @@
 Argo-bandpass power-down current
 .include ip/argo_core.spice
 .include ip/argo_bandpass.spice
+.include benches/supply.inc
 .include benches/fixture.inc
 .param code=31
 .include benches/code.inc

@@ -1,6 +1,7 @@
 Argo-bandpass bias start-up out of power-down
 .include ip/argo_core.spice
 .include ip/argo_bandpass.spice
+.include benches/supply.inc
 .include benches/fixture.inc
 .include benches/code.inc
 Vpd pds 0 pulse({vdd} 0 1u 5n 5n 1 2)

@@ -1,6 +1,7 @@
 Argo-bandpass tuning curve, AC at every code
 .include ip/argo_core.spice
 .include ip/argo_bandpass.spice
+.include benches/supply.inc
 .include benches/fixture.inc
 .param code=0
 .include benches/code.inc

@@ -1,6 +1,7 @@
 Argo-bandpass frame cycle, tone, power-down and wake
 .include ip/argo_core.spice
 .include ip/argo_bandpass.spice
+.include benches/supply.inc
 .include benches/fixture.inc
 .include benches/code.inc
 

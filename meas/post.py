@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from meas import acfit, settle, tune
 from meas.errors import MeasError
 from meas.spicedata import read_ac, read_tran
@@ -90,7 +92,29 @@ def post_start():
     report("t_start_us", 1e6 * settle.settle_time(time, current, 1e-6, final, 0.05 * final))
 
 
-POSTS = {"tune": post_tune, "q": post_q, "power": post_power, "pd": post_pd, "start": post_start}
+def falling_edge(time, value, level):
+    """First time at which a rising-then-falling control voltage drops through `level`."""
+    high = np.nonzero(value > level)[0]
+    if high.size == 0:
+        raise MeasError("control never rises above half supply")
+    after = np.nonzero(value[high[0]:] < level)[0]
+    if after.size == 0:
+        raise MeasError("control never falls after rising")
+    return float(time[high[0] + after[0]])
+
+
+def post_ramp():
+    time, (bp, vmid, pd) = read_tran(folder() / "ramp.dat", 3)
+    release = falling_edge(time, pd, supply() / 2)
+    end = time[-1]
+    bp_final = settle.mean(time, bp, end - 2e-6, end)
+    vmid_final = settle.mean(time, vmid, end - 2e-6, end)
+    report("t_release_us", release * 1e6)
+    report("vmid_err_mv", 1e3 * abs(np.interp(release, time, vmid) - vmid_final))
+    report("t_wake_us", 1e6 * settle.settle_time(time, bp, release, bp_final, 5e-3))
+
+
+POSTS = {"tune": post_tune, "q": post_q, "power": post_power, "pd": post_pd, "start": post_start, "ramp": post_ramp}
 
 
 def main(argv):

@@ -1,0 +1,60 @@
+* argo_buf flipped voltage follower loop gain
+
+* supply, enable and bias sink
+Vstab_buf_sup stab_buf_vdd 0 {vdd}
+Vstab_buf_pdb stab_buf_pdb 0 {vdd}
+Bstab_buf_ibb stab_buf_ibb 0 i=10u*(temper+273.15)/300.15
+
+* buffer at mid-rail into the ADC load
+Vstab_buf_in stab_buf_in 0 {vdd/2}
+Xstab_buf stab_buf_vdd 0 stab_buf_in stab_buf_out stab_buf_ibb stab_buf_pdb argo_buf
+Cstab_buf_load stab_buf_out 0 1p
+
+* test current into OUT
+Istab_buf_test 0 stab_buf_out dc 0 ac 1
+
+.control
+echo "stab_buf: shunt device return ratio"
+op
+
+* The loop closes through the shunt gate inside the cell, which no bench source can open. The return ratio of
+* the shunt transconductance gm is taken instead: T = gm Z/(1 - gm Z), with Z = V(XG)/I(test into OUT).
+let stab_buf_gm = @n.xstab_buf.xmsh.nsg13_hv_pmos[gm]
+echo "stab_buf: shunt gm $&stab_buf_gm S"
+set stab_buf_g = "$&stab_buf_gm"
+ac dec 50 1k 10g
+let stab_buf_z = v(xstab_buf.xg)
+let stab_buf_t = $stab_buf_g*stab_buf_z/(1-$stab_buf_g*stab_buf_z)
+let stab_buf_db = vdb(stab_buf_t)
+let stab_buf_ph = 180/pi*cph(stab_buf_t)
+
+* find the first unity crossing
+let stab_buf_n = length(stab_buf_db)
+let stab_buf_k = 1
+let stab_buf_found = 0
+let stab_buf_pm = 0
+if abs(stab_buf_ph[0]) < 45
+  while stab_buf_k < stab_buf_n
+    if stab_buf_found = 0
+      if stab_buf_db[stab_buf_k-1] >= 0
+        if stab_buf_db[stab_buf_k] < 0
+          let stab_buf_x = stab_buf_db[stab_buf_k-1]/(stab_buf_db[stab_buf_k-1]-stab_buf_db[stab_buf_k])
+          let stab_buf_p = stab_buf_ph[stab_buf_k-1]+stab_buf_x*(stab_buf_ph[stab_buf_k]-stab_buf_ph[stab_buf_k-1])
+          let stab_buf_pm = 180+stab_buf_p
+          let stab_buf_fc = frequency[stab_buf_k-1]*(frequency[stab_buf_k]/frequency[stab_buf_k-1])^stab_buf_x
+          let stab_buf_found = 1
+        end
+      end
+    end
+    let stab_buf_k = stab_buf_k+1
+  end
+end
+
+* report only a real crossing
+if stab_buf_found = 1
+  echo "stab_buf: crossing at $&stab_buf_fc Hz"
+  echo "pm_buf_deg = $&stab_buf_pm"
+else
+  echo "stab_buf: no unity crossing found"
+end
+.endc
