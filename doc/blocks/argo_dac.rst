@@ -1,0 +1,264 @@
+argo_dac and argo_ctrl
+======================
+
+Design
+------
+
+argo_dac turns the outside reference current into every bias current of the
+filter. IREF (10 uA at 27 C, proportional to absolute temperature) is sunk on a
+diode of 20 NMOS units (1u/4u, 0.5 uA each) with a self-biased cascode. IREF
+flows through a 30 kohm rhigh resistor between the cascode gate line and the
+diode gate, so every bottom device sits about 0.35 V above ground and every
+cascode shares that one gate line. No extra bias branch is needed for it.
+
+The fixed outputs (IBR, IBB, IBF1, IBF2 and the pedestal share of IBL) are
+plain cascoded copies of the reference diode.
+
+The tuned current is built in two steps. Four range legs hang on the reference
+diode with weights 1 : 2.36 : 5.57 : 13.14 (1.0 to 13.14 uA). Exactly one of them
+is on, chosen by the one-hot lines R0 to R3. Its current is folded by a
+cascoded 1:1 PMOS mirror into a base diode of 6 units. Every tuned output is
+mirrored from that base diode, as a base leg of 6 units and three step legs of
+1, 2 and 4 units, so each step is 0.17 of the selected range's base current.
+This gives
+
+   I(code) = I0 x 2.36^r x (1 + 0.17 k), with I0 = IREF/10, r = T4T3 and k = T2T1T0.
+
+The base diode units have the same current density as the reference on range 3
+(2.2u/2u at 2.19 uA), so the one cascode line also serves the base diode and its
+outputs. IBT1 and IBT2 are identical copies. IBL is the pedestal share
+(0.15 uA) plus a tenth of the tuned current, built from stacks of four 2u
+devices at 0.4 of the IBT widths.
+
+Range and step legs are switched on their cascode gates. A transmission gate
+connects the gate to the cascode line when the leg is selected, and an NMOS
+pulls it to VSS otherwise. No switch carries DC current, so the switches cost
+neither accuracy nor compliance. Each output pin has a shield NMOS above its
+cascodes, with its gate on PDB. It keeps the cascodes below about 2 V of drain
+voltage, where impact ionization would otherwise raise the output current.
+
+Every output is a cascoded NMOS sink. The consumer takes its current on a PMOS
+diode at VDD, so the pin sits between 0.8 V and VDD. All outputs hold their
+value within 0.3 % over that range at every corner.
+
+The internal branches at code 31 are the range leg and the fold output (13.14 uA
+each) and the PMOS cascode bias (1 uA). The DAC supply current at code 31 is
+27.3 uA at tt, not counting IREF or the output currents.
+
+Power-down
+----------
+
+With PDB low, a series transmission gate opens the IREF path and a PMOS clamps
+the IREF pin to VDD, so the outside PMOS mirror stops with no voltage across it.
+The reference, cascode and base gate lines are pulled to VSS, the fold gate is
+pulled to VDD and every shield gate is at VSS, so every output is off. PDI is
+made inside the block from PDB, and argo_dac needs no other power-down line.
+
+Coming out of power-down, IBT1 at code 0 is within 1 % of its final value 0.44
+to 0.67 us after PD falls (slowest at ss_cold).
+
+argo_ctrl
+---------
+
+argo_ctrl is static HV CMOS with no static current. Every input pin drives one
+minimum inverter, so it sees only a gate through its source resistance. The
+pins may sit at 3.3 V while VDD is 2.7 V. T4 and T3 go to a 2-to-4 NAND decoder
+that gives R0B to R3B, and inverters give R0 to R3 (R0 for T4T3 = 00, R3 for 11).
+L0 to L2 follow T0 to T2 through two inverters, and L0B to L2B are one inverter
+further. PD goes through a tapered chain to PDB and then to PDI. The last
+stages (10u NMOS, 20u PMOS) switch 3 pF in about 2 ns.
+
+Ports
+-----
+
+.. table:: argo_dac ports
+
+   ========================= ======== ============================================================
+   port                      type     use
+   ========================= ======== ============================================================
+   VDD, VSS                  supply   2.7 to 3.3 V
+   IREF                      input    10 uA PTAT sunk from the outside PMOS mirror, clamped to VDD in power-down
+   R0 to R3, R0B to R3B      input    one-hot range select and complements, full swing
+   L0 to L2, L0B to L2B      input    step bits (weights 0.17, 0.34, 0.68 of the base) and complements
+   PDB                       input    high to run, low for power-down
+   IBT1, IBT2                sink     I(code), 1.0 to 28.8 uA at 27 C
+   IBF1, IBF2                sink     1.5 uA (0.15 IREF)
+   IBR, IBB                  sink     10 uA (IREF)
+   IBL                       sink     (I(code) + 1.5 uA)/10
+   ========================= ======== ============================================================
+
+.. table:: argo_ctrl ports
+
+   ========================= ======== ============================================================
+   port                      type     use
+   ========================= ======== ============================================================
+   VDD, VSS                  supply   2.7 to 3.3 V
+   PD                        input    high for power-down, static 3.3 V CMOS
+   T0 to T4                  input    tune code, static 3.3 V CMOS
+   PDI, PDB                  output   buffered PD and its complement, sized for 3 pF each
+   R0 to R3, R0B to R3B      output   decoded T4T3 and complements
+   L0 to L2, L0B to L2B      output   buffered T0 to T2 and complements
+   ========================= ======== ============================================================
+
+Unit counts
+-----------
+
+Holding the range weights within 0.5 % with integer counts of one unit takes
+11 : 26 : 61 : 145 units. Each range leg instead takes the nearest integer count
+of 2 x 2.36^r reference units and trims its finger width to the exact ratio.
+Note that the finger width itself moves the current per micron slightly in the
+kit's model (about +0.2 % at 1.11u against 1.0u), which was measured and
+compensated. The step unit is trimmed the same way, to 1.0205 of the base unit.
+
+.. table:: argo_dac unit counts (bottom devices, L = 4u on the reference side, 2u on the base side)
+
+   ================ ======================== ============= ==================
+   leg              units                    ratio         current at 27 C
+   ================ ======================== ============= ==================
+   reference diode  20 x 1.0u                1             10 uA
+   IBR, IBB         20 x 1.0u each           1             10 uA
+   IBF1, IBF2       3 x 1.0u each            0.15          1.5 uA
+   IBL pedestal     stack of 4 x 1.2u        0.015         0.15 uA
+   PMOS bias        2 x 1.0u                 0.1           1 uA
+   range 0          2 x 1.0u                 0.1           1.0 uA
+   range 1          5 x 0.945u               0.236         2.36 uA
+   range 2          10 x 1.11u               0.557         5.57 uA
+   range 3          26 x 1.01u               1.313         13.14 uA
+   fold             8 x 2u/1u PMOS per side  1:1           range current
+   base diode       6 x 2.2u                 1             range current
+   IBT base leg     6 x 2.2u per output      1             range current
+   IBT steps        1, 2, 4 x 2.245u         0.17 each     0.17 of range
+   IBL tuned        stacks of 4, 0.4 width   0.1           tenth of I(code)
+   ================ ======================== ============= ==================
+
+Results
+-------
+
+Every figure here is from the schematic with the kit's models, made by the
+testbench below. The law table is the tt run at 3.0 V and 27 C with the outputs
+at 1.5 V, from ``ngspice -b HEADER benches/blocks/dac_law.sp`` with the tt
+header. The law uses the measured IREF (10.016 uA). IBT2 equals IBT1 in every
+row.
+
+.. table:: Law at tt, schematic
+
+   ==== ======= ========= ======== ======= ======= =======
+   code IBT1/uA law/uA    error/%  IBF1/uA IBL/uA  IBR/uA
+   ==== ======= ========= ======== ======= ======= =======
+   0    1.0037  1.0016    0.20     1.503   0.2495  10.022
+   1    1.1743  1.1719    0.20     1.503   0.2663  10.022
+   2    1.3449  1.3422    0.20     1.503   0.2824  10.022
+   3    1.5155  1.5124    0.20     1.503   0.2992  10.022
+   4    1.6862  1.6827    0.20     1.503   0.3155  10.022
+   5    1.8568  1.8530    0.20     1.503   0.3323  10.022
+   6    2.0274  2.0233    0.20     1.503   0.3484  10.022
+   7    2.1980  2.1935    0.20     1.503   0.3652  10.022
+   8    2.3703  2.3638    0.27     1.503   0.3807  10.022
+   9    2.7732  2.7657    0.27     1.503   0.4211  10.022
+   10   3.1761  3.1675    0.27     1.503   0.4591  10.022
+   11   3.5790  3.5694    0.27     1.503   0.4995  10.022
+   12   3.9819  3.9712    0.27     1.503   0.5372  10.022
+   13   4.3848  4.3731    0.27     1.503   0.5776  10.022
+   14   4.7877  4.7749    0.27     1.503   0.6156  10.022
+   15   5.1905  5.1767    0.27     1.503   0.6560  10.022
+   16   5.5803  5.5786    0.03     1.503   0.6952  10.022
+   17   6.5287  6.5270    0.03     1.503   0.7921  10.022
+   18   7.4771  7.4753    0.02     1.503   0.8825  10.022
+   19   8.4256  8.4237    0.02     1.503   0.9794  10.022
+   20   9.3740  9.3720    0.02     1.503   1.0686  10.022
+   21   10.3224 10.3204   0.02     1.503   1.1655  10.022
+   22   11.2709 11.2688   0.02     1.503   1.2559  10.022
+   23   12.2193 12.2171   0.02     1.503   1.3528  10.022
+   24   13.1883 13.1655   0.17     1.503   1.4610  10.022
+   25   15.4299 15.4036   0.17     1.503   1.6929  10.022
+   26   17.6715 17.6417   0.17     1.503   1.9125  10.022
+   27   19.9131 19.8799   0.17     1.503   2.1445  10.022
+   28   22.1547 22.1180   0.17     1.503   2.3622  10.022
+   29   24.3963 24.3561   0.16     1.503   2.5941  10.022
+   30   26.6378 26.5943   0.16     1.503   2.8137  10.022
+   31   28.8793 28.8324   0.16     1.503   3.0457  10.022
+   ==== ======= ========= ======== ======= ======= =======
+
+The step at every range start (codes 0-1, 8-9, 16-17, 24-25) is 17.0 % at every
+corner.
+
+.. table:: Corners, schematic, same command with each corner's header
+
+   ================================== ======= ======= ======= ======= =======
+   figure                             tt      ss_hot  ss_cold ff_cold ff_hot
+   ================================== ======= ======= ======= ======= =======
+   IREF/uA                            10.02   11.93   7.77    7.79    11.96
+   worst law error, 32 codes/%        0.27    0.24    0.27    0.41    0.52
+   IBL error, worst code/%            -2.2    -2.0    -3.5    -2.2    2.3
+   worst output change, 0.8 V/%       0.11    0.09    0.10    0.18    0.27
+   worst output change, VDD/%         0.05    0.01    0.01    0.14    0.20
+   IBT1 output resistance, code 31/M  116     354     619     60      28
+   V(IREF)/V                          1.12    1.26    1.22    0.97    0.99
+   DAC supply, code 31/uA             27.3    32.6    21.2    21.3    32.7
+   DAC supply, power-down/nA          0.44    0.52    0.35    0.39    0.79
+   argo_ctrl supply, power-down/nA    0.01    0.07    0.00    0.04    1.43
+   V(IREF) in power-down/V            3.0     2.7     2.7     3.3     3.3
+   wake to 1 %, code 0/us             0.52    0.48    0.67    0.62    0.44
+   PDB fall into 3 pF/ns              2.0     2.7     2.1     1.5     1.9
+   ================================== ======= ======= ======= ======= =======
+
+The output changes compare every output at 0.8 V and at VDD with its value at
+1.5 V, over all 32 codes. The power-down currents are averaged from 2 to 3 us
+after PD rises, with the output pins at VDD as the consumers leave them.
+
+Mismatch
+~~~~~~~~
+
+Six samples at tt (mos_tt_mismatch, seeds 1 to 6, schematic) gave an rms
+IBT1/IBT2 mismatch of 4.0 % at code 0 and 1.5 % at code 31 (worst sample 8.7 %,
+in range 0). The rms law error was 8.4 % at code 0 and 2.8 % at code 31, mostly
+a gain error shared by the eight codes of a range. The range-start steps stayed
+between 15.9 and 18.0 %. The base diode and its outputs run in weak inversion on
+range 0, which sets this. With the base side at 4.4u/4u units the pair
+mismatch halves, but the wake at ss_cold grows from 0.67 to 1.9 us.
+
+Running the testbench
+---------------------
+
+Run the testbench from the repository root with the corner header first:
+
+   ngspice -b HEADER benches/blocks/dac_law.sp
+
+HEADER holds the corner's model .lib lines (MOS, resistor and capacitor), its
+.temp card and ``.param vdd``. The kit's OSDI models must be loaded by the
+ngspice start-up file. The testbench prints its progress, the law table, and
+figures as ``dac.NAME = value``. One run takes about 40 s.
+
+The outside reference is an ideal PTAT current into a PMOS mirror (8u/4u), so
+the IREF pin has a real compliance. Code and PD pins are driven at 3.3 V through
+1 kohm, and PDB and PDI carry 3 pF each.
+
+Design failures
+---------------
+
+- The outputs rose 0.7 % from 1.5 V to 3.0 V and the law read 0.4 to 0.7 % high.
+  The 15 kohm cascode resistor left the bottom drains at about 0.22 V, at the
+  edge of saturation. The resistor became 30 kohm (0.35 V).
+- Every output rose 1.03 % from 1.5 V to 3.3 V at ff_cold, even on the fixed
+  outputs. The cause was impact ionization in the cascodes (the rise grew
+  steeply above 2.5 V and did not change with cascode length). A shield NMOS
+  with its gate on PDB now sits on each pin, and the rise is 0.14 %.
+- IBL read 18 % high at code 0 when its legs were single devices of a tenth of
+  the width (0.3u to 0.45u), and single devices of twice the length missed by up
+  to 10 %. Stacks of series devices replaced them, with widths trimmed in
+  simulation. IBL stays within 3.5 % at every corner.
+- Range 2 read 0.36 % high with 11 fingers of 1.015u. Current per micron
+  depends on finger width in the model, so widening the fingers did not track
+  the drawn width. The leg became 10 fingers of 1.11u, measured against the
+  others.
+- Wake-up at code 0 took 1.6 us to 1 % at ss_cold. The PMOS cascode bias was
+  pulled to VDD in power-down and recharged from 0.5 uA, and the base diode's
+  gate (about 1.7 pF) charged from 1 uA. The pull-up was removed, the bias doubled
+  to 1 uA, the base side shrunk to 2.2u/2u units, the fold to 2u/1u fingers and
+  the cascodes to L = 1u. Wake is now 0.67 us, and the cost is the pair mismatch
+  given above.
+- The first testbench crashed ngspice 45 with a double free after
+  ``destroy all`` inside the code loop. The loop now keeps every plot, and
+  every result vector is declared before the first analysis so that it stays in
+  the constants plot. A parameter named ``ln`` failed too, because it is a
+  function name in ngspice expressions.
