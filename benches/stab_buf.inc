@@ -25,36 +25,7 @@ set stab_buf_g = "$&stab_buf_gm"
 ac dec 50 1k 10g
 let stab_buf_z = v(xstab_buf.xg)
 let stab_buf_t = $stab_buf_g*stab_buf_z/(1-$stab_buf_g*stab_buf_z)
-let stab_buf_db = vdb(stab_buf_t)
-let stab_buf_ph = 180/pi*cph(stab_buf_t)
 
-* find the first unity crossing
-let stab_buf_n = length(stab_buf_db)
-let stab_buf_k = 1
-let stab_buf_found = 0
-let stab_buf_pm = 0
-if abs(stab_buf_ph[0]) < 45
-  while stab_buf_k < stab_buf_n
-    if stab_buf_found = 0
-      if stab_buf_db[stab_buf_k-1] >= 0
-        if stab_buf_db[stab_buf_k] < 0
-          let stab_buf_x = stab_buf_db[stab_buf_k-1]/(stab_buf_db[stab_buf_k-1]-stab_buf_db[stab_buf_k])
-          let stab_buf_p = stab_buf_ph[stab_buf_k-1]+stab_buf_x*(stab_buf_ph[stab_buf_k]-stab_buf_ph[stab_buf_k-1])
-          let stab_buf_pm = 180+stab_buf_p
-          let stab_buf_fc = frequency[stab_buf_k-1]*(frequency[stab_buf_k]/frequency[stab_buf_k-1])^stab_buf_x
-          let stab_buf_found = 1
-        end
-      end
-    end
-    let stab_buf_k = stab_buf_k+1
-  end
-end
-
-* report only a real crossing
-if stab_buf_found = 1
-  echo "stab_buf: crossing at $&stab_buf_fc Hz"
-  echo "pm_buf_deg = $&stab_buf_pm"
-else
-  echo "stab_buf: no unity crossing found"
-end
+* write the loop gain for the margin
+wrdata stab_buf.dat stab_buf_t
 .endc

@@ -23,36 +23,7 @@ ac dec 50 1 1g
 * unity feedback, so the loop gain is H/(1-H) with H = VCM/VMID
 let stab_ref_h = v(stab_ref_vcm)/v(stab_ref_vmid)
 let stab_ref_t = stab_ref_h/(1-stab_ref_h)
-let stab_ref_db = vdb(stab_ref_t)
-let stab_ref_ph = 180/pi*cph(stab_ref_t)
 
-* find the first unity crossing
-let stab_ref_n = length(stab_ref_db)
-let stab_ref_k = 1
-let stab_ref_found = 0
-let stab_ref_pm = 0
-if abs(stab_ref_ph[0]) < 45
-  while stab_ref_k < stab_ref_n
-    if stab_ref_found = 0
-      if stab_ref_db[stab_ref_k-1] >= 0
-        if stab_ref_db[stab_ref_k] < 0
-          let stab_ref_x = stab_ref_db[stab_ref_k-1]/(stab_ref_db[stab_ref_k-1]-stab_ref_db[stab_ref_k])
-          let stab_ref_p = stab_ref_ph[stab_ref_k-1]+stab_ref_x*(stab_ref_ph[stab_ref_k]-stab_ref_ph[stab_ref_k-1])
-          let stab_ref_pm = 180+stab_ref_p
-          let stab_ref_fc = frequency[stab_ref_k-1]*(frequency[stab_ref_k]/frequency[stab_ref_k-1])^stab_ref_x
-          let stab_ref_found = 1
-        end
-      end
-    end
-    let stab_ref_k = stab_ref_k+1
-  end
-end
-
-* report only a real crossing
-if stab_ref_found = 1
-  echo "stab_ref: crossing at $&stab_ref_fc Hz"
-  echo "pm_ref_deg = $&stab_ref_pm"
-else
-  echo "stab_ref: no unity crossing found"
-end
+* write the loop gain for the margin
+wrdata stab_ref.dat stab_ref_t
 .endc

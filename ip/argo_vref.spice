@@ -39,11 +39,16 @@ XMPU IBR PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * tail source
 XMPT TAIL IBR VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1:1 with the diode, 0.2 V saturation at ss_cold
 
+* wake charge compensation on VMID
+* The gate sits on VMID and the channel on IBR, which moves to VDD in power-down. Its channel forms when the
+* pair's collapses and vanishes when the pair's forms, so the two gate charges on VMID largely cancel.
+XMD IBR VMID IBR IBR sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; sized for a zero net wake step at tt
+
 * input pair in its own n-well on TAIL
 * With the tail off in power-down, TAIL floats down until the pair carries only leakage. The pair then wakes from weak
 * inversion, which draws the least gate charge from VMID.
-XM1 DIODE VMID TAIL TAIL sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; area for offset, small enough for the wake charge
-XM2 VCM VCM TAIL TAIL sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matches XM1
+XM1 DIODE VMID TAIL TAIL sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 16 um2 for offset, small enough for the wake charge
+XM2 VCM VCM TAIL TAIL sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; matches XM1
 
 * mirror load
 XM3 DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long L for matching, mirror pole above 100 MHz

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import acfit, settle, tune
+from meas import acfit, margin, settle, tune
 from meas.errors import MeasError
 from meas.spicedata import read_ac, read_tran
 
@@ -114,7 +114,15 @@ def post_ramp():
     report("t_wake_us", 1e6 * settle.settle_time(time, bp, release, bp_final, 5e-3))
 
 
-POSTS = {"tune": post_tune, "q": post_q, "power": post_power, "pd": post_pd, "start": post_start, "ramp": post_ramp}
+def post_stab():
+    for name in ("ref", "buf"):
+        freq, loop_gain = read_ac(folder() / f"stab_{name}.dat")
+        crossing, phase_margin = margin.phase_margin(freq, loop_gain)
+        report(f"fc_{name}_mhz", crossing / 1e6)
+        report(f"pm_{name}_deg", phase_margin)
+
+
+POSTS = {"tune": post_tune, "q": post_q, "power": post_power, "pd": post_pd, "start": post_start, "ramp": post_ramp, "stab": post_stab}
 
 
 def main(argv):

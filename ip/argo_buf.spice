@@ -1,0 +1,60 @@
+* argo_buf BP output buffer
+
+.subckt argo_buf VDD VSS IN OUT IBB PDB
+
+* bias diode and power-down pull-up
+XMPB IBB IBB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA with IBB near VDD - 1.2 V, inside the DAC compliance
+XMPU IBB PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; leakage only, needs no drive
+
+* NMOS bias branch, 5 uA
+XMPM NBIAS IBB VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode
+XMND NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; high overdrive keeps its gm and noise low
+
+* bias noise filter
+* The RC removes the diode and DAC noise above about 1.6 MHz before the sink copies it 13 times. A larger
+* capacitor lowers the noise but slows the wake, because the 5 uA branch must charge it from VSS.
+XRF NBIAS NGATE VSS rhigh w=0.5u l=15.4u b=0
+XCF NGATE VSS cap_cmim w=36u l=36u
+
+* follower sink, 65 uA
+XMS1 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit equal to XMND
+XMS2 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS3 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS4 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS5 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS6 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS7 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS8 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS9 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS10 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS11 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS12 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS13 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+
+* input device in its own n-well on OUT
+XMI X IN OUT OUT sg13_hv_pmos w=160u l=1u as=54.4p ad=54.4p ps=320.68u pd=320.68u  ; 60 uA at gm/ID of 10, gm 0.65 mS for noise and HD2
+
+* gate level shift, 5 uA through 190 kohm
+* The shift lifts the shunt gate about 0.95 V above X, which keeps XMI saturated at 3.3 V. The PTAT bias and
+* the rhigh temperature drift partly cancel. The capacitor bypasses the resistor for the loop.
+XMLS XG IBB VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode
+XRLS XG X VSS rhigh w=0.5u l=58.5u b=0
+XCLS XG X cap_cmim w=26u l=26u
+
+* shunt device
+XMSH OUT XG VDD VDD sg13_hv_pmos w=60u l=0.5u as=20.4p ad=20.4p ps=120.68u pd=120.68u  ; small overdrive leaves room above OUT at 2.7 V
+
+* loop compensation on the shunt gate
+* A Miller capacitor across XMI would pass the output swing through XMI and raise HD2, so the dominant pole
+* is set by a capacitor to VDD. Its value trades HD2 (rises with it) against peaking near 50 MHz (falls with it).
+XCC XG VDD cap_cmim w=36.5u l=36.5u
+
+* power-down: sink gate low, shunt gate high
+* The filtered sink gate only leaks down slowly once its bias stops, and 13 sink units would still draw about
+* 0.1 uA through the level shift, so it is pulled to VSS by a local inverter of PDB.
+XMNP PDL PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XMNN PDL PDB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XMPG NGATE PDL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharges the 2 pF filter in tens of ns
+XMPX XG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; turns the shunt off, OUT then rises to VDD through XMI
+
+.ends argo_buf
