@@ -13,7 +13,11 @@ Xleak VDD VSS VCM C C IBL PDB argo_leak
 XC1 A VIN cap_cmim w=36.46u l=36.46u
 * C2 is C1 less the parasitic of node B (gm1 output, gm2 input, buffer input, hold
 * switch, wiring), so the BP peak gain of the core is 0 dB.
-XC2 B VSS cap_cmim w=35.00u l=35.00u
+XC2 B VSS cap_cmim w=34.00u l=34.00u
+* Cff from A to B adds a phase lead to gm1's IOP that cancels the excess phase of
+* both cells in the two-integrator loop. The lag scales with 1/Gm at a fixed ratio,
+* so one fixed capacitor serves every code. 18 um square is 0.49 pF.
+XCff A B cap_cmim w=18.00u l=18.00u
 * C3 equal to C1
 XC3 C VSS cap_cmim w=36.46u l=36.46u
 
