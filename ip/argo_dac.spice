@@ -38,9 +38,11 @@ XIBB ibb_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=3
 * IBF1, 3 units for 1.5 uA
 XIBF1C ibf1_shield cascode ibf1_mid VSS sg13_hv_nmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
 XIBF1 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=3u l=4u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-* IBF2, 3 units for 1.5 uA
-XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-XIBF2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=3u l=4u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+* IBF2, 0.78 of IBF1 as 2 units of 1.165u for 1.17 uA
+* The width was trimmed in simulation, because current per micron depends on
+* finger width in the kit's model (1.17u read 0.3 % high).
+XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=2.33u l=1u ng=2 as=0.7922p ad=0.4427p ps=6.02u pd=3.09u
+XIBF2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=2.33u l=4u ng=2 as=0.7922p ad=0.4427p ps=6.02u pd=3.09u
 * IBL pedestal share, 0.3 unit as a stack of four 1.2u/4u devices
 XIBLPC ibl_shield cascode iblp_mid VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIBLP iblp_mid ref_gate iblp_low1 VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -121,15 +123,20 @@ XT1S2C ibt1_shield lsb2 t1s2_mid VSS sg13_hv_nmos w=8.98u l=1u ng=4 as=2.3797p a
 XT1S2 t1s2_mid base_gate VSS VSS sg13_hv_nmos w=8.98u l=2u ng=4 as=2.3797p ad=1.7062p ps=15.59u pd=10.5u
 
 * IBT2
-* copy of IBT1
-XT2BC ibt2_shield cascode t2b_mid VSS sg13_hv_nmos w=13.2u l=1u ng=6 as=3.168p ad=2.508p ps=20.48u pd=15.48u
-XT2B t2b_mid base_gate VSS VSS sg13_hv_nmos w=13.2u l=2u ng=6 as=3.168p ad=2.508p ps=20.48u pd=15.48u
-XT2S0C ibt2_shield lsb0 t2s0_mid VSS sg13_hv_nmos w=2.245u l=1u as=0.7633p ad=0.7633p ps=5.17u pd=5.17u
-XT2S0 t2s0_mid base_gate VSS VSS sg13_hv_nmos w=2.245u l=2u as=0.7633p ad=0.7633p ps=5.17u pd=5.17u
-XT2S1C ibt2_shield lsb1 t2s1_mid VSS sg13_hv_nmos w=4.49u l=1u ng=2 as=1.5266p ad=0.8531p ps=10.34u pd=5.25u
-XT2S1 t2s1_mid base_gate VSS VSS sg13_hv_nmos w=4.49u l=2u ng=2 as=1.5266p ad=0.8531p ps=10.34u pd=5.25u
-XT2S2C ibt2_shield lsb2 t2s2_mid VSS sg13_hv_nmos w=8.98u l=1u ng=4 as=2.3797p ad=1.7062p ps=15.59u pd=10.5u
-XT2S2 t2s2_mid base_gate VSS VSS sg13_hv_nmos w=8.98u l=2u ng=4 as=2.3797p ad=1.7062p ps=15.59u pd=10.5u
+* 0.78 of IBT1 in every leg, widths trimmed in simulation against the IBT1 legs.
+* Fingers stay near the 2.2u unit where they can, because a 0.78 finger carries
+* about 1 % more current per micron at tt and up to 2 % more on the cold corners.
+* base, 5 units of 2.055u for 0.78 of 6 x 2.2u
+XT2BC ibt2_shield cascode t2b_mid VSS sg13_hv_nmos w=10.275u l=1u ng=5 as=2.2605p ad=2.2605p ps=14.53u pd=14.53u
+XT2B t2b_mid base_gate VSS VSS sg13_hv_nmos w=10.275u l=2u ng=5 as=2.2605p ad=2.2605p ps=14.53u pd=14.53u
+* steps 0 and 1, 1 and 2 units of 1.735u, as 0.78 of one step unit fits no wider finger
+XT2S0C ibt2_shield lsb0 t2s0_mid VSS sg13_hv_nmos w=1.735u l=1u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
+XT2S0 t2s0_mid base_gate VSS VSS sg13_hv_nmos w=1.735u l=2u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
+XT2S1C ibt2_shield lsb1 t2s1_mid VSS sg13_hv_nmos w=3.47u l=1u ng=2 as=1.1798p ad=0.6593p ps=8.3u pd=4.23u
+XT2S1 t2s1_mid base_gate VSS VSS sg13_hv_nmos w=3.47u l=2u ng=2 as=1.1798p ad=0.6593p ps=8.3u pd=4.23u
+* step 2, 3 units of 2.335u for 0.78 of 4 x 2.245u
+XT2S2C ibt2_shield lsb2 t2s2_mid VSS sg13_hv_nmos w=7.005u l=1u ng=3 as=1.6812p ad=1.6812p ps=10.78u pd=10.78u
+XT2S2 t2s2_mid base_gate VSS VSS sg13_hv_nmos w=7.005u l=2u ng=3 as=1.6812p ad=1.6812p ps=10.78u pd=10.78u
 
 * IBL tuned share
 * A tenth of IBT as stacks of four 2u devices at 0.4 of the IBT width. The widths
@@ -160,7 +167,8 @@ XLS23 ls2_low3 base_gate VSS VSS sg13_hv_nmos w=3.555u l=2u as=1.2087p ad=1.2087
 * The gate sits on PDB so each cascode sees at most about 2 V. Without the shields,
 * impact ionization in the cascodes raised every output by 1 % at 3.3 V and -40 C.
 XSHT1 IBT1 PDB ibt1_shield VSS sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XSHT2 IBT2 PDB ibt2_shield VSS sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* IBT2 shield, 3 of the 4 IBT1 fingers so its source node settles as fast as IBT1's
+XSHT2 IBT2 PDB ibt2_shield VSS sg13_hv_nmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 XSHR IBR PDB ibr_shield VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XSHB IBB PDB ibb_shield VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XSHF1 IBF1 PDB ibf1_shield VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -80,7 +80,9 @@ let s_range = 0
 let s_step = 0
 let s_law = 0
 let s_err = 0
-let s_pair = 0
+let s_ratio = 0
+let s_fratio = 0
+let s_rerr = 0
 let s_low = 0
 let s_high = 0
 let s_v0 = 0
@@ -93,7 +95,9 @@ let s_v6 = 0
 let s_v7 = 0
 let s_v8 = 0
 let worst_law = 0
-let worst_pair = 0
+let worst_ratio = 0
+let worst_fratio = 0
+let worst_ratio_all = 0
 let worst_low = 0
 let worst_high = 0
 
@@ -141,19 +145,25 @@ while s_level < 3
 end
 
 * Print the law table at 1.5 V
-echo "code IBT1/uA IBT2/uA law/uA err/% pair/% IBF1/uA IBL/uA IBR/uA IBB/uA"
+echo "code IBT1/uA IBT2/uA law/uA err/% IBT2/IBT1 IBF1/uA IBF2/uA IBF2/IBF1 IBL/uA IBR/uA IBB/uA"
 let s_code = 0
 while s_code < 32
   let s_range = floor(s_code/8)
   let s_step = s_code - 8*s_range
   let s_law = a_iref[s_code]/10*weight[s_range]*(1 + 0.17*s_step)
   let s_err = (a_ibt1[s_code]/s_law - 1)*100
-  let s_pair = (a_ibt1[s_code]/a_ibt2[s_code] - 1)*100
+  let s_ratio = a_ibt2[s_code]/a_ibt1[s_code]
+  let s_fratio = a_ibf2[s_code]/a_ibf1[s_code]
   if abs(s_err) > abs(worst_law)
     let worst_law = s_err
   end
-  if abs(s_pair) > abs(worst_pair)
-    let worst_pair = s_pair
+  let s_rerr = (s_ratio/0.78 - 1)*100
+  if abs(s_rerr) > abs(worst_ratio)
+    let worst_ratio = s_rerr
+  end
+  let s_rerr = (s_fratio/0.78 - 1)*100
+  if abs(s_rerr) > abs(worst_fratio)
+    let worst_fratio = s_rerr
   end
   let s_v0 = a_ibt1[s_code]*1e6
   let s_v1 = a_ibt2[s_code]*1e6
@@ -162,7 +172,8 @@ while s_code < 32
   let s_v4 = a_ibl[s_code]*1e6
   let s_v5 = a_ibr[s_code]*1e6
   let s_v6 = a_ibb[s_code]*1e6
-  echo "$&s_code $&s_v0 $&s_v1 $&s_v2 $&s_err $&s_pair $&s_v3 $&s_v4 $&s_v5 $&s_v6"
+  let s_v7 = a_ibf2[s_code]*1e6
+  echo "$&s_code $&s_v0 $&s_v1 $&s_v2 $&s_err $&s_ratio $&s_v3 $&s_v7 $&s_fratio $&s_v4 $&s_v5 $&s_v6"
   let s_code = s_code + 1
 end
 
@@ -194,6 +205,14 @@ while s_n < 32
   let s_n = s_n + 1
 end
 
+* Check both ratios at every compliance level
+let s_n = 0
+while s_n < 96
+  let s_rerr = max(abs(a_ibt2[s_n]/a_ibt1[s_n]/0.78 - 1), abs(a_ibf2[s_n]/a_ibf1[s_n]/0.78 - 1))
+  let worst_ratio_all = max(worst_ratio_all, s_rerr*100)
+  let s_n = s_n + 1
+end
+
 * Summary
 let s_v0 = a_iref[0]*1e6
 let s_v1 = worst_low*100
@@ -206,7 +225,9 @@ let s_v7 = a_idd[0]*1e6
 let s_v8 = a_idd[31]*1e6
 echo "dac.iref_ua = $&s_v0"
 echo "dac.law_err_max_pct = $&worst_law"
-echo "dac.ibt_pair_max_pct = $&worst_pair"
+echo "dac.ibt_ratio_err_max_pct = $&worst_ratio"
+echo "dac.ibf_ratio_err_max_pct = $&worst_fratio"
+echo "dac.ratio_err_all_levels_pct = $&worst_ratio_all"
 echo "dac.ibf_err_pct = $&s_v3"
 echo "dac.ibr_err_pct = $&s_v4"
 echo "dac.ibl_err_code0_pct = $&s_v5"
@@ -220,9 +241,11 @@ echo "dac.viref_code31_v = $&s_v1"
 echo "dac.idd_code0_ua = $&s_v7"
 echo "dac.idd_code31_ua = $&s_v8"
 
-* Output resistance of IBT1 at code 31
+* Output resistance of IBT1 and IBT2 at code 31
 let s_v0 = (levels[2] - 1.5)/(a_ibt1[95] - a_ibt1[31])/1e6
+let s_v1 = (levels[2] - 1.5)/(a_ibt2[95] - a_ibt2[31])/1e6
 echo "dac.rout_ibt1_code31_mohm = $&s_v0"
+echo "dac.rout_ibt2_code31_mohm = $&s_v1"
 
 * Enter and leave power-down at code 0, pins parked at VDD as the consumers do
 echo "dac_law: power-down transient at code 0"
@@ -242,8 +265,11 @@ meas tran pd_ibr avg i(vmr) from=2.5u to=3.5u
 meas tran pdb_fall trig v(pdb) val=0.9*supply fall=1 targ v(pdb) val=0.1*supply fall=1
 meas tran pdi_rise trig v(pdi) val=0.1*supply rise=1 targ v(pdi) val=0.9*supply rise=1
 meas tran ibt1_final find i(vmt1) at=7u
+meas tran ibt2_final find i(vmt2) at=7u
 let settle = abs(i(vmt1)/ibt1_final - 1)
+let settle2 = abs(i(vmt2)/ibt2_final - 1)
 meas tran wake_end when settle=0.01 cross=last
+meas tran wake2_end when settle2=0.01 cross=last
 let pd_dac_na = -pd_dac*1e9
 let pd_ctl_na = -pd_ctl*1e9
 let pd_iref_na = pd_iref*1e9
@@ -252,6 +278,7 @@ let pd_ibr_na = pd_ibr*1e9
 let pdb_fall_ns = pdb_fall*1e9
 let pdi_rise_ns = pdi_rise*1e9
 let wake_us = (wake_end - 3.5u)*1e6
+let wake2_us = (wake2_end - 3.5u)*1e6
 echo "dac.pd_idd_dac_na = $&pd_dac_na"
 echo "dac.pd_idd_ctrl_na = $&pd_ctl_na"
 echo "dac.pd_iref_na = $&pd_iref_na"
@@ -261,6 +288,7 @@ echo "dac.pd_ibr_na = $&pd_ibr_na"
 echo "dac.pdb_fall_ns = $&pdb_fall_ns"
 echo "dac.pdi_rise_ns = $&pdi_rise_ns"
 echo "dac.wake_ibt1_code0_us = $&wake_us"
+echo "dac.wake_ibt2_code0_us = $&wake2_us"
 .endc
 
 .end
