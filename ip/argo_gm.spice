@@ -16,10 +16,12 @@ XM4 inn_up IBT VDD VDD sg13_hv_pmos w=30u l=1u ng=4 as=7.95p ad=5.7p ps=47.12u p
 XM5 VSS INP inp_up inp_up sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM6 VSS INN inn_up inn_up sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* nmos bias, 0.15 (I+P)
-XM7 bias_n IBT VDD VDD sg13_hv_pmos w=15u l=1u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
-* a third of each column sink, same length
-XM8 bias_n bias_n VSS VSS sg13_hv_nmos w=10.7u l=1u ng=2 as=3.638p ad=2.033p ps=22.76u pd=11.46u
+* nmos bias, 0.3 (I+P)
+* Both column currents copy this branch, and the pair currents and Gm follow it one to one, so
+* XM7 and XM8 are sized for matching rather than for area.
+XM7 bias_n IBT VDD VDD sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+* two thirds of each column sink, same length
+XM8 bias_n bias_n VSS VSS sg13_hv_nmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * down-shift columns, 0.45 (I+P) each
 * Each column is a copy of a floating pair with its pmos diode-connected. The pair nmos has its
@@ -27,11 +29,11 @@ XM8 bias_n bias_n VSS VSS sg13_hv_nmos w=10.7u l=1u ng=2 as=3.638p ad=2.033p ps=
 * The column nmos is 4/0.5 rather than 8/1 because its gate loads the up-shifted node.
 XM9 VDD inp_up col_p VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM10 inp_dn inp_dn col_p col_p sg13_hv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-* 32/1 keeps 70 mV of margin at ss_cold code 31 and puts less drain capacitance on the down-shifted node
-XM11 inp_dn bias_n VSS VSS sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* 48/1.5 keeps the W/L of 32/1 for the ss_cold headroom, with 2.25 times the area for matching
+XM11 inp_dn bias_n VSS VSS sg13_hv_nmos w=48u l=1.5u ng=5 as=10.56p ad=10.56p ps=59.8u pd=59.8u
 XM12 VDD inn_up col_n VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM13 inn_dn inn_dn col_n col_n sg13_hv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=48u l=1.5u ng=5 as=10.56p ad=10.56p ps=59.8u pd=59.8u
 
 * floating pairs, 0.55 (I+P) each at zero input
 * W/L is 1.25 times the column devices, which sets the pair current through the loop
@@ -45,36 +47,38 @@ XM18 bottom_b inp_dn src_b src_b sg13_hv_pmos w=11u l=0.5u ng=2 as=3.74p ad=2.09
 * sides, so the pmos and nmos copies of a pair current match and IOP and ION carry no
 * systematic offset.
 XM19 top_a_c top_a VDD VDD sg13_hv_pmos w=10.5u l=0.5u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-XM20 top_a casc_p top_a_c top_a_c sg13_hv_pmos w=10.5u l=0.5u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+XM20 top_a casc_p top_a_c top_a_c sg13_hv_pmos w=15.75u l=0.5u ng=3 as=3.78p ad=3.78p ps=22.44u pd=22.44u
 XM21 top_b_c top_b VDD VDD sg13_hv_pmos w=10.5u l=0.5u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-XM22 top_b casc_p top_b_c top_b_c sg13_hv_pmos w=10.5u l=0.5u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+XM22 top_b casc_p top_b_c top_b_c sg13_hv_pmos w=15.75u l=0.5u ng=3 as=3.78p ad=3.78p ps=22.44u pd=22.44u
 
 * bottom mirrors, low-voltage cascode
-XM23 bottom_a_c bottom_a VSS VSS sg13_hv_nmos w=8.4u l=0.5u ng=3 as=2.016p ad=2.016p ps=12.64u pd=12.64u
-XM24 bottom_a casc_n bottom_a_c VSS sg13_hv_nmos w=8.4u l=0.5u ng=3 as=2.016p ad=2.016p ps=12.64u pd=12.64u
-XM25 bottom_b_c bottom_b VSS VSS sg13_hv_nmos w=8.4u l=0.5u ng=3 as=2.016p ad=2.016p ps=12.64u pd=12.64u
-XM26 bottom_b casc_n bottom_b_c VSS sg13_hv_nmos w=8.4u l=0.5u ng=3 as=2.016p ad=2.016p ps=12.64u pd=12.64u
+* The NMOS mirror devices are 0.625 um long, which cuts their share of the Gm spread by a third.
+* Longer devices put more gate capacitance on bottom_a and bottom_b and cost excess phase.
+XM23 bottom_a_c bottom_a VSS VSS sg13_hv_nmos w=10.5u l=0.625u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+XM24 bottom_a casc_n bottom_a_c VSS sg13_hv_nmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+XM25 bottom_b_c bottom_b VSS VSS sg13_hv_nmos w=10.5u l=0.625u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
+XM26 bottom_b casc_n bottom_b_c VSS sg13_hv_nmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
 
 * outputs, ratio 4/3 from four fingers against three of the same width
+* The cascodes are 1.5 times wider than the mirror devices for a lower vdsat at code 31.
 XM27 iop_p top_a VDD VDD sg13_hv_pmos w=14u l=0.5u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM28 IOP casc_p iop_p iop_p sg13_hv_pmos w=14u l=0.5u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM29 iop_n bottom_b VSS VSS sg13_hv_nmos w=11.2u l=0.5u ng=4 as=2.968p ad=2.128p ps=18.92u pd=12.72u
-XM30 IOP casc_n iop_n VSS sg13_hv_nmos w=11.2u l=0.5u ng=4 as=2.968p ad=2.128p ps=18.92u pd=12.72u
+XM28 IOP casc_p iop_p iop_p sg13_hv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
+XM29 iop_n bottom_b VSS VSS sg13_hv_nmos w=14u l=0.625u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+XM30 IOP casc_n iop_n VSS sg13_hv_nmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
 XM31 ion_p top_b VDD VDD sg13_hv_pmos w=14u l=0.5u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM32 ION casc_p ion_p ion_p sg13_hv_pmos w=14u l=0.5u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM33 ion_n bottom_a VSS VSS sg13_hv_nmos w=11.2u l=0.5u ng=4 as=2.968p ad=2.128p ps=18.92u pd=12.72u
-XM34 ION casc_n ion_n VSS sg13_hv_nmos w=11.2u l=0.5u ng=4 as=2.968p ad=2.128p ps=18.92u pd=12.72u
+XM32 ION casc_p ion_p ion_p sg13_hv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
+XM33 ion_n bottom_a VSS VSS sg13_hv_nmos w=14u l=0.625u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+XM34 ION casc_n ion_n VSS sg13_hv_nmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
 
 * nmos cascode bias, 0.04 (I+P)
-* 0.5/10 runs far above the cascode current density, which leaves the mirror devices at a vds
-* of 0.17 V at code 0 and 0.52 V at code 31 at tt
+* 0.5/6 sets the split of vds between the bottom mirror devices and their cascodes at code 31
 XM35 casc_n IBT VDD VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM36 casc_n casc_n VSS VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM36 casc_n casc_n VSS VSS sg13_hv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pmos cascode bias, 0.04 (I+P)
-* 1/3 is a compromise: a longer diode starves the input cascodes at code 31 at ss_cold
-XM37 casc_p bias_n VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM38 casc_p casc_p VDD VDD sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pmos cascode bias, 0.056 (I+P)
+* 1/2.5 is a compromise between the mirror devices at ss_cold and the input cascodes at tt
+XM37 casc_p bias_n VSS VSS sg13_hv_nmos w=6u l=1.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM38 casc_p casc_p VDD VDD sg13_hv_pmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * local power-down inverter, minimum size
 XM39 power_down PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -8,7 +8,7 @@ Vsupply vdd 0 {vdd}
 Venable pdb 0 {vdd}
 
 * inputs at mid-rail, AC on INP
-Vinp inp 0 dc {vdd/2} ac 1
+Vinp inp 0 dc {vdd/2} ac 1 sin({vdd/2} 0 10meg)
 Vinn inn 0 {vdd/2}
 
 * outputs held at mid-rail
@@ -28,10 +28,13 @@ Xdut vdd 0 inp inn iop ion ibt ibf pdb argo_gm
 * read corner
 op
 let probe = v(temp_probe)
+let rail = v(vdd)
 set temp_c = "$&probe"
+set vsup = "$&rail"
 destroy all
 setplot const
 let ptat = ($temp_c + 273.15)/300.15
+let vmid = $vsup/2
 echo "gm_ac.temp_c = $temp_c"
 
 foreach code 0 8 16 24 31
@@ -98,6 +101,41 @@ foreach code 0 8 16 24 31
     echo "gm_ac.code31.lag_13m_iop_deg = $&lag13_iop"
     echo "gm_ac.code31.lag_13m_ion_deg = $&lag13_ion"
   end
+  destroy all
+end
+* measure THD of IOP at 150 mV peak
+* Five whole periods after five settling periods with no window, so each harmonic sits on one bin.
+set specwindow = none
+foreach code 31 0
+  let range = floor($code/8)
+  let step = $code - 8*range
+  let itune = 1e-6*ptat*(2.36^range)*(1 + 0.17*step)
+  let ipedestal = 1.5e-6*ptat
+  alter itune dc = $&itune
+  alter ipedestal dc = $&ipedestal
+  if $code = 31
+    let ftone = 10e6
+  else
+    let ftone = 2.5e6
+  end
+  let period = 1/ftone
+  let tstep = period/200
+  let tstop = 10*period
+  let tstart = 5*period
+  let tone_mhz = 1e-6*ftone
+  echo "gm_ac.code{$code}.tone_mhz = $&tone_mhz"
+  alter @vinp[sin] = [ $&vmid 0.15 $&ftone ]
+  tran $&tstep $&tstop $&tstart
+  linearize i(viop)
+  let iout = i(viop)
+  fft iout
+  let spectrum = mag(iout)
+  let fundamental = spectrum[5]
+  let harmonics = sqrt(spectrum[10]^2 + spectrum[15]^2 + spectrum[20]^2 + spectrum[25]^2 + spectrum[30]^2)
+  let thd_pct = 100*harmonics/fundamental
+  let amplitude_ua = 1e6*fundamental
+  echo "gm_ac.code{$code}.iop_peak_ua = $&amplitude_ua"
+  echo "gm_ac.code{$code}.thd_pct = $&thd_pct"
   destroy all
 end
 echo "gm_ac.done = 1"

@@ -34,7 +34,14 @@ takes one cascoded PMOS copy of one pair and one cascoded NMOS copy of the other
 4/3 (I_A - I_B) and ION sources 4/3 (I_B - I_A). The mirror devices on the input and output sides
 run at the same small vds, set by the cascode bias branches XM35, XM36 (casc_n) and XM37, XM38
 (casc_p). The PMOS and NMOS copies of a pair current therefore match, and an output held at VCM
-carries less than 1.2 % of its quiescent current as offset at every corner.
+carries less than 1.1 % of its quiescent current as offset at every corner.
+
+The Gm at code 0 follows the pair currents one to one, and they follow the column sinks, which copy
+the NMOS bias branch (XM7, XM8). That chain and the NMOS mirrors dominate the Gm spread, so the
+bias branch runs at 0.3 (I+P) with long devices, the sinks are 1.5 um long and the bottom mirror
+devices 0.625 um long. Every size on the signal path trades matching against excess phase, because
+a mirror or column device keeps its W/L for headroom at code 31, so its area grows as L squared
+and its gate capacitance with it.
 
 IBT and IBF are summed on the PMOS diode XM1. The IBF pin joins the diode node through the
 always-on PMOS XM2. Every internal branch is a fixed copy of I+P, as listed below.
@@ -66,14 +73,14 @@ Branch                          Devices       Current
 ==============================  ============  ====================
 bias diode                      XM1           I+P
 follower sources                XM3, XM4      0.3 (I+P) each
-NMOS bias                       XM7, XM8      0.15 (I+P)
+NMOS bias                       XM7, XM8      0.3 (I+P)
 columns                         XM9 to XM14   0.45 (I+P) each
 floating pairs at zero input    XM15 to XM26  0.55 (I+P) each
 outputs at zero input           XM27 to XM34  0.73 (I+P) each
-cascode bias                    XM35 to XM38  0.04 (I+P) each
+cascode bias                    XM35 to XM38  0.04 and 0.056 (I+P)
 ==============================  ============  ====================
 
-The supply current is about 5.0 (I+P), which is 151 uA at code 31 at tt.
+The supply current is about 5.2 (I+P), which is 158 uA at code 31 at tt.
 
 Sizes
 -----
@@ -85,25 +92,25 @@ XM1       pmos        100/1           10   bias diode
 XM2       pmos        2/0.5           1    IBF pass device
 XM3, 4    pmos        30/1            4    follower sources
 XM5, 6    pmos        5/0.5           1    up-shift followers
-XM7       pmos        15/1            2    NMOS bias copy
-XM8       nmos        10.7/1          2    NMOS bias diode
+XM7       pmos        30/1            3    NMOS bias copy
+XM8       nmos        32/1.5          4    NMOS bias diode
 XM9, 12   nmos        4/0.5           1    column NMOS
 XM10, 13  pmos        9/0.5           1    column PMOS diodes
-XM11, 14  nmos        32/1            4    column sinks
+XM11, 14  nmos        48/1.5          5    column sinks
 XM15, 17  nmos        5/0.5           1    pair NMOS
 XM16, 18  pmos        11/0.5          2    pair PMOS, well tied to the pair source
 XM19, 21  pmos        10.5/0.5        3    top mirror input devices
-XM20, 22  pmos        10.5/0.5        3    top input cascodes
-XM23, 25  nmos        8.4/0.5         3    bottom mirror input devices
-XM24, 26  nmos        8.4/0.5         3    bottom input cascodes
+XM20, 22  pmos        15.75/0.5       3    top input cascodes
+XM23, 25  nmos        10.5/0.625      3    bottom mirror input devices
+XM24, 26  nmos        12.6/0.5        3    bottom input cascodes
 XM27, 31  pmos        14/0.5          4    output sources
-XM28, 32  pmos        14/0.5          4    output source cascodes
-XM29, 33  nmos        11.2/0.5        4    output sinks
-XM30, 34  nmos        11.2/0.5        4    output sink cascodes
+XM28, 32  pmos        21/0.5          4    output source cascodes
+XM29, 33  nmos        14/0.625        4    output sinks
+XM30, 34  nmos        16.8/0.5        4    output sink cascodes
 XM35      pmos        4/1             1    casc_n bias source
-XM36      nmos        0.5/10          1    casc_n diode
-XM37      nmos        4/1             1    casc_p bias sink
-XM38      pmos        1/3             1    casc_p diode
+XM36      nmos        0.5/6           1    casc_n diode
+XM37      nmos        6/1.5           1    casc_p bias sink
+XM38      pmos        1/2.5           1    casc_p diode
 XM39      pmos        1/0.5           1    power-down inverter
 XM40      nmos        0.5/0.5         1    power-down inverter
 XM41-44   pmos        1/0.5           1    power-down switches to VDD
@@ -147,13 +154,16 @@ which calls ``python -m meas.gm_sweep --corners tt ss_hot ss_cold ff_cold ff_hot
 ``--seeds 0`` to skip the mismatch samples. You can also tabulate logs that already exist, with
 ``python -m meas.gm_sweep tt=run.log`` or ``--spread`` for a Gm spread over several logs. The
 script exits with an error for a missing file, a garbled or missing line, or a simulator error.
-One corner takes about 3 s.
+One corner takes about 10 s.
 
 The second testbench, ``benches/blocks/gm_ac.sp``, runs an AC analysis of one cell with both
-inputs at VDD/2 and both outputs held at VDD/2, at codes 0, 8, 16, 24 and 31. It prints |Gm| of
+inputs at VDD/2 and both outputs held at VDD/2, at codes 0, 8, 16, 24 and 31. It prints the Gm magnitude of
 IOP and ION, their excess phase (lag) at f0 = Gm/(2 pi x 2.15 pF), the lag at 1.6 and 2.5 MHz at
 code 0 and at 13 MHz at code 31, and the DC output current of IOP and ION as a percentage of the
-output quiescent current. Run it at the five corners with::
+output quiescent current. Last it drives INP with a 150 mV peak sine against INN at VDD/2, at
+10 MHz on code 31 and at 2.5 MHz on code 0, with both outputs still held at VDD/2. It prints the
+THD of the IOP current in percent from the second to the sixth harmonic, taken over five periods
+after five periods of settling. Run it at the five corners with::
 
     python -m meas.blockrun benches/blocks/gm_ac.sp tt ss_hot ss_cold ff_cold ff_hot
 
@@ -161,79 +171,73 @@ Results
 -------
 
 All figures below are schematic, from ``make gm-sweep`` (``benches/blocks/gm_sweep.sp`` at each
-corner and ten mismatch seeds at tt) and from the ``gm_ac`` run above.
+corner and ten mismatch seeds at tt) and from the ``gm_ac`` run above, both with the netlist of the
+third cut.
 
-Gm over the code at tt (3.0 V, 27 C):
+Gm over the code at tt (3.0 V, 27 C), with the least margin over INP = VCM +-190 mV:
 
-=====  ========  =======  ========  ========  =========  ==========
+=====  ========  =======  ========  ========  =========  ================
 Code   I+P (uA)  Gm (uS)  gm/ID n   gm/ID p   Supply     Margin
-=====  ========  =======  ========  ========  =========  ==========
-0      2.50      31.1     24.9      19.0      12.7 uA    -22 mV
-8      3.86      43.4     22.8      17.2      19.5 uA    -4 mV
-16     7.07      67.1     19.4      14.5      35.6 uA    28 mV
-24     14.64     108.8    15.4      11.4      73.4 uA    47 mV
-31     30.29     169.8    11.8      8.7       150.8 uA   -34 mV
-=====  ========  =======  ========  ========  =========  ==========
+=====  ========  =======  ========  ========  =========  ================
+0      2.50      31.7     24.8      18.9      13.2 uA    -49 mV (XM23)
+8      3.86      44.2     22.7      17.1      20.3 uA    -27 mV (XM23)
+16     7.07      68.3     19.3      14.4      37.1 uA    12 mV (XM23)
+24     14.64     110.9    15.3      11.3      76.7 uA    62 mV (XM19)
+31     30.29     173.2    11.7      8.6       157.9 uA   48 mV (XM20)
+=====  ========  =======  ========  ========  =========  ================
 
-The span Gm(31)/Gm(0) is 5.45. The largest step between adjacent codes is 9.4 % (codes 24 to 25).
+Excess phase of IOP at f0 (lag in degrees), output offset and THD:
 
-Headroom at the cold corners, with gm/ID of the pair NMOS and PMOS and the least margin of any
-device over INP = VCM +-190 mV:
+========================  =====  ======  =======  =======  ======
+Figure                    tt     ss_hot  ss_cold  ff_cold  ff_hot
+========================  =====  ======  =======  =======  ======
+lag at f0, code 0         4.46   4.48    4.14     4.44     4.70
+lag at f0, code 8         4.59   4.58    4.28     4.60     4.82
+lag at f0, code 16        4.77   4.72    4.48     4.81     4.98
+lag at f0, code 24        4.96   4.86    4.69     5.03     5.17
+lag at f0, code 31        5.10   4.91    4.84     5.20     5.37
+ION lag at f0, code 0     4.34   4.37    4.03     4.32     4.58
+ION lag at f0, code 31    5.01   4.81    4.74     5.09     5.27
+lag at 1.6 MHz, code 0    3.05   3.14    3.31     3.02     2.92
+lag at 2.5 MHz, code 0    4.76   4.90    5.16     4.72     4.56
+lag at 13 MHz, code 31    5.18   5.33    5.60     5.22     5.06
+offset code 0 (%)         -0.96  -0.96   -0.81    -1.01    -1.07
+offset code 31 (%)        -0.35  -0.22   -0.33    -0.56    -0.35
+THD code 31, 10 MHz (%)   3.33   3.42    3.28     3.30     3.32
+THD code 0, 2.5 MHz (%)   4.47   3.89    5.50     5.50     3.99
+========================  =====  ======  =======  =======  ======
 
-=====  ==========================  ==========================
-Code   ss_cold (2.7 V, -40 C)      ff_cold (3.3 V, -40 C)
-=====  ==========================  ==========================
-0      32.2, 24.7, -37 mV (XM19)   32.3, 24.4, -18 mV (XM19)
-8      29.6, 22.3, -24 mV (XM19)   29.5, 22.0, -4 mV (XM19)
-16     25.3, 18.7, 0 mV (XM19)     25.2, 18.5, 19 mV (XM19)
-24     20.1, 14.6, 40 mV (XM19)    19.9, 14.5, 58 mV (XM19)
-31     15.3, 11.1, 70 mV (XM11)    15.3, 11.0, 15 mV (XM24)
-=====  ==========================  ==========================
-
-Excess phase of IOP at f0 (lag in degrees, ION is 0.1 degree less at every point) and output
-offset:
-
-======================  =====  ======  =======  =======  ======
-Figure                  tt     ss_hot  ss_cold  ff_cold  ff_hot
-======================  =====  ======  =======  =======  ======
-lag at f0, code 0       3.88   3.86    3.54     3.90     4.14
-lag at f0, code 8       4.00   3.96    3.67     4.03     4.25
-lag at f0, code 16      4.16   4.11    3.85     4.21     4.40
-lag at f0, code 24      4.34   4.25    4.04     4.40     4.59
-lag at f0, code 31      4.48   4.32    4.18     4.55     4.65
-lag at 1.6 MHz, code 0  2.69   2.77    2.95     2.66     2.57
-lag at 2.5 MHz, code 0  4.21   4.33    4.61     4.16     4.01
-lag at 13 MHz, code 31  4.63   4.79    5.01     4.64     4.71
-offset code 0 (%)       -0.78  -0.62   -0.66    -1.04    -0.89
-offset code 31 (%)      -0.51  -0.40   -0.45    -0.78    -1.14
-======================  =====  ======  =======  =======  ======
-
-The offset is the DC current out of each output pin with the output at VCM. IOP and ION carry the
-same offset, and their |Gm| agrees within 0.01 %.
+IOP and ION carry the same offset, and their Gm magnitudes agree within 0.01 %.
 
 Corner summary:
 
 ==============================  ======  ======  =======  =======  ======
 Figure                          tt      ss_hot  ss_cold  ff_cold  ff_hot
 ==============================  ======  ======  =======  =======  ======
-Gm code 0 (uS)                  31.1    30.1    25.9     31.7     34.9
-Gm code 31 (uS)                 169.8   158.4   146.5    172.2    184.1
-span                            5.45    5.26    5.66     5.44     5.28
-largest code step (%)           9.4     9.1     9.6      9.4      9.2
-least margin, code 31 (mV)      -34     -92     70       15       -174
-supply code 31 (uA)             150.8   177.1   108.7    118.7    189.4
-phase at 10 MHz, code 0 (deg)   -16.7   -17.2   -18.3    -16.5    -15.9
-phase at 10 MHz, code 31 (deg)  -3.6    -3.7    -3.9     -3.6     -3.6
+Gm code 0 (uS)                  31.7    30.9    27.1     31.8     34.9
+Gm code 31 (uS)                 173.2   161.8   151.8    175.1    186.5
+span                            5.47    5.24    5.61     5.51     5.35
+largest code step, 24-25 (%)    9.4     9.1     9.6      9.5      9.3
+least margin, code 31 (mV)      48      -17     57       85       -120
+device at that margin           XM20    XM20    XM11     XM19     XM20
+supply code 31 (uA)             157.9   185.9   115.8    123.8    195.8
+phase at 10 MHz, code 0 (deg)   -18.8   -19.3   -20.4    -18.6    -18.0
+phase at 10 MHz, code 31 (deg)  -4.0    -4.1    -4.3     -4.0     -3.9
 INP capacitance, code 0 (fF)    0.96    0.93    0.93     0.99     0.99
 INP capacitance, code 31 (fF)   0.88    0.87    0.86     0.91     0.92
-IOP conductance, code 0 (uS)    0.016   0.019   0.012    0.014    0.019
-IOP conductance, code 31 (uS)   0.121   0.125   0.108    0.121    0.131
-IOP capacitance (fF)            8.1     8.1     8.1      8.1      8.1
-power-down supply (nA)          0.01    0.07    0.00     0.08     0.95
+IOP conductance, code 0 (uS)    0.019   0.027   0.015    0.013    0.022
+IOP conductance, code 31 (uS)   0.102   0.104   0.091    0.099    0.109
+IOP capacitance, code 0 (fF)    12.1    12.2    12.2     12.1     12.1
+IOP capacitance, code 31 (fF)   11.6    11.8    11.6     11.5     11.8
+power-down supply (nA)          0.01    0.08    0.00     0.09     1.11
 ==============================  ======  ======  =======  =======  ======
 
 Ten mismatch samples at code 0 and tt (section mos_tt_mismatch, seeds 1 to 10) give a mean Gm of
-31.6 uS and a standard deviation of 9.2 %, with samples from 26.7 to 35.2 uS.
+32.1 uS and a standard deviation of 6.8 %, with samples from 28.4 to 34.9 uS. A linear estimate
+from a 1 mV gate offset on each device in turn, weighted by the kit's Vth mismatch (7 mV um for
+NMOS and 4.5 mV um for PMOS), gives 6.4 %. The largest shares are the bottom mirror pair of each
+output (XM25 and XM29, 2.8 and 2.4 %), the NMOS bias diode XM8 (2.0 %), and the pair and column
+NMOS (XM9, XM12, XM15, XM17, 1.7 to 1.9 % each).
 
 argo_leak
 ---------
@@ -263,23 +267,28 @@ leak is unchanged. Its own offset and the exact ratio are still to be checked in
 Open points
 -----------
 
-- The excess phase at f0 is 3.5 to 4.7 degrees at every code and corner, above the 3 degrees that
-  keeps the Q error small. It is nearly constant over the code (within 0.7 degree at one
-  corner), so a fixed feed-forward capacitor in the core can cancel most of it. Most of the lag
-  comes from the down-shift columns (about 3.2 degrees on the down-shifted node at 2.5 MHz at
-  code 0) and the up-shift followers (about 1.5 degrees).
-- The Gm spread at code 0 is 9.2 % in ten samples, well above the 4.2 % that a 2-sigma Q spread
-  of 6 % allows. The pair and column NMOS at 0.5 um length and the 0.5 um mirrors cost the area
-  that the first cut used for matching.
-- The input cascodes (XM20, XM24) lose saturation at the peak of the +-190 mV sweep at code 31
-  at tt and at the hot corners (down to -174 mV at ff_hot), and the mirror devices (XM19) sit
-  below the model's vdss at low codes. The cascode bias is one diode per rail, which cannot
-  give a good mirror vds in weak and in strong inversion at once. A stacked bias would fix it.
-- The largest code step is 9.6 % at ss_cold (codes 24 to 25), just above 9.4 %.
-- The supply current at code 31 is 151 uA at tt, above the 135 uA budget, and 189 uA at ff_hot.
+- The Gm spread at code 0 is 6.8 % in ten samples, above the 4 % that the Q limit needs. The
+  remaining shares sit on the signal path, where a larger device costs excess phase at the same
+  current. Halving the spread needs about four times the area on every signal device, which at
+  the same current would put the lag near 7 degrees, or more current than the supply budget leaves.
+- The input cascodes (XM20, XM24) still lose saturation at code 31 with +-190 mV input at the hot
+  corners (-120 mV at ff_hot, -17 mV at ss_hot). The single-diode cascode bias cannot track the
+  threshold of the mirror devices over temperature. At ff_hot the sum of the mirror and cascode
+  margins is near zero, so a different cascode bias alone is not enough. At low codes the bottom
+  mirror devices (XM23, XM25) sit below the model's vdss by up to 70 mV.
+- The THD of one output current at 150 mV peak is 3.3 to 3.4 % at code 31 and 3.9 to 5.5 % at
+  code 0, well above the cell's 0.4 % budget. The committed second cut gives the same figures
+  (3.3 % and 4.4 % at tt), so it comes from the class-AB pairs in weak and moderate inversion and
+  not from the new sizes. Note that the drive is single-ended on INP, as in the filter.
+- The excess phase at f0 is 4.1 to 5.4 degrees and rises by 0.7 degree from code 0 to code 31 at
+  every corner. It is above 5 degrees at code 31 at tt, ff_cold and ff_hot.
+- The largest code step is 9.6 % at ss_cold and 9.5 % at ff_cold (codes 24 to 25).
+- The supply current at code 31 is 158 uA at tt, and 196 uA at ff_hot.
 - The wells of the source-tied PMOS devices (XM5, XM6, XM10, XM13, XM16, XM18 and the PMOS
   cascodes) add n-well to substrate capacitance on internal nodes, which the schematic does not
   contain.
+- The NMOS bias node now carries about 0.3 pF more gate area than before. Its start-up current
+  doubled with it, but the wake time at code 0 at ss_cold must be checked in the whole filter.
 
 Design failures
 ---------------
@@ -323,3 +332,16 @@ Design failures
 - With a simple 1:1 mirror and 0.55 (I+P) in the pairs, Gm was 24 and 119 uS at the end codes
   and the span fell below 5, because the pairs reached strong inversion at code 31. The 4/3
   output ratio brought Gm to 31 and 170 uS.
+- The second cut had 9.2 % Gm spread at code 0 and negative saturation margins at code 31 with
+  +-190 mV input (input cascodes XM24 and XM20, -34 mV at tt and -174 mV at ff_hot). A linear
+  estimate, from a 1 mV gate offset on each device weighted by the kit's Vth mismatch, matched the
+  samples (8.4 %) and showed the cause. The NMOS bias diode XM8 (10.7 um^2) and its PMOS copy
+  XM7 set both column currents and gave 4.4 % and 2.0 %, and the 0.5 um bottom mirrors gave
+  3.7 % and 3.2 %. The fix was an NMOS bias branch at 0.3 (I+P) with XM8 at 32/1.5, sinks at
+  48/1.5, bottom mirror devices at 0.625 um, wider cascodes and cascode bias diodes of 0.5/6 and
+  1/2.5. The spread fell to 6.8 % and the margin at tt to 48 mV at a cost of about 0.6 degree of
+  lag and 7 uA of supply. Bottom mirrors at 1 um gave 5.5 % but 6.3 degrees of lag. A stacked
+  cascode bias (a diode replica of the mirror under a wide diode) and a triode-device bias were
+  both tried and gave worse margins than the single diode.
+- A feed-forward capacitor from each up-shifted node to its down-shifted node gave no phase lead,
+  because the column between them has a gain of 0.84 and the capacitor mostly loads the follower.
