@@ -3,8 +3,9 @@
 .subckt argo_gm VDD VSS INP INN IOP ION IBT IBF PDB
 
 * bias diode, IBT and IBF summed
-* 100/1 holds the overdrive near 0.1 V at 30.3 uA so the follower sources keep their headroom
-XM1 IBT IBT VDD VDD sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* 90/1 holds the overdrive near 0.1 V at 30.3 uA, and every copy below runs at 1.11
+* times its nominal share of I+P to raise Gm for the tuning range
+XM1 IBT IBT VDD VDD sg13_hv_pmos w=90u l=1u ng=9 as=19.8p ad=17.1p ps=112.0u pd=93.42u
 * always-on pass device, since two pins cannot share one net directly
 XM2 IBF VSS IBT VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
