@@ -14,7 +14,7 @@ XMND NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 * The RC removes the diode and DAC noise above about 1.6 MHz before the sink copies it 13 times. A larger
 * capacitor lowers the noise but slows the wake, because the 5 uA branch must charge it from VSS.
 XRF NBIAS NGATE VSS rhigh w=0.5u l=15.4u b=0
-XCF NGATE VSS cap_cmim w=36u l=36u
+XCF NGATE VSS cap_cmim w=25.5u l=25.5u
 
 * follower sink, 65 uA
 XMS1 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit equal to XMND

@@ -1,7 +1,7 @@
 * argo_ctrl control decoder
 
 .subckt argo_ctrl VDD VSS PD T0 T1 T2 T3 T4 PDI PDB R0 R1 R2 R3 R0B R1B R2B R3B
-+ L0 L1 L2 L0B L1B L2B
++ L0 L1 L2 L0B L1B L2B PDH PDHB
 
 * Input inverters
 * minimum-size gates, the pins see only a gate through their source resistance
@@ -78,5 +78,33 @@ XPD2N PDB pd_p VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u
 XPD2P PDB pd_p VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XPD3N PDI PDB VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XPD3P PDI PDB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* Hold release delay
+* 2 x 150 um of rhigh (0.82 Mohm) into 1 pF releases the filter nodes 0.73 us after PD falls at tt,
+* 1.17 us at ss_cold and 0.44 us at ff_hot, after the buffer and reference have woken. The 2u NMOS
+* empties the capacitor in a few ns when PD rises.
+XRD1 pd_n dly_m VSS rhigh w=0.5u l=150u b=0
+XRD2 dly_m dly VSS rhigh w=0.5u l=150u b=0
+XCD dly VSS cap_cmim w=26u l=26u
+XDRS dly pd_p VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Release detector
+* 10 um long devices limit the crossing current while the slow ramp passes the threshold. The
+* 1u/1u feedback PMOS then pulls the ramp to VDD in about 70 ns, and XDRS overrides it at PD entry.
+XIN1 rel_n dly VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIP1 rel_n dly VDD VDD sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFB dly rel_n VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRLN rel rel_n VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRLP rel rel_n VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Hold drivers, PDH = not (PDB and rel)
+* NAND2 with 2u devices, so PDH rises one gate after PDB falls. The load is three small
+* transmission gates.
+XHNA PDH PDB hld_x VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XHNB hld_x rel VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XHPA PDH PDB VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XHPB PDH rel VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XHBN PDHB PDH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHBP PDHB PDH VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends argo_ctrl

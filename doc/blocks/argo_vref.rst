@@ -3,7 +3,7 @@ argo_vref and argo_hold
 
 The mid-rail reference is an rhigh divider with a large tap capacitor, buffered by a
 five-transistor OTA follower. The divider stays on in power-down, and argo_hold then ties the
-filter nodes A, B and C and the VCM line to the divider tap through transmission gates. Every
+VCM line to the divider tap and the filter nodes A, B and C to VCM through transmission gates. Every
 figure on this page is from schematic simulation with the PDK's ngspice models.
 
 Ports
@@ -29,8 +29,11 @@ Ports
    * - A, B, C
      - filter nodes held by argo_hold
    * - PD
-     - argo_hold clamp control, high in power-down (PDI of argo_ctrl). PD and PDB must be
+     - argo_hold VCM clamp control, high in power-down (PDI of argo_ctrl). PD and PDB must be
        complementary.
+   * - PDH, PDHB
+     - argo_hold clamp control for A, B and C (PDH and PDHB of argo_ctrl). PDH rises with PD and
+       falls a delay after PD falls. PDH and PDHB must be complementary.
 
 Divider and tap
 ---------------
@@ -67,18 +70,27 @@ its gate on VMID and its channel on IBR. IBR moves from about VDD - 1.2 V to VDD
 so the channel of XMD forms when the pair's collapses and vanishes when the pair's forms.
 
 At PD entry, the pair's release charge and the VCM line both land on VMID, because argo_hold
-closes at the same time. At wake the hold opens and only the input device XM1 draws charge from
-VMID.
+closes at the same time. At wake the VCM switch opens with PD and only the input device XM1 draws
+charge from VMID. A, B and C stay tied to VCM until PDH falls, so the follower also takes the charge
+that the waking buffer and gm cells pull from the filter nodes.
 
 argo_hold
 ---------
 
-Each of the four clamps is a transmission gate of a 1 um / 0.5 um NMOS (gate PD) and a
-1 um / 0.5 um PMOS (gate PDB, n-well on VDD). A transmission gate was chosen over a single NMOS
-because near mid-rail at 2.7 V a single NMOS has little overdrive left after its body effect, and
-because the equal NMOS and PMOS areas inject opposite channel and overlap charge when PD falls.
-The on-resistance is 4.5 kohm at typical and 5.4 kohm at ss_cold, so a 5 pF node follows VMID
-with a time constant below 30 ns. The VMID steps in the table below include the hold opening.
+Each of the four clamps is a transmission gate of a 1 um / 0.5 um NMOS and a 1 um / 0.5 um PMOS
+(n-well on VDD). The VCM clamp ties VCM to VMID on PD and PDB. The clamps of A, B and C tie each
+node to VCM on PDH and PDHB, so in power-down the nodes reach VMID through two gates in series. A
+transmission gate was chosen over a single NMOS because near mid-rail at 2.7 V a single NMOS has
+little overdrive left after its body effect, and because the equal NMOS and PMOS areas inject
+opposite channel and overlap charge when the gate opens. The on-resistance is 4.5 kohm at typical
+and 5.4 kohm at ss_cold, so the held nodes and VCM follow VMID with a time constant of about
+70 ns.
+
+The A, B and C clamps open 0.44 to 1.17 us after the VCM clamp (see argo_ctrl). Their release
+charge lands on VCM, which the follower drives, and not on VMID. The VMID steps in the table below
+were taken with all four clamps on PD and PDB, before the hold was sequenced. With the sequenced
+hold, the wake bench at ss_cold gives 8.50 mV at PD entry after a 100 mV tone and 1.04 mV at wake
+(``signoff sim signoff/argo.toml wake --corner ss_cold``, schematic).
 
 Results
 -------
