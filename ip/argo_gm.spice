@@ -71,15 +71,17 @@ XM32 ION casc_p ion_p ion_p sg13_hv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps
 XM33 ion_n bottom_a VSS VSS sg13_hv_nmos w=14u l=0.625u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
 XM34 ION casc_n ion_n VSS sg13_hv_nmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
 
-* nmos cascode bias, 0.04 (I+P)
-* 0.5/6 sets the split of vds between the bottom mirror devices and their cascodes at code 31
-XM35 casc_n IBT VDD VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM36 casc_n casc_n VSS VSS sg13_hv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nmos cascode bias, 0.13 (I+P)
+* Three times the current the bias needs, so the cascode gates recharge within about 0.5 us
+* after power-down. 1.5/6 sets the split of vds between the bottom mirrors and their cascodes.
+XM35 casc_n IBT VDD VDD sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM36 casc_n casc_n VSS VSS sg13_hv_nmos w=1.5u l=6u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* pmos cascode bias, 0.056 (I+P)
-* 1/2.5 is a compromise between the mirror devices at ss_cold and the input cascodes at tt
-XM37 casc_p bias_n VSS VSS sg13_hv_nmos w=6u l=1.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM38 casc_p casc_p VDD VDD sg13_hv_pmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pmos cascode bias, 0.19 (I+P)
+* Three times the current for the same wake reason. 3/2.5 is a compromise between the mirror
+* devices at ss_cold and the input cascodes at tt.
+XM37 casc_p bias_n VSS VSS sg13_hv_nmos w=18u l=1.5u as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XM38 casc_p casc_p VDD VDD sg13_hv_pmos w=3u l=2.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * local power-down inverter, minimum size
 XM39 power_down PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
