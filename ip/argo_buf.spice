@@ -54,7 +54,7 @@ XCC XG VDD cap_cmim w=36.5u l=36.5u
 * 0.1 uA through the level shift, so it is pulled to VSS by a local inverter of PDB.
 XMNP PDL PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XMNN PDL PDB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
-XMPG NGATE PDL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharges the 2 pF filter in tens of ns
+XMPG NGATE PDL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharges the 1 pF filter in tens of ns
 XMPX XG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; turns the shunt off, OUT then rises to VDD through XMI
 
 .ends argo_buf

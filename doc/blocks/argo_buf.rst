@@ -32,7 +32,7 @@ Design
 ------
 
 The IBB diode (4 um / 2 um) feeds a 5 uA copy into an NMOS diode (2 um / 4 um). Its gate is
-filtered by 50 kohm of rhigh and a 2 pF cap_cmim before 13 equal NMOS units copy it into the
+filtered by 50 kohm of rhigh and a 1 pF cap_cmim before 13 equal NMOS units copy it into the
 65 uA sink at X. Without the filter, the diode noise copied 13 times would dominate the output
 noise.
 
@@ -191,41 +191,14 @@ it against a saturation voltage of 0.18 V.
 Open points
 -----------
 
+The sink-gate filter capacitor was halved to 1 pF for the whole filter's start-up after the
+figures on this page were taken with 2 pF. The block benches have not been rerun since, so
+the noise and wake figures here are those of the 2 pF version.
+
 THD is 0.24 % at ss_cold against a budget of 0.2 %, and the output noise is 33.5 uV at tt and
 up to 37.7 uV at 85 C against a budget of 30 uV. Both improve with more current in XMI, and the
-noise also with a sink at higher overdrive. The wake of the sink (1.5 us at ss_cold) is set
-by the 5 uA branch charging the 2 pF filter from VSS. A 10 uA branch would halve it for 5 uA
+noise also with a sink at higher overdrive. The wake of the sink (1.5 us at ss_cold with 2 pF) is set
+by the 5 uA branch charging the filter from VSS. A 10 uA branch would halve it for 5 uA
 more supply.
 
-Design failures
----------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Gain of 0.83 at 10 MHz at tt in the first cut, with XG tied to X.
-     - With both gate-source drops near 0.8 V, XMI had only 0.18 V across it at tt and none at
-       3.3 V.
-     - rhigh level shift of about 0.95 V between X and XG, bypassed by 1 pF.
-   * - Phase margin of -10 degrees at tt with no compensation.
-     - The loop crossed near 270 MHz, above the OUT pole set by the XMI gm and 1 pF.
-     - Capacitor from XG to VDD.
-   * - THD of 2.2 % at 10 MHz with a 1.5 pF Miller capacitor from X to OUT.
-     - The Miller current (about 18 uA peak) flows through XMI and modulates its gate-source
-       voltage.
-     - Compensation moved to XG. XMI widened to 160 um and its current raised to 60 uA, which
-       brought THD to 0.14 % at tt.
-   * - 0.12 uA in power-down at tt.
-     - Once its bias stopped, the filtered sink gate decayed only slowly, and 13 sink units kept
-       conducting through the level shift.
-     - Local inverter of PDB and an NMOS that pulls the sink gate to VSS. 55 pA at ff_hot.
-   * - Wake of the supply current took 2.0 us at tt with a 3.9 pF filter capacitor.
-     - The 5 uA diode branch must charge the filter from VSS before the sink conducts.
-     - Filter capacitor halved to 2 pF. 1.06 us at tt, at the cost of 2 uV of noise.
-   * - Phase margins from a first bench copy were 20 degrees too high.
-     - The open copy shared its AC input source with the closed instance.
-     - Separate input sources. The committed snippet has a single instance.
+Design failures met on this block are listed in doc/failures.rst.

@@ -172,23 +172,4 @@ current settles to 5 % in 0.71 us at tt and 0.99 us at ss_cold.
 Note that the PD-entry step on VMID (8.5 mV at ss_cold after a 100 mV tone) is the charge of A, B,
 C and VCM landing on the divider tap, and it is larger than the 2 mV allowed for the OTA release.
 
-Design failures
----------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - The supply current rose by 70 uA at tt during the hold with a six-transistor Schmitt
-       trigger as the release detector.
-     - The feedback NMOS of the Schmitt trigger conducts against the input stack for as long as
-       the slow ramp sits between the thresholds.
-     - Long-channel inverter as detector, with a PMOS fed back from its output that pulls the
-       ramp to VDD once it has switched.
-   * - With a 0.5 us release at tt, the nodes still moved by 50 to 100 mV after the release.
-     - The OTA follower needs about 0.5 us to pull VCM back after the buffer's kick, and the gm
-       cells kept drawing output current while their cascode bias lines charged.
-     - Release delay raised to 0.73 us at tt and 1.17 us at ss_cold.
+Design failures met on this block are listed in doc/failures.rst.

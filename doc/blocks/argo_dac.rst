@@ -288,43 +288,4 @@ The outside reference is an ideal PTAT current into a PMOS mirror (8u/4u), so
 the IREF pin has a real compliance. Code and PD pins are driven at 3.3 V through
 1 kohm, and PDB and PDI carry 3 pF each.
 
-Design failures
----------------
-
-- The outputs rose 0.7 % from 1.5 V to 3.0 V and the law read 0.4 to 0.7 % high.
-  The 15 kohm cascode resistor left the bottom drains at about 0.22 V, at the
-  edge of saturation. The resistor became 30 kohm (0.35 V).
-- Every output rose 1.03 % from 1.5 V to 3.3 V at ff_cold, even on the fixed
-  outputs. The cause was impact ionization in the cascodes (the rise grew
-  steeply above 2.5 V and did not change with cascode length). A shield NMOS
-  with its gate on PDB now sits on each pin, and the rise is 0.14 %.
-- IBL read 18 % high at code 0 when its legs were single devices of a tenth of
-  the width (0.3u to 0.45u), and single devices of twice the length missed by up
-  to 10 %. Stacks of series devices replaced them, with widths trimmed in
-  simulation. IBL stays within 3.5 % at every corner.
-- Range 2 read 0.36 % high with 11 fingers of 1.015u. Current per micron
-  depends on finger width in the model, so widening the fingers did not track
-  the drawn width. The leg became 10 fingers of 1.11u, measured against the
-  others.
-- Wake-up at code 0 took 1.6 us to 1 % at ss_cold. The PMOS cascode bias was
-  pulled to VDD in power-down and recharged from 0.5 uA, and the base diode's
-  gate (about 1.7 pF) charged from 1 uA. The pull-up was removed, the bias doubled
-  to 1 uA, the base side shrunk to 2.2u/2u units, the fold to 2u/1u fingers and
-  the cascodes to L = 1u. Wake is now 0.67 us, and the cost is the pair mismatch
-  given above.
-- The first testbench crashed ngspice 45 with a double free after
-  ``destroy all`` inside the code loop. The loop now keeps every plot, and
-  every result vector is declared before the first analysis so that it stays in
-  the constants plot. A parameter named ``ln`` failed too, because it is a
-  function name in ngspice expressions.
-- IBT2/IBT1 read 0.8 to 1.2 % high at tt and up to 2.1 % high at ss_cold when
-  every IBT2 finger was 0.78 of its IBT1 partner's width. A narrow finger
-  carries more current per micron, and the excess grows with the inversion
-  level, so no single trim held every range. The base leg and the 4-unit step
-  now use fingers near the unit width (5 x 2.055u and 3 x 2.335u), and the worst
-  ratio error is 0.55 %.
-- With the 16u IBT1 shield on both pins, IBT2 reached 1 % on wake 0.10 to
-  0.17 ns after IBT1, because its shield source node ran at 0.78 of the current
-  density. The IBT2 shield now has 3 of the 4 fingers, and the gap is 0.02 to
-  0.08 ns. The rest comes from the trimmed fingers' own settling and is below
-  0.02 % of the wake time.
+Design failures met on this block are listed in doc/failures.rst.

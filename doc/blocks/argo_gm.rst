@@ -290,58 +290,4 @@ Open points
 - The NMOS bias node now carries about 0.3 pF more gate area than before. Its start-up current
   doubled with it, but the wake time at code 0 at ss_cold must be checked in the whole filter.
 
-Design failures
----------------
-
-- A plain NMOS source follower as the down-shift left the translinear loop unbalanced. The pair
-  NMOS has its source near mid-rail and the follower NMOS near 0.5 V, so their thresholds differ
-  by 0.15 to 0.2 V. The pair current fell from 0.27 (I+P) at code 31 to 0.15 (I+P) at code 0 at
-  tt, and from 0.20 to 0.065 at ss_cold, which distorts the tuning law. The fix is the column,
-  whose NMOS sits at the same level as the pair NMOS.
-- The first sizing had no headroom window at ss_cold, code 31. The column sink kept 7 mV and the
-  follower source 17 mV of margin. The fix was wider sources and sinks for a lower vdsat, a pair
-  at lower overdrive, and a follower size that centres the window.
-- The first netlist left the IBT pin unconnected from the bias diode, which the testbench showed
-  as V(IBT) = -1 V and a supply current that did not follow the code. The diode node is now IBT.
-- With large devices (L up to 2 um) and a PMOS-to-NMOS copy path in each output, Gm lagged
-  31 degrees at 10 MHz at code 31. The fix was shorter devices and NMOS loads at the bottom of
-  the pairs, which fit the headroom with the kit's thresholds and leave one mirror per output
-  path. The lag is now 8.5 degrees.
-- Shrinking the devices raised the Gm spread at code 0 to 7.2 %. Group runs with mismatch on one
-  group at a time showed the bias mirrors and the bottom mirrors in weak inversion as the cause.
-  The fix was an NMOS bias chain at 0.3 (I+P) with 60 um^2 devices and longer bottom loads, which
-  brought the spread to 4.8 %.
-- NMOS outputs at L = 0.75 um gave 0.53 uS of output conductance at code 0. L = 1 um brought it
-  to 0.38 uS.
-- The power-down figure first read 30 uA, because the testbench sinks kept pulling the bias pins
-  while the cell was off. The testbench now stops them, as the DAC does.
-- In the whole filter Q came out at 1.51 (code 0) and 1.58 (code 31) with a BP peak gain of
-  +3.6 dB. The cause was the excess phase of the cell, 9.4 degrees at f0 at code 0. The internal
-  nodes ran at 0.2 to 0.3 (I+P) and drove large gates in weak inversion, so their poles sat near
-  10 to 40 MHz. The fix was an output ratio of 4/3 instead of 1.9 with the pair current raised
-  to 0.55 (I+P), columns at 0.45 and followers at 0.3 (I+P), and 0.5 um devices on the signal
-  path. The lag at f0 fell to 3.5 to 4.7 degrees, which is still above 3 degrees.
-- In the same run node C (LP) sat 730 mV below VCM at code 0. The PMOS and NMOS output copies of
-  each pair current saw different vds against their diodes, which gave about 9 % of systematic
-  offset, more than the 0.25 uA tail of argo_leak can absorb. The fix was low-voltage cascode
-  mirrors with equal vds on the input and output sides, which brought the offset below 1.2 %.
-- The first cascode bias used diodes of only two to three times the cascode current density,
-  which left the mirror devices with 3 to 90 mV of vds and 27 % of output offset. Much longer
-  bias diodes fixed the offset, but the PMOS one at 0.5/5 starved the input cascodes at code 31
-  at ss_cold (-118 mV), so it is now 1/3.
-- With a simple 1:1 mirror and 0.55 (I+P) in the pairs, Gm was 24 and 119 uS at the end codes
-  and the span fell below 5, because the pairs reached strong inversion at code 31. The 4/3
-  output ratio brought Gm to 31 and 170 uS.
-- The second cut had 9.2 % Gm spread at code 0 and negative saturation margins at code 31 with
-  +-190 mV input (input cascodes XM24 and XM20, -34 mV at tt and -174 mV at ff_hot). A linear
-  estimate, from a 1 mV gate offset on each device weighted by the kit's Vth mismatch, matched the
-  samples (8.4 %) and showed the cause. The NMOS bias diode XM8 (10.7 um^2) and its PMOS copy
-  XM7 set both column currents and gave 4.4 % and 2.0 %, and the 0.5 um bottom mirrors gave
-  3.7 % and 3.2 %. The fix was an NMOS bias branch at 0.3 (I+P) with XM8 at 32/1.5, sinks at
-  48/1.5, bottom mirror devices at 0.625 um, wider cascodes and cascode bias diodes of 0.5/6 and
-  1/2.5. The spread fell to 6.8 % and the margin at tt to 48 mV at a cost of about 0.6 degree of
-  lag and 7 uA of supply. Bottom mirrors at 1 um gave 5.5 % but 6.3 degrees of lag. A stacked
-  cascode bias (a diode replica of the mirror under a wide diode) and a triode-device bias were
-  both tried and gave worse margins than the single diode.
-- A feed-forward capacitor from each up-shifted node to its down-shifted node gave no phase lead,
-  because the column between them has a gain of 0.84 and the capacitor mostly loads the follower.
+Design failures met on this block are listed in doc/failures.rst.

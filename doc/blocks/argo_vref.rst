@@ -212,22 +212,4 @@ value at 1 ms (schematic).
 You must keep PD high for at least 360 us after VDD is valid. Releasing PD earlier starts the
 filter from a VMID that is still moving.
 
-Design failures
----------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - VMID fell by 2.4 mV at PD entry at tt, above the 2 mV allowed for the OTA release.
-     - Both pair devices leave strong inversion at once. XM1 discharges onto VMID and XM2 onto
-       VCM, which the hold ties to VMID at the same moment.
-     - XMD (2 um / 2 um) on VMID, whose channel follows IBR in the opposite sense. Entry step
-       -1.7 mV and wake step -0.1 mV at tt.
-   * - The first pair (8 um / 2 um) gave 31 kohm of VCM output resistance at low frequency and a
-       loop crossing at 0.8 MHz.
-     - The pair ran at a gm/ID near 6 with 5 uA each.
-     - Pair changed to 16 um / 1 um at the same area, so the gate charge on VMID stays the same.
+Design failures met on this block are listed in doc/failures.rst.
