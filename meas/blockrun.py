@@ -1,12 +1,15 @@
 """Run a block bench at named corners, outside sign-off"""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 from meas.corners import ROOT, SPICEINIT, header
 from meas.errors import MeasError
+
+FIGURE = re.compile(r"^[A-Za-z_][\w.]*\s*=\s*[-+0-9.eE]+(\s|$)")
 
 
 def prepare(deck, corner, seed=None):
@@ -51,7 +54,7 @@ def main(argv):
         for corner in args.corners:
             _, log = simulate(args.deck, corner)
             for line in log.splitlines():
-                if " = " in line and not line.startswith((" ", "*")):
+                if FIGURE.match(line):
                     print(f"{corner}: {line.strip()}", flush=True)
     except MeasError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -191,9 +191,9 @@ it against a saturation voltage of 0.18 V.
 Open points
 -----------
 
-The sink-gate filter capacitor was halved to 1 pF for the whole filter's start-up after the
-figures on this page were taken with 2 pF. The block benches have not been rerun since, so
-the noise and wake figures here are those of the 2 pF version.
+The sink-gate filter capacitor was halved to 1 pF for the whole filter's start-up. The small-signal
+table above was rerun with 1 pF (``make buf-ac``) and did not move. The THD, noise and wake
+figures on this page come from runs with 2 pF and have not been rerun.
 
 THD is 0.24 % at ss_cold against a budget of 0.2 %, and the output noise is 33.5 uV at tt and
 up to 37.7 uV at 85 C against a budget of 30 uV. Both improve with more current in XMI, and the

@@ -77,10 +77,11 @@ NMOS bias                       XM7, XM8      0.3 (I+P)
 columns                         XM9 to XM14   0.45 (I+P) each
 floating pairs at zero input    XM15 to XM26  0.55 (I+P) each
 outputs at zero input           XM27 to XM34  0.73 (I+P) each
-cascode bias                    XM35 to XM38  0.04 and 0.056 (I+P)
+cascode bias                    XM35 to XM38  0.13 and 0.19 (I+P)
 ==============================  ============  ====================
 
-The supply current is about 5.2 (I+P), which is 158 uA at code 31 at tt.
+The shares are those of a 100 um diode. The diode is 90 um wide, so every copy runs 1.11 times
+its share, and the supply current is 179 uA at code 31 at tt.
 
 Sizes
 -----
@@ -88,7 +89,7 @@ Sizes
 ========  ==========  ==============  ===  ==========================================
 Device    Type        W/L (um)        ng   Role
 ========  ==========  ==============  ===  ==========================================
-XM1       pmos        100/1           10   bias diode
+XM1       pmos        90/1            9    bias diode
 XM2       pmos        2/0.5           1    IBF pass device
 XM3, 4    pmos        30/1            4    follower sources
 XM5, 6    pmos        5/0.5           1    up-shift followers
@@ -107,10 +108,10 @@ XM27, 31  pmos        14/0.5          4    output sources
 XM28, 32  pmos        21/0.5          4    output source cascodes
 XM29, 33  nmos        14/0.625        4    output sinks
 XM30, 34  nmos        16.8/0.5        4    output sink cascodes
-XM35      pmos        4/1             1    casc_n bias source
-XM36      nmos        0.5/6           1    casc_n diode
-XM37      nmos        6/1.5           1    casc_p bias sink
-XM38      pmos        1/2.5           1    casc_p diode
+XM35      pmos        12/1            1    casc_n bias source
+XM36      nmos        1.5/6           1    casc_n diode
+XM37      nmos        18/1.5          1    casc_p bias sink
+XM38      pmos        3/2.5           1    casc_p diode
 XM39      pmos        1/0.5           1    power-down inverter
 XM40      nmos        0.5/0.5         1    power-down inverter
 XM41-44   pmos        1/0.5           1    power-down switches to VDD
@@ -171,73 +172,53 @@ Results
 -------
 
 All figures below are schematic, from ``make gm-sweep`` (``benches/blocks/gm_sweep.sp`` at each
-corner and ten mismatch seeds at tt) and from the ``gm_ac`` run above, both with the netlist of the
-third cut.
+corner, then 10 mismatch seeds at tt) and from
+``.venv/bin/python -m meas.blockrun benches/blocks/gm_ac.sp tt ss_hot ss_cold ff_cold ff_hot``,
+both run on the cell as committed with the 90 um bias diode and the tripled cascode bias. The
+bench feeds IBT and IBF with the DAC's law and pedestal, scaled by T/300.15 K.
 
-Gm over the code at tt (3.0 V, 27 C), with the least margin over INP = VCM +-190 mV:
+Gm, gm/ID of the pair NMOS and PMOS, and the least saturation margin over INP = VCM +-190 mV
+(device named), at the codes that start a range and at code 31:
 
-=====  ========  =======  ========  ========  =========  ================
-Code   I+P (uA)  Gm (uS)  gm/ID n   gm/ID p   Supply     Margin
-=====  ========  =======  ========  ========  =========  ================
-0      2.50      31.7     24.8      18.9      13.2 uA    -49 mV (XM23)
-8      3.86      44.2     22.7      17.1      20.3 uA    -27 mV (XM23)
-16     7.07      68.3     19.3      14.4      37.1 uA    12 mV (XM23)
-24     14.64     110.9    15.3      11.3      76.7 uA    62 mV (XM19)
-31     30.29     173.2    11.7      8.6       157.9 uA   48 mV (XM20)
-=====  ========  =======  ========  ========  =========  ================
-
-Excess phase of IOP at f0 (lag in degrees), output offset and THD:
-
-========================  =====  ======  =======  =======  ======
-Figure                    tt     ss_hot  ss_cold  ff_cold  ff_hot
-========================  =====  ======  =======  =======  ======
-lag at f0, code 0         4.46   4.48    4.14     4.44     4.70
-lag at f0, code 8         4.59   4.58    4.28     4.60     4.82
-lag at f0, code 16        4.77   4.72    4.48     4.81     4.98
-lag at f0, code 24        4.96   4.86    4.69     5.03     5.17
-lag at f0, code 31        5.10   4.91    4.84     5.20     5.37
-ION lag at f0, code 0     4.34   4.37    4.03     4.32     4.58
-ION lag at f0, code 31    5.01   4.81    4.74     5.09     5.27
-lag at 1.6 MHz, code 0    3.05   3.14    3.31     3.02     2.92
-lag at 2.5 MHz, code 0    4.76   4.90    5.16     4.72     4.56
-lag at 13 MHz, code 31    5.18   5.33    5.60     5.22     5.06
-offset code 0 (%)         -0.96  -0.96   -0.81    -1.01    -1.07
-offset code 31 (%)        -0.35  -0.22   -0.33    -0.56    -0.35
-THD code 31, 10 MHz (%)   3.33   3.42    3.28     3.30     3.32
-THD code 0, 2.5 MHz (%)   4.47   3.89    5.50     5.50     3.99
-========================  =====  ======  =======  =======  ======
-
-IOP and ION carry the same offset, and their Gm magnitudes agree within 0.01 %.
+====  =====================================  =====================================
+Code  ss_cold (2.7 V, -40 C)                 ff_cold (3.3 V, -40 C)
+====  =====================================  =====================================
+0     29.4 uS, 31.3 / 23.8, -49 mV (XM23)    34.6 uS, 31.7 / 23.8, -31 mV (XM23)
+8     41.1 uS, 28.5 / 21.4, -28 mV (XM23)    48.0 uS, 28.8 / 21.3, -12 mV (XM23)
+16    63.6 uS, 24.2 / 17.8, 5 mV (XM19)      73.9 uS, 24.3 / 17.8, 18 mV (XM19)
+24    103.3 uS, 19.0 / 13.8, 44 mV (XM19)    119.3 uS, 19.1 / 13.8, 54 mV (XM19)
+31    161.5 uS, 14.4 / 10.4, 48 mV (XM11)    186.5 uS, 14.5 / 10.5, 92 mV (XM20)
+====  =====================================  =====================================
 
 Corner summary:
 
-==============================  ======  ======  =======  =======  ======
-Figure                          tt      ss_hot  ss_cold  ff_cold  ff_hot
-==============================  ======  ======  =======  =======  ======
-Gm code 0 (uS)                  31.7    30.9    27.1     31.8     34.9
-Gm code 31 (uS)                 173.2   161.8   151.8    175.1    186.5
-span                            5.47    5.24    5.61     5.51     5.35
-largest code step, 24-25 (%)    9.4     9.1     9.6      9.5      9.3
-least margin, code 31 (mV)      48      -17     57       85       -120
-device at that margin           XM20    XM20    XM11     XM19     XM20
-supply code 31 (uA)             157.9   185.9   115.8    123.8    195.8
-phase at 10 MHz, code 0 (deg)   -18.8   -19.3   -20.4    -18.6    -18.0
-phase at 10 MHz, code 31 (deg)  -4.0    -4.1    -4.3     -4.0     -3.9
-INP capacitance, code 0 (fF)    0.96    0.93    0.93     0.99     0.99
-INP capacitance, code 31 (fF)   0.88    0.87    0.86     0.91     0.92
-IOP conductance, code 0 (uS)    0.019   0.027   0.015    0.013    0.022
-IOP conductance, code 31 (uS)   0.102   0.104   0.091    0.099    0.109
-IOP capacitance, code 0 (fF)    12.1    12.2    12.2     12.1     12.1
-IOP capacitance, code 31 (fF)   11.6    11.8    11.6     11.5     11.8
-power-down supply (nA)          0.01    0.08    0.00     0.09     1.11
-==============================  ======  ======  =======  =======  ======
+===============================  ======  ======  =======  =======  ======
+Figure                           tt      ss_hot  ss_cold  ff_cold  ff_hot
+===============================  ======  ======  =======  =======  ======
+Gm code 0 (uS)                   34.4    33.5    29.4     34.6     37.8
+Gm code 31 (uS)                  184.2   171.0   161.5    186.5    198.2
+span                             5.35    5.10    5.49     5.40     5.24
+largest step, codes 24-25 (%)    9.27    8.91    9.49     9.39     9.20
+least margin, any code (mV)      -50     -67     -49      -31      -137
+lag at f0, code 0 (deg)          4.50    4.51    4.18     4.49     4.74
+lag at f0, code 16 (deg)         4.80    4.75    4.52     4.85     5.02
+lag at f0, code 31 (deg)         5.12    4.91    4.85     5.22     5.43
+output offset, code 0 (%)        -0.99   -0.91   -0.85    -1.08    -1.08
+output offset, code 31 (%)       -0.34   -0.21   -0.32    -0.55    -0.33
+supply, code 31 (uA)             179     210     131      140      222
+THD of IOP, code 31, 10 MHz (%)  3.35    3.47    3.30     3.33     3.30
+THD of IOP, code 0, 2.5 MHz (%)  4.34    3.81    5.26     5.29     3.92
+===============================  ======  ======  =======  =======  ======
+
+The lag is taken at f0 = Gm/(2 pi x 2.15 pF). The THD is that of the IOP current with 150 mV
+peak on INP and both outputs held at VCM, so it has no loop around it. In the whole filter the
+thd bench gives 0.61 to 0.85 % at the 10 MHz code (signoff run, schematic). The negative margins
+at codes 0 to 8 belong to the bottom mirror inputs in weak inversion, where the model's vdss
+is about 4 kT/q and the devices still carry their current, and at the hot corners to the top
+input cascodes at codes above 24.
 
 Ten mismatch samples at code 0 and tt (section mos_tt_mismatch, seeds 1 to 10) give a mean Gm of
-32.1 uS and a standard deviation of 6.8 %, with samples from 28.4 to 34.9 uS. A linear estimate
-from a 1 mV gate offset on each device in turn, weighted by the kit's Vth mismatch (7 mV um for
-NMOS and 4.5 mV um for PMOS), gives 6.4 %. The largest shares are the bottom mirror pair of each
-output (XM25 and XM29, 2.8 and 2.4 %), the NMOS bias diode XM8 (2.0 %), and the pair and column
-NMOS (XM9, XM12, XM15, XM17, 1.7 to 1.9 % each).
+34.8 uS with a sigma of 6.6 % (30.99 to 37.82 uS).
 
 argo_leak
 ---------
@@ -248,31 +229,31 @@ pin through the PMOS diode XM1, and the tail XM2 copies it 1:1. OUT sources
 +Gm_leak (V(INP) - V(INN)), so with INP at VCM and INN tied to OUT it pulls node C to VCM. With
 PDB low XM7 pulls the diode to VDD and the cell draws no current.
 
-The gm_sweep testbench runs it on its own supply at IB = (I+P)/10 with OUT held at VDD/2:
+The gm_sweep testbench runs it on its own supply at IB = (I+P)/10 with OUT held at VDD/2
+(``make gm-sweep``, schematic). The ratio is against gm1's Gm at the same code:
 
-==========  ===============  ======================  ======================
-Corner      Code             Gm_leak (uS)            Gm / Gm_leak
-==========  ===============  ======================  ======================
-tt          0                1.98                    16.3
-tt          31               9.07                    19.0
-ss_cold     0                1.94                    14.5
-ss_cold     31               8.90                    16.9
-ff_hot      31               9.12                    20.6
-==========  ===============  ======================  ======================
+=======  ==================  ==================  ============  =============
+Corner   Gm_leak code 0      Gm_leak code 31     Ratio code 0  Ratio code 31
+=======  ==================  ==================  ============  =============
+tt       1.98 uS             9.07 uS             17.4          20.3
+ss_hot   1.88 uS             8.59 uS             17.8          19.9
+ss_cold  1.94 uS             8.90 uS             15.2          18.2
+ff_cold  2.07 uS             9.47 uS             16.7          19.7
+ff_hot   1.99 uS             9.12 uS             19.0          21.7
+=======  ==================  ==================  ============  =============
 
-The tail keeps 0.22 V of saturation margin at ss_cold with INN at VCM + 190 mV. Its tail current
-(0.25 uA at code 0) is about 18 times the systematic output offset of argo_gm at code 0, so the
-leak is unchanged. Its own offset and the exact ratio are still to be checked in the q bench.
+Its tail current (0.25 uA at code 0) is about 18 times the systematic output offset of argo_gm at
+code 0. In the whole filter the q bench puts LP 37 mV below VCM at tt (signoff run, schematic).
 
 Open points
 -----------
 
-- The Gm spread at code 0 is 6.8 % in ten samples, above the 4 % that the Q limit needs. The
+- The Gm spread at code 0 is 6.6 % in ten samples, above the 4 % that the Q limit needs. The
   remaining shares sit on the signal path, where a larger device costs excess phase at the same
   current. Halving the spread needs about four times the area on every signal device, which at
   the same current would put the lag near 7 degrees, or more current than the supply budget leaves.
 - The input cascodes (XM20, XM24) still lose saturation at code 31 with +-190 mV input at the hot
-  corners (-120 mV at ff_hot, -17 mV at ss_hot). The single-diode cascode bias cannot track the
+  corners (-137 mV at ff_hot, -41 mV at ss_hot). The single-diode cascode bias cannot track the
   threshold of the mirror devices over temperature. At ff_hot the sum of the mirror and cascode
   margins is near zero, so a different cascode bias alone is not enough. At low codes the bottom
   mirror devices (XM23, XM25) sit below the model's vdss by up to 70 mV.
@@ -280,14 +261,16 @@ Open points
   code 0, well above the cell's 0.4 % budget. The committed second cut gives the same figures
   (3.3 % and 4.4 % at tt), so it comes from the class-AB pairs in weak and moderate inversion and
   not from the new sizes. Note that the drive is single-ended on INP, as in the filter.
-- The excess phase at f0 is 4.1 to 5.4 degrees and rises by 0.7 degree from code 0 to code 31 at
-  every corner. It is above 5 degrees at code 31 at tt, ff_cold and ff_hot.
-- The largest code step is 9.6 % at ss_cold and 9.5 % at ff_cold (codes 24 to 25).
-- The supply current at code 31 is 158 uA at tt, and 196 uA at ff_hot.
+- The excess phase at f0 is 4.2 to 5.4 degrees and rises by 0.6 to 0.7 degree from code 0 to
+  code 31 at every corner. The core's feed-forward capacitor trims it for Q.
+- The largest code step is 9.49 % at ss_cold (codes 24 to 25), above the 9.4 % that guarantees
+  a code in every 4.5 % window. The tune bench still meets its rows at every corner.
+- The supply current at code 31 is 179 uA at tt and 222 uA at ff_hot.
 - The wells of the source-tied PMOS devices (XM5, XM6, XM10, XM13, XM16, XM18 and the PMOS
   cascodes) add n-well to substrate capacitance on internal nodes, which the schematic does not
   contain.
-- The NMOS bias node now carries about 0.3 pF more gate area than before. Its start-up current
-  doubled with it, but the wake time at code 0 at ss_cold must be checked in the whole filter.
+- The cascode bias lines are pulled to the rails in power-down and recharge from 0.13 and
+  0.19 (I+P). They still settle only about 0.5 us after PD falls at ss_cold, which is part of
+  the start-up figure of the whole filter.
 
 Design failures met on this block are listed in doc/failures.rst.
