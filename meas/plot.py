@@ -34,6 +34,10 @@ def main(argv):
     axis.semilogy(range(CODES), f0 / 1e6, "o-", markersize=3)
     for centre in (3.0, 10.0):
         axis.axhspan(centre * 0.955, centre * 1.045, color="tab:green", alpha=0.2)
+    ticks = [2, 3, 4, 5, 6, 8, 10, 12, 15]
+    axis.set_yticks(ticks)
+    axis.set_yticklabels([str(tick) for tick in ticks])
+    axis.minorticks_off()
     axis.set_xlabel("tune code")
     axis.set_ylabel("BP centre frequency (MHz)")
     axis.set_title("Tuning curve, schematic, tt")
