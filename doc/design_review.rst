@@ -36,8 +36,8 @@ First review
    * - DR-4
      - serious
      - Node C is an open integrator, so the summed output offsets drive LP to a rail, and the hold dumps C3's charge onto the divider tap at PD entry.
-     - argo_leak from C to VCM at a tenth of the tuned bias, cascoded Gm cell outputs with equal mirror vds, a 10 pF tap capacitor and a 20 us least power-down.
-     - q bench prints LP DC in every mismatch sample, wake bench runs a tone, 20 us of power-down and the wake at ss_cold, both in the sign-off run.
+     - argo_leak from C to VCM at a tenth of the tuned bias, cascoded Gm cell outputs with equal mirror vds, a 12 pF tap capacitor, a 20 us least power-down, and A, B and C held to VCM until a delayed release after PD falls.
+     - q bench prints LP DC in every mismatch sample (37 mV below VCM at tt), wake bench runs a tone, 20 us of power-down and the wake at ss_cold (1.07 us, met), both in the sign-off run.
    * - DR-5
      - serious
      - With IREF opened in power-down, an ideal bench source has no DC path and drives the pin past a rail.
@@ -47,12 +47,12 @@ First review
      - serious
      - The OTA's release charge on a 1.7 to 2 Mohm tap is still mostly there after 2 us.
      - Tap capacitor of 10 pF, OTA power-down state chosen for a small release charge and a compensating PMOS on VMID.
-     - wake bench prints vmid_entry_mv and vmid_wake_mv in the sign-off run.
+     - wake bench prints vmid_entry_mv and vmid_wake_mv in the sign-off run. The entry excursion is about 8 mV, above the 2 mV budget, and the wake row is still met.
    * - DR-7
      - serious
      - In moderate inversion at code 0 the Gm mismatch makes 3 sigma of Q about 9 %.
      - Device areas chosen against the excess phase, pedestal bias at code 0.
-     - 10-sample Gm spread at code 0 (make gm-sweep) and the q bench with 10 samples at every corner in the sign-off run.
+     - 10-sample Gm spread at code 0 (make gm-sweep, 6.6 %) and the q bench with 10 samples at every corner in the sign-off run. q_ends is missed in 4 of 100 samples and is listed in signoff/pending.
    * - DR-8
      - minor
      - The typical curve is not centred between the corner extremes.
@@ -72,12 +72,12 @@ First review
      - minor
      - The OTA follower's noise and separately mirrored outputs raise the noise total to about 195 uV.
      - Budget corrected.
-     - noise bench in the sign-off run. Per-device contributions were read once from a .noise run at tt, not in CI.
+     - noise bench in the sign-off run (missed, 237 to 370 uV, listed in signoff/pending). Contributions were read once from .noise runs at tt outside CI: the Gm cells dominate, the VCM line adds about 35 uV and the buffer about 75 uV.
    * - DR-12
      - minor
      - f0 at code 0 at ss_cold is 1.5 to 1.7 MHz, so filter settling takes about 0.8 us.
      - Wake budget of 1.0 us bias and 0.5 us settling from held nodes.
-     - wake and start benches at ss_cold in the sign-off run.
+     - wake and start benches at ss_cold in the sign-off run. Wake is met (1.07 us), start-up is missed (1.37 us) and listed in signoff/pending.
 
 Second review
 -------------
@@ -100,4 +100,4 @@ Second review
      - serious
      - After supply-on with PD high, the divider (1.7 Mohm) charges about 21 pF with a 36 us time constant, so a PD released after 20 us wakes into a wrong mid-rail.
      - The datasheet sets a least PD-high time after VDD is valid, from the slowest VMID settling, and the supply-on bench wakes after that time.
-     - ramp bench (row wake_supply_on of the project's configuration) at ss_cold in the sign-off run, and vref_ramp at tt and ss_cold (make vref-ramp).
+     - ramp bench (row wake_supply_on of the project's configuration) at ss_cold in the sign-off run, met at 1.41 us with VMID 1.3 mV off at release. vref_ramp (make vref-ramp) gave 354 us from VDD valid to VMID within 5 mV at ss_cold.

@@ -9,10 +9,10 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 bpd pd 0 v=v(vdd)
 vpdb pdb 0 0
 
-* reference, clamps and the held filter nodes
+* reference, clamps and the held filter nodes, with the delayed hold lines tied to PD
 * IBR is left open because the DAC sinks nothing while PD is high.
 xref vdd 0 ibr pdb vmid vcm argo_vref
-xhold vdd 0 vmid a b c vcm pd pdb argo_hold
+xhold vdd 0 vmid a b c vcm pd pdb pd pdb argo_hold
 ca a 0 2p
 cb b 0 2p
 cc c 0 2p

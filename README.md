@@ -1,0 +1,132 @@
+# Argo-bandpass
+
+Argo-bandpass is a tunable continuous-time bandpass hard macro for the receive channel of a
+wearable ultrasound patch, on IHP SG13G2 with sg13_hv MOS devices only. It sits between the
+channel's preamplifier and its ADC, runs from 2.7 to 3.3 V over -40 to 85 C, and its centre
+frequency is set from 3 to 10 MHz by a 5-bit tune code. Between pulse-echo frames it powers down
+and holds its nodes at mid-rail.
+
+The filter is a resistorless Gm-C biquad after the resistorless dual-mode multifunction filter
+(Mongkolwai and Tangsrirat, "Electronically Controllable Resistorless Dual-Mode Multifunction
+Filter", sections II and III). Two class-AB floating-current-source transconductors and three
+cap_cmim capacitors give BP at node B, with HP (node A) and LP (node C) brought out as test taps.
+A current DAC sets the transconductance, so the centre frequency follows the code.
+
+```
+                 C1                gm1 IOP                gm2 IOP
+ VIN ---||------- A (HP) --> gm1 --------> B ------> gm2 --------> C (LP) --- leak to VCM
+                  ^   ^                    |  |                    |
+                  |   +--- gm1 ION --------+  C2     Cff (A to B)  C3
+                  +------- gm2 ION -----------+
+                                           B --> argo_buf (PMOS FVF) --> BP (1 pF ADC)
+
+ IREF --> argo_dac --> tuned and pedestal bias of gm1, gm2, leak, reference and buffer
+ T4..T0, PD --> argo_ctrl --> range and step selects, PD and PDB
+ argo_vref: 6.8 Mohm rhigh divider (VMID, always on) and OTA follower (VCM)
+ argo_hold: ties A, B, C and VCM to VMID in power-down
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/argo.toml`, the sign-off run that `make test`
+ends with, on the schematic netlists with estimated wire loads (nothing is drawn yet). The verdict
+is SIGNOFF OPEN: every row that is missed stands in `signoff/pending` with its reason.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|
+| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 1.39 | 0.49 | 0.25 | 1.21 | 1.55 | met |
+| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 1.17 | 1.54 | 0.56 | 2.00 | 3.76 | met |
+| tune_step, largest adjacent-code step (%) | at most 10 | 9.57 | 9.19 | 9.71 | 9.68 | 9.00 | met |
+| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.91 to 1.16 | 0.92 to 1.12 | 0.86 to 1.18 | 0.89 to 1.23 | 0.95 to 1.17 | missed, 4 of 100 |
+| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.61 | 0.77 | 0.70 | 0.85 | 0.63 | met |
+| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 1.01 | | | | | missed (stretch) |
+| noise_3mhz, 1 to 20 MHz (uV rms) | at most 300 | 286 | 302 | 237 | 262 | 334 | missed |
+| noise_10mhz, 1 to 20 MHz (uV rms) | at most 300 | 320 | 338 | 268 | 293 | 370 | missed |
+| wake, code 0 (us) | at most 2 | | | 1.07 | | | met |
+| power, code 31 (mW) | at most 1.6 | 1.40 | | | | | met |
+| pd_total, power-down current (uA) | at most 2 | | | | | 0.75 | met |
+| pd_divider, divider current (uA) | at most 1 | | | | | 0.74 | met |
+| main_typ, BP gain at f0, code 16 (dB) | -1 to 1 | -0.53 | | | | | met |
+| main_corners, the same at every corner (dB) | -1.5 to 1 | -0.53 | -0.66 | -0.73 | -0.37 | -0.32 | met |
+| stab_ref, OTA follower phase margin (deg) | at least 60 | 89.5 | 89.6 | 89.5 | 89.4 | 89.4 | met |
+| stab_buf, buffer phase margin with 1 pF (deg) | at least 45 | 59.4 | 62.7 | 62.8 | 57.2 | 56.1 | met |
+| startup, supply current within 5 %, code 0 (us) | at most 1 | 0.92 | 0.94 | 1.37 | 1.19 | 0.48 | missed |
+| model_f0, model against transistors (%) | at most 3 | | | | | | not built |
+| wake_supply_on, wake 400 us after supply-on (us) | at most 2 | | | 1.41 | | | met |
+
+The nominal Q (mean of the ten samples) lies between 0.99 and 1.05 at both end codes at every
+corner. The spread at code 0 (sigma 6 to 10 %) comes from the Gm cells' mismatch in moderate
+inversion. The tuning curve and the BP response at typical are in doc/img (from `make main`,
+schematic):
+
+![Tuning curve at tt](doc/img/tune_tt.png)
+
+![BP response at tt](doc/img/response_tt.png)
+
+Far above the band the BP response levels off near -18 dB instead of falling further, because
+the feed-forward capacitor that trims the Gm cells' excess phase couples A to B. The
+specification sets no stopband figure, but you should expect no more than about 18 dB of
+rejection at ten times f0 from this schematic.
+
+## Getting started
+
+You need ngspice, the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` with its compiled OSDI models,
+Python 3.11 with venv, GNU make, and `signoff`. Two commands set everything up on a fresh machine:
+
+```
+make main    # tuning curve and BP response at typical, plots in doc/img
+make test    # measurement tests, then the sign-off of every configuration
+```
+
+Both create the Python environment in `.venv` from `requirements.txt` (numpy, scipy, pytest,
+matplotlib) on first use. CI runs `.ci/run`, which installs what is missing and calls `make test`
+with an empty home folder.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool of this machine, and judges every limit with it:
+`signoff run signoff/argo.toml` runs every bench of the configuration at the five corners (and the
+mismatch samples) and holds each figure to the limits of `signoff/argo.limits.toml`, which is an
+equal copy of the specification's locked file. Only SIGNOFF PASS is signed off. While any item
+stands in `signoff/pending` the verdict is SIGNOFF OPEN, and no release is cut. The project's own
+configuration adds one row, wake_supply_on (see Power-down and supply-on below).
+
+## Pins
+
+| Pin | Use |
+|---|---|
+| VDD, VSS | supply, 2.7 to 3.3 V |
+| VIN | preamplifier output, any DC (C1 blocks it) |
+| BP | buffered BP output near VCM + 0.8 V, for a 1 pF ADC load |
+| HP, LP | unbuffered test taps, at most 50 fF of probe load |
+| IREF | 10 uA at 27 C, proportional to absolute temperature, sourced into the pin |
+| T4..T0 | tune code, static CMOS, changed only in power-down |
+| PD | high for power-down, static CMOS |
+
+## Tuning
+
+The DAC current is I(code) = I0 2.36^r (1 + 0.17 k) with r = T4T3 and k = T2T1T0, from 1.0 to
+28.8 uA at 27 C. Each Gm cell also carries a fixed pedestal of 1.5 uA, so its bias runs from 2.5
+to 30.3 uA and the range-start steps stay under 10 % in f0. The tune bench finds the code nearest
+3 MHz and nearest 10 MHz at each corner, and every code between them is usable.
+
+## Power-down and supply-on
+
+PD must be held high for at least 20 us each time, so that the held nodes and VMID settle
+between frames. After VDD has reached 2.7 V, PD must stay high for at least 400 us, because the
+6.8 Mohm divider charges the tap and the held nodes (about 21 pF) with a time constant near 36 us
+and needs 354 us to reach 5 mV of its final value at ss_cold (block bench vref_ramp, schematic).
+The supply-on bench (ramp) releases PD exactly 400 us after VDD is valid and holds the wake to
+the same 2 us as a frame wake.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit per block, with the top argo_bandpass |
+| benches/ | sign-off benches (plain ngspice decks and command benches) and the channel fixture |
+| benches/blocks/ | block benches, run by make targets outside CI |
+| meas/ | measurements (numpy, scipy) used by the benches |
+| tests/ | tests of the measurements, with their inputs in tests/cases/ |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | block documents, design review, design failures and plots |
