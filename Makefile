@@ -8,7 +8,7 @@ SIGNOFF := signoff
 CONFIGS := signoff/argo.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all main test pytest signoff venv gm-sweep buf-ac dac-law vref-ramp clean
+.PHONY: all main test pytest signoff venv gm-sweep buf-ac dac-law vref-ramp gm-ac crossing-iref clean
 
 all: main
 
@@ -34,10 +34,15 @@ pytest: venv
 
 signoff: venv
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 
 # block benches, results recorded in doc/blocks
 gm-sweep: venv
 	$(BIN)/python -m meas.gm_sweep --corners $(CORNERS)
+
+gm-ac: venv
+	$(BIN)/python -m meas.blockrun benches/blocks/gm_ac.sp $(CORNERS)
 
 buf-ac: venv
 	$(BIN)/python -m meas.blockrun benches/blocks/buf_ac.sp $(CORNERS)
@@ -47,6 +52,10 @@ dac-law: venv
 
 vref-ramp: venv
 	$(BIN)/python -m meas.blockrun benches/blocks/vref_ramp.sp tt ss_cold
+
+# tuning with a constant IREF, the crossing kept on record against the PTAT choice
+crossing-iref: venv
+	$(BIN)/python -m meas.crossing $(CORNERS)
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 * bias generator model: ideal PTAT current into a PMOS mirror
 * The diode branch runs from its own source (Vbg) because it belongs to the channel's
 * generator. The output device runs from Viref, which the power figures count with Vsup.
-Bptat nref 0 i = 10u*(temper+273.15)/300.15
+Bptat nref 0 i = 10u*pow((temper+273.15)/300.15, {iref_ptat})
 XMref nref nref vbg vbg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMiref iref nref viref viref sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -5,7 +5,7 @@ Argo-bandpass supply-on with PD high, then wake
 .include benches/code.inc
 
 * supply and generator ramp in 10 us, PD follows VDD and falls 400 us after VDD is valid
-.param tramp=10u tsu={tramp+400u}
+.param tramp=10u tsu={tramp+400u} iref_ptat=1
 Vsup vdd 0 pwl(0 0 {tramp} {vdd})
 Vbg vbg 0 pwl(0 0 {tramp} {vdd})
 Viref viref 0 pwl(0 0 {tramp} {vdd})

@@ -39,10 +39,13 @@ Whole filter
      - At wake the buffer's output falls from VDD by about 1 V, and its 160 um input device
        kicks node B by 320 mV and LP by 225 mV after the hold has released them. The Gm cells'
        cascode bias recharged from 0.1 uA, and the buffer's sink-gate filter from 5 uA.
-     - Three attempts: the buffer's filter capacitor halved (tt 0.93 us), A, B and C held to
+     - Four attempts: the buffer's filter capacitor halved (tt 0.93 us), A, B and C held to
        VCM until a delayed release 0.73 us (tt) to 1.17 us (ss_cold) after PD falls, so the
-       OTA follower absorbs the kick (ss_cold 1.47 us), and three times the cascode bias
-       current in the Gm cell (ss_cold 1.37 us). The row is still missed at ss_cold.
+       OTA follower absorbs the kick (ss_cold 1.47 us), three times the cascode bias current
+       in the Gm cell (ss_cold 1.37 us), and the buffer's level shift at twice the current
+       through half the resistance, so its shunt gate falls from VDD faster (tt 0.78 us,
+       ss_cold 1.22 us). A shorter release delay made it worse (ss_cold 1.40 us), because the
+       filter still rings after the release. The row is still missed at ss_cold and ff_cold.
    * - Integrated BP noise of 290 uV (3 MHz code) and 327 uV (10 MHz code) at tt.
      - The class-AB cell stacks followers, columns, pairs and cascoded mirrors, each of which
        adds its channel noise at the output. The cell's noise is about 25 times kT/C, where

@@ -16,7 +16,7 @@ XMND NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 XRF NBIAS NGATE VSS rhigh w=0.5u l=15.4u b=0
 XCF NGATE VSS cap_cmim w=25.5u l=25.5u
 
-* follower sink, 65 uA
+* follower sink, 70 uA
 XMS1 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit equal to XMND
 XMS2 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
 XMS3 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
@@ -30,15 +30,16 @@ XMS10 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS11 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
 XMS12 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
 XMS13 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
+XMS14 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; takes the level-shift current
 
 * input device in its own n-well on OUT
 XMI X IN OUT OUT sg13_hv_pmos w=160u l=1u as=54.4p ad=54.4p ps=320.68u pd=320.68u  ; 60 uA at gm/ID of 10, gm 0.65 mS for noise and HD2
 
-* gate level shift, 5 uA through 190 kohm
+* gate level shift, 10 uA through 95 kohm
 * The shift lifts the shunt gate about 0.95 V above X, which keeps XMI saturated at 3.3 V. The PTAT bias and
 * the rhigh temperature drift partly cancel. The capacitor bypasses the resistor for the loop.
-XMLS XG IBB VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode
-XRLS XG X VSS rhigh w=0.5u l=58.5u b=0
+XMLS XG IBB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; equal to the diode, so XG falls from VDD within about 0.3 us at wake
+XRLS XG X VSS rhigh w=0.5u l=29.25u b=0
 XCLS XG X cap_cmim w=26u l=26u
 
 * shunt device

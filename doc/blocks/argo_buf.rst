@@ -32,13 +32,13 @@ Design
 ------
 
 The IBB diode (4 um / 2 um) feeds a 5 uA copy into an NMOS diode (2 um / 4 um). Its gate is
-filtered by 50 kohm of rhigh and a 1 pF cap_cmim before 13 equal NMOS units copy it into the
-65 uA sink at X. Without the filter, the diode noise copied 13 times would dominate the output
+filtered by 50 kohm of rhigh and a 1 pF cap_cmim before 14 equal NMOS units copy it into the
+70 uA sink at X. Without the filter, the diode noise copied 14 times would dominate the output
 noise.
 
 XMI (160 um / 1 um) carries 60 uA and has a gm near 0.65 mS. Its gate overdrive is small, so
-OUT sits only 0.7 to 0.9 V above IN. The remaining 5 uA of the sink comes from a level shift
-between X and the shunt gate XG (5 uA through 190 kohm of rhigh, bypassed by 1 pF). The shift
+OUT sits only 0.7 to 0.9 V above IN. The remaining 10 uA of the sink comes from a level shift
+between X and the shunt gate XG (10 uA through 95 kohm of rhigh, bypassed by 1 pF). The shift
 holds XG about 0.95 V above X, because with XG tied straight to X, XMI leaves saturation at
 3.3 V once IN is 190 mV below mid-rail. The PTAT bias and the negative temperature coefficient
 of rhigh partly cancel in the shift.
@@ -191,9 +191,11 @@ it against a saturation voltage of 0.18 V.
 Open points
 -----------
 
-The sink-gate filter capacitor was halved to 1 pF for the whole filter's start-up. The small-signal
-table above was rerun with 1 pF (``make buf-ac``) and did not move. The THD, noise and wake
-figures on this page come from runs with 2 pF and have not been rerun.
+For the whole filter's start-up, the sink-gate filter capacitor was halved to 1 pF, and the level
+shift was changed from 5 uA through 190 kohm to 10 uA through 95 kohm with one more sink unit, so
+XG falls from VDD twice as fast at wake. The tables on this page and the THD, noise and wake
+figures come from runs before these two changes and have not been rerun. The sign-off run gives
+the buffer's phase margin after them (56 to 63 degrees).
 
 THD is 0.24 % at ss_cold against a budget of 0.2 %, and the output noise is 33.5 uV at tt and
 up to 37.7 uV at 85 C against a budget of 30 uV. Both improve with more current in XMI, and the

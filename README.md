@@ -91,6 +91,20 @@ equal copy of the specification's locked file. Only SIGNOFF PASS is signed off. 
 stands in `signoff/pending` the verdict is SIGNOFF OPEN, and no release is cut. The project's own
 configuration adds one row, wake_supply_on (see Power-down and supply-on below).
 
+## Block benches
+
+These runs sit outside CI. Each was run once on the committed blocks, and its results are
+recorded in the block's document.
+
+| Target | Run | Recorded in |
+|---|---|---|
+| `make gm-sweep` | DC sweep of one Gm cell over the 32 code currents at five corners, gm/ID and saturation margins at VCM +-190 mV, 10-sample Gm spread at code 0 | doc/blocks/argo_gm.rst |
+| `make gm-ac` | AC of one Gm cell, excess phase at f0, output offset and output-current THD at five corners | doc/blocks/argo_gm.rst |
+| `make buf-ac` | AC of argo_buf alone into 1 pF at five corners | doc/blocks/argo_buf.rst |
+| `make dac-law` | DAC law, IBT2/IBT1 ratio, compliance and power-down at tt (other corners by `meas.blockrun`) | doc/blocks/argo_dac.rst |
+| `make vref-ramp` | VMID settling after supply-on with PD high, tt and ss_cold | doc/blocks/argo_vref.rst |
+| `make crossing-iref` | tuning curve of the whole filter with a constant IREF at five corners | doc/design_review.rst |
+
 ## Pins
 
 | Pin | Use |
