@@ -22,7 +22,7 @@ First review
      - blocker
      - The corner spread of f0 at one code (S = 1.80 to 1.85 with a constant reference) exceeds what the 5.37 span covers.
      - IREF is PTAT (10 uA at 27 C). The benches feed it as an ideal PTAT current into a PMOS mirror with real compliance.
-     - tune bench at all five corners in the sign-off run. The crossing with a constant IREF has not been run yet and is listed in signoff/pending.
+     - tune bench at all five corners in the sign-off run: S at code 0 is 2.51/1.99 MHz = 1.26 (ff_cold over ss_hot), and every tune row is met. The crossing with a constant IREF (make crossing-iref, schematic) gives S = 3.06/1.74 MHz = 1.76, and its rows are still met, but f0 at code 0 at ff_cold (3.06 MHz) lies only 2 % below the 3.135 MHz edge of the 3 MHz window.
    * - DR-2
      - blocker
      - A 17 % current step at a range start stays within 10 % in f0 only above an inversion coefficient of about 6, which the 2.7 V stack cannot hold at code 31.
