@@ -36,8 +36,8 @@ First review
    * - DR-4
      - serious
      - Node C is an open integrator, so the summed output offsets drive LP to a rail, and the hold dumps C3's charge onto the divider tap at PD entry.
-     - argo_leak from C to VCM at a tenth of the tuned bias, cascoded Gm cell outputs with equal mirror vds, a 12 pF tap capacitor, a 20 us least power-down, and A, B and C held to VCM until a delayed release after PD falls.
-     - q bench prints LP DC in every mismatch sample (37 mV below VCM at tt), wake bench runs a tone, 20 us of power-down and the wake at ss_cold (1.07 us, met), both in the sign-off run.
+     - argo_leak from C to VCM, biased from a tenth of the tuned bias with a tail of four times that, cascoded Gm cell outputs with equal mirror vds, a 12 pF tap capacitor, a 20 us least power-down, and A, B and C held to VCM until a delayed release after PD falls.
+     - q bench prints LP DC in every mismatch sample (within -85 to +91 mV of VCM at tt, above the +-60 mV budget in some samples), wake bench runs a tone, 20 us of power-down and the wake at ss_cold (1.07 us, met), both in the sign-off run.
    * - DR-5
      - serious
      - With IREF opened in power-down, an ideal bench source has no DC path and drives the pin past a rail.

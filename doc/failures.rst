@@ -26,6 +26,11 @@ Whole filter
      - The PMOS and NMOS output copies of the Gm cell saw different vds, about 9 % of
        systematic offset, more than the leak's 0.25 uA tail can absorb.
      - Low-voltage cascode mirrors with equal vds on both sides. LP sits 37 mV below VCM at tt.
+   * - In the mismatch samples of the q bench LP sat at a rail (up to 1.6 V from VCM).
+     - The random offset of gm2's IOP output at code 0 is several tenths of a microampere, more
+       than the 0.25 uA tail of the leak.
+     - Leak tail at four times IB, with a pair and mirror four times wider. LP stays within
+       -85 to +91 mV of VCM over the ten samples at tt, and the LP corner moves to about f0/4.
    * - The operating point of the whole circuit failed at ss_cold, and the transient
        fallback left LP 1.8 V off VCM.
      - Newton iterations reached NaN through the rhigh devices of the DAC.

@@ -2,20 +2,22 @@
 
 .subckt argo_leak VDD VSS INP INN OUT IB PDB
 
-* bias diode and tail, tail equal to IB
-* 10/1 keeps the tail saturated with INN 190 mV high at ss_cold
+* bias diode and tail, tail four times IB
+* The tail must absorb the mismatch offset of gm2's IOP output (about 0.1 to 0.2 uA sigma at
+* code 0), so it runs at 0.4 (I+P) rather than IB. 10/1 keeps the diode inside the DAC compliance.
 XM1 IB IB VDD VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2 tail IB VDD VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2 tail IB VDD VDD sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * input pair, wells tied to the tail
-* 2/2 sets Gm near a twentieth of argo_gm at both end codes
-XM3 mirror INP tail tail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 OUT INN tail tail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8/2 keeps the pair in weak inversion, so Gm_leak is a fourth to a fifth of gm2's Gm and the LP
+* corner sits near f0/4, which costs LP about 0.3 dB at f0 and leaves HP and BP untouched
+XM3 mirror INP tail tail sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4 OUT INN tail tail sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * mirror load
-* 4/2 for a low output conductance
-XM5 mirror mirror VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6 OUT mirror VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 16/2 for a low output conductance at four times the current
+XM5 mirror mirror VSS VSS sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM6 OUT mirror VSS VSS sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * power-down pull-up, minimum size
 XM7 IB PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -224,10 +224,16 @@ argo_leak
 ---------
 
 argo_leak (ports VDD VSS INP INN OUT IB PDB) is a five-transistor OTA with a PMOS input pair
-(2/2 um, wells tied to the tail) and an NMOS mirror (4/2 um). The IB current flows out of the
-pin through the PMOS diode XM1, and the tail XM2 copies it 1:1. OUT sources
-+Gm_leak (V(INP) - V(INN)), so with INP at VCM and INN tied to OUT it pulls node C to VCM. With
-PDB low XM7 pulls the diode to VDD and the cell draws no current.
+(8/2 um, wells tied to the tail) and an NMOS mirror (16/2 um). The IB current flows out of the
+pin through the PMOS diode XM1, and the tail XM2 copies it four times, so the tail carries
+0.4 (I+P). OUT sources +Gm_leak (V(INP) - V(INN)), so with INP at VCM and INN tied to OUT it
+pulls node C to VCM. Node C feeds nothing back into the filter, so the leak shapes only the LP
+tap. With PDB low XM7 pulls the diode to VDD and the cell draws no current.
+
+The tail is four times IB because the mismatch offset of gm2's IOP output reaches several tenths
+of a microampere at code 0. With a tail equal to IB (0.25 uA) the q bench put LP at a rail in
+most mismatch samples. The stronger leak moves the LP corner from about f0/20 to about f0/4,
+which costs the LP tap about 0.3 dB at f0.
 
 The gm_sweep testbench runs it on its own supply at IB = (I+P)/10 with OUT held at VDD/2
 (``make gm-sweep``, schematic). The ratio is against gm1's Gm at the same code:
@@ -235,15 +241,15 @@ The gm_sweep testbench runs it on its own supply at IB = (I+P)/10 with OUT held 
 =======  ==================  ==================  ============  =============
 Corner   Gm_leak code 0      Gm_leak code 31     Ratio code 0  Ratio code 31
 =======  ==================  ==================  ============  =============
-tt       1.98 uS             9.07 uS             17.4          20.3
-ss_hot   1.88 uS             8.59 uS             17.8          19.9
-ss_cold  1.94 uS             8.90 uS             15.2          18.2
-ff_cold  2.07 uS             9.47 uS             16.7          19.7
-ff_hot   1.99 uS             9.12 uS             19.0          21.7
+tt       7.81 uS             35.6 uS             4.4           5.2
+ss_hot   7.47 uS             33.8 uS             4.5           5.1
+ss_cold  7.71 uS             34.8 uS             3.8           4.6
+ff_cold  8.15 uS             37.0 uS             4.2           5.0
+ff_hot   7.84 uS             35.8 uS             4.8           5.5
 =======  ==================  ==================  ============  =============
 
-Its tail current (0.25 uA at code 0) is about 18 times the systematic output offset of argo_gm at
-code 0. In the whole filter the q bench puts LP 37 mV below VCM at tt (signoff run, schematic).
+In the whole filter the q bench puts LP within -85 to +91 mV of VCM over ten mismatch samples at
+tt and both end codes (signoff sim, q bench, schematic), with a sigma of 48 to 60 mV.
 
 Open points
 -----------
