@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from meas import acfit
-from meas.errors import MeasError
+from meas.errors import MeasError, guarded
 from meas.spicedata import read_ac
 from meas.spicerun import run, signoff_env
 
@@ -61,12 +61,7 @@ def report(name, value):
 
 def main(body):
     """Run a bench body, turning a measurement error into a non-zero exit."""
-    try:
-        body()
-    except MeasError as error:
-        print(f"error: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
-    sys.exit(0)
+    sys.exit(guarded(body))
 
 
 def environment_code():

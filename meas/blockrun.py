@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from meas.corners import ROOT, SPICEINIT, header
-from meas.errors import MeasError
+from meas.errors import MeasError, guarded
 
 FIGURE = re.compile(r"^[A-Za-z_][\w.]*\s*=\s*[-+0-9.eE]+(\s|$)")
 
@@ -50,16 +50,15 @@ def main(argv):
     parser.add_argument("deck")
     parser.add_argument("corners", nargs="+")
     args = parser.parse_args(argv)
-    try:
-        for corner in args.corners:
-            _, log = simulate(args.deck, corner)
-            for line in log.splitlines():
-                if FIGURE.match(line):
-                    print(f"{corner}: {line.strip()}", flush=True)
-    except MeasError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return guarded(run_corners, args.deck, args.corners)
+
+
+def run_corners(deck, corners):
+    for corner in corners:
+        _, log = simulate(deck, corner)
+        for line in log.splitlines():
+            if FIGURE.match(line):
+                print(f"{corner}: {line.strip()}", flush=True)
 
 
 if __name__ == "__main__":

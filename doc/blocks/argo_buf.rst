@@ -48,8 +48,8 @@ VDD and OUT at ss_cold with IN at its top. The loop is compensated by 2 pF from 
 Miller capacitor across XMI was tried first, and it passes the output swing into XMI, which
 raised HD2 above 2 %.
 
-The supply current is 82 uA at tt. It is 20 uA above the first budget, which was the price of
-the HD2 and noise figures below.
+The supply current is 87 uA at tt (82 uA before the level shift was doubled). That is 27 uA
+above the first budget, which was the price of the HD2 and noise figures below.
 
 Power-down
 ----------
@@ -82,40 +82,40 @@ imaginary part of the input source current at 10 MHz.
      - Peak gain
      - Input C (fF)
    * - tt
-     - 82.0
-     - 0.779
+     - 87.2
+     - 0.780
      - 1.023
-     - 97
+     - 98
      - 1.24 at 42 MHz
-     - 19.0
+     - 18.6
    * - ss_hot
-     - 96.1
+     - 102.2
      - 0.793
      - 1.026
      - 92
-     - 1.22 at 40 MHz
-     - 17.3
+     - 1.21 at 40 MHz
+     - 17.0
    * - ss_cold
-     - 63.4
+     - 67.4
      - 0.869
      - 1.027
      - 93
      - 1.21 at 38 MHz
-     - 16.8
+     - 16.7
    * - ff_cold
-     - 64.9
+     - 69.0
      - 0.762
      - 1.020
-     - 100
-     - 1.26 at 45 MHz
-     - 21.1
+     - 101
+     - 1.26 at 47 MHz
+     - 20.6
    * - ff_hot
-     - 98.2
-     - 0.688
+     - 104.4
+     - 0.689
      - 1.018
      - 99
      - 1.27 at 47 MHz
-     - 22.0
+     - 21.3
 
 The gain at 10 MHz is 1.02 to 1.03 at every corner, above the 0.97 that the BP gain budget
 needs. You should count the input capacitance (17 to 22 fF) in the parasitic of node B when you
@@ -193,9 +193,10 @@ Open points
 
 For the whole filter's start-up, the sink-gate filter capacitor was halved to 1 pF, and the level
 shift was changed from 5 uA through 190 kohm to 10 uA through 95 kohm with one more sink unit, so
-XG falls from VDD twice as fast at wake. The tables on this page and the THD, noise and wake
-figures come from runs before these two changes and have not been rerun. The sign-off run gives
-the buffer's phase margin after them (56 to 63 degrees).
+XG falls from VDD twice as fast at wake. The small-signal table above was rerun after both
+changes (``make buf-ac``). The other tables and the THD, noise and wake figures come from runs
+before them and have not been rerun. The sign-off run gives the buffer's phase margin after them
+(56 to 63 degrees).
 
 THD is 0.24 % at ss_cold against a budget of 0.2 %, and the output noise is 33.5 uV at tt and
 up to 37.7 uV at 85 C against a budget of 30 uV. Both improve with more current in XMI, and the

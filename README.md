@@ -23,7 +23,7 @@ A current DAC sets the transconductance, so the centre frequency follows the cod
  IREF --> argo_dac --> tuned and pedestal bias of gm1, gm2, leak, reference and buffer
  T4..T0, PD --> argo_ctrl --> range and step selects, PD and PDB
  argo_vref: 6.8 Mohm rhigh divider (VMID, always on) and OTA follower (VCM)
- argo_hold: ties A, B, C and VCM to VMID in power-down
+ argo_hold: ties VCM to VMID and A, B, C to VCM in power-down, releasing A, B, C late at wake
 ```
 
 ## Results
@@ -93,8 +93,8 @@ configuration adds one row, wake_supply_on (see Power-down and supply-on below).
 
 ## Block benches
 
-These runs sit outside CI. Each was run once on the committed blocks, and its results are
-recorded in the block's document.
+These runs sit outside CI. Each was run once, and its results are recorded in the block's
+document, which says where a later change of the block has not been rerun.
 
 | Target | Run | Recorded in |
 |---|---|---|
@@ -120,8 +120,9 @@ recorded in the block's document.
 ## Tuning
 
 The DAC current is I(code) = I0 2.36^r (1 + 0.17 k) with r = T4T3 and k = T2T1T0, from 1.0 to
-28.8 uA at 27 C. Each Gm cell also carries a fixed pedestal of 1.5 uA, so its bias runs from 2.5
-to 30.3 uA and the range-start steps stay under 10 % in f0. The tune bench finds the code nearest
+28.8 uA at 27 C. The first Gm cell also carries a fixed pedestal of 1.5 uA, so its bias runs from
+2.5 to 30.3 uA and the range-start steps stay under 10 % in f0. The second cell runs at 0.78 of
+that bias, which sets Q without changing the BP gain. The tune bench finds the code nearest
 3 MHz and nearest 10 MHz at each corner, and every code between them is usable.
 
 ## Power-down and supply-on
