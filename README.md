@@ -34,28 +34,27 @@ is SIGNOFF OPEN: every row that is missed stands in `signoff/pending` with its r
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 1.39 | 0.49 | 0.25 | 1.21 | 1.55 | met |
-| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 1.17 | 1.54 | 0.56 | 2.00 | 3.76 | met |
-| tune_step, largest adjacent-code step (%) | at most 10 | 9.57 | 9.19 | 9.71 | 9.68 | 9.00 | met |
-| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.91 to 1.16 | 0.92 to 1.12 | 0.86 to 1.18 | 0.89 to 1.23 | 0.95 to 1.17 | missed, 4 of 100 |
-| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.61 | 0.77 | 0.70 | 0.85 | 0.63 | met |
-| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 1.01 | | | | | missed (stretch) |
+| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 1.55 | 0.34 | 0.38 | 1.37 | 1.73 | met |
+| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 1.50 | 1.83 | 0.29 | 1.65 | 3.39 | met |
+| tune_step, largest adjacent-code step (%) | at most 10 | 9.58 | 9.20 | 9.72 | 9.69 | 9.01 | met |
+| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.90 to 1.16 | 0.92 to 1.11 | 0.85 to 1.17 | 0.88 to 1.22 | 0.95 to 1.16 | missed, 4 of 100 |
+| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.62 | 0.78 | 0.71 | 0.87 | 0.64 | met |
+| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 1.03 | | | | | missed (stretch) |
 | noise_3mhz, 1 to 20 MHz (uV rms) | at most 300 | 286 | 302 | 237 | 262 | 334 | missed |
-| noise_10mhz, 1 to 20 MHz (uV rms) | at most 300 | 320 | 338 | 268 | 293 | 370 | missed |
+| noise_10mhz, 1 to 20 MHz (uV rms) | at most 300 | 320 | 338 | 268 | 293 | 369 | missed |
 | wake, code 0 (us) | at most 2 | | | 1.07 | | | met |
-| power, code 31 (mW) | at most 1.6 | 1.40 | | | | | met |
+| power, code 31 (mW) | at most 1.6 | 1.44 | | | | | met |
 | pd_total, power-down current (uA) | at most 2 | | | | | 0.75 | met |
 | pd_divider, divider current (uA) | at most 1 | | | | | 0.74 | met |
-| main_typ, BP gain at f0, code 16 (dB) | -1 to 1 | -0.53 | | | | | met |
-| main_corners, the same at every corner (dB) | -1.5 to 1 | -0.53 | -0.66 | -0.73 | -0.37 | -0.32 | met |
+| main_typ, BP gain at f0, code 16 (dB) | -1 to 1 | -0.56 | | | | | met |
+| main_corners, the same at every corner (dB) | -1.5 to 1 | -0.56 | -0.69 | -0.76 | -0.41 | -0.36 | met |
 | stab_ref, OTA follower phase margin (deg) | at least 60 | 89.5 | 89.6 | 89.5 | 89.4 | 89.4 | met |
-| stab_buf, buffer phase margin with 1 pF (deg) | at least 45 | 59.4 | 62.7 | 62.8 | 57.2 | 56.1 | met |
-| startup, supply current within 5 %, code 0 (us) | at most 1 | 0.92 | 0.94 | 1.37 | 1.19 | 0.48 | missed |
+| stab_buf, buffer phase margin with 1 pF (deg) | at least 45 | 59.4 | 62.7 | 62.9 | 57.2 | 56.1 | met |
+| startup, supply current within 5 %, code 0 (us) | at most 1 | 0.78 | 0.94 | 1.22 | 1.19 | 0.51 | missed |
 | model_f0, model against transistors (%) | at most 3 | | | | | | not built |
-| wake_supply_on, wake 400 us after supply-on (us) | at most 2 | | | 1.41 | | | met |
+| wake_supply_on, wake 400 us after supply-on (us) | at most 2 | | | 1.42 | | | met |
 
-The nominal Q (mean of the ten samples) lies between 0.99 and 1.05 at both end codes at every
-corner. The spread at code 0 (sigma 6 to 10 %) comes from the Gm cells' mismatch in moderate
+The mean Q of the ten samples lies between 0.99 and 1.04 at both end codes at every corner. The spread at code 0 (sigma 6 to 10 %) comes from the Gm cells' mismatch in moderate
 inversion. The tuning curve and the BP response at typical are in doc/img (from `make main`,
 schematic):
 
