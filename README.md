@@ -54,8 +54,8 @@ is SIGNOFF OPEN: every row that is missed stands in `signoff/pending` with its r
 | model_f0, model against transistors (%) | at most 3 | | | | | | not built |
 | wake_supply_on, wake 400 us after supply-on (us) | at most 2 | | | 1.42 | | | met |
 
-The mean Q of the ten samples lies between 0.99 and 1.04 at both end codes at every corner. The spread at code 0 (sigma 6 to 10 %) comes from the Gm cells' mismatch in moderate
-inversion. The tuning curve and the BP response at typical are in doc/img (from `make main`,
+The mean Q of the ten samples lies between 0.99 and 1.04 at both end codes at every corner.
+The spread at code 0 (sigma 6 to 10 %) comes from the Gm cells' mismatch in moderate inversion. The tuning curve and the BP response at typical are in doc/img (from `make main`,
 schematic):
 
 ![Tuning curve at tt](doc/img/tune_tt.png)
