@@ -100,4 +100,4 @@ Second review
      - serious
      - After supply-on with PD high, the divider (1.7 Mohm) charges about 21 pF with a 36 us time constant, so a PD released after 20 us wakes into a wrong mid-rail.
      - The datasheet sets a least PD-high time after VDD is valid, from the slowest VMID settling, and the supply-on bench wakes after that time.
-     - ramp bench (row wake_supply_on of the project's configuration) at ss_cold in the sign-off run, met at 1.42 us with VMID about 1.3 mV off at release. vref_ramp (make vref-ramp) gave 354 us from VDD valid to VMID within 5 mV at ss_cold.
+     - ramp bench (row wake_supply_on of the project's configuration) at ss_cold in the sign-off run, met at 1.42 us with VMID 1.4 mV off at release. vref_ramp (make vref-ramp) gave 354 us from VDD valid to VMID within 5 mV at ss_cold.
