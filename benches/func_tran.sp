@@ -6,7 +6,6 @@ Argo-bandpass tone through the whole circuit, from power-down
 .include benches/code.inc
 Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 Vsig vs 0 sin({vdd/2} 0.1 {ftone})
-.options method=gear reltol=1e-4
 .tran 1n {4u + 20/ftone}
 
 .control

@@ -11,7 +11,6 @@ Vsig vs 0 {vdd/2}
 * second reference alone, for an upper bound on the divider current
 Vdiv vdiv 0 {vdd}
 Xdiv vdiv 0 ibr_div 0 vmid_div vcm_div argo_vref
-.options method=gear reltol=1e-4
 
 .control
 tran 50n 20u

@@ -6,7 +6,6 @@ Argo-bandpass supply power at one code
 .include benches/code.inc
 Vpd pds 0 0
 Vsig vs 0 {vdd/2}
-.options method=gear reltol=1e-4
 
 .control
 tran 5n 3u

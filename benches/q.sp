@@ -6,7 +6,6 @@ Argo-bandpass Q at one code
 .include benches/code.inc
 Vpd pds 0 0
 Vsig vs 0 dc {vdd/2} ac 1
-.options method=gear reltol=1e-4
 
 .control
 op

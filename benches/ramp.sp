@@ -11,7 +11,6 @@ Vbg vbg 0 pwl(0 0 {tramp} {vdd})
 Viref viref 0 pwl(0 0 {tramp} {vdd})
 Vpd pds 0 pwl(0 0 {tramp} {vdd} {tsu} {vdd} {tsu+5n} 0)
 Vsig vs 0 {vdd/2}
-.options method=gear reltol=1e-4
 .tran 5n {tsu+8u} 0 100n uic
 
 .control

@@ -1,5 +1,4 @@
 Argo-bandpass loop gains of the reference follower and the output buffer
 .include benches/stab_ref.inc
 .include benches/stab_buf.inc
-.options method=gear reltol=1e-4
 .end

@@ -6,7 +6,6 @@ Argo-bandpass bias start-up out of power-down
 .include benches/code.inc
 Vpd pds 0 pulse({vdd} 0 1u 5n 5n 1 2)
 Vsig vs 0 {vdd/2}
-.options method=gear reltol=1e-4
 
 .control
 tran 2n 6u

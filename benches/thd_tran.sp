@@ -6,7 +6,6 @@ Argo-bandpass THD transient at one code
 .include benches/code.inc
 Vpd pds 0 0
 Vsig vs 0 sin({vdd/2} {vpk} {ftone})
-.options method=gear reltol=1e-4
 .tran 0.5n {2u + 24/ftone}
 
 .control

@@ -7,7 +7,6 @@ Argo-bandpass tuning curve, AC at every code
 .include benches/code.inc
 Vpd pds 0 0
 Vsig vs 0 dc {vdd/2} ac 1
-.options method=gear reltol=1e-4
 
 .control
 let step = 0

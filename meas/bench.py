@@ -7,10 +7,10 @@ from pathlib import Path
 from meas import acfit
 from meas.errors import MeasError, guarded
 from meas.spicedata import read_ac
+from meas.post import tuning_curve
 from meas.spicerun import run, signoff_env
 
 ROOT = Path(__file__).resolve().parents[1]
-CODES = 32
 
 
 def deck_body(name):
@@ -42,11 +42,7 @@ class Bench:
     def tuning_curve(self):
         """Run the AC of every code and return f0 per code."""
         self.simulate("search", "tune.sp")
-        curve = []
-        for code in range(CODES):
-            freq, response = read_ac(self.folder / f"tune_{code}.dat")
-            curve.append(acfit.peak(freq, response)[0])
-        return curve
+        return tuning_curve(self.folder)
 
     def centre(self, code):
         """Run the AC at one code and return its f0."""

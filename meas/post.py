@@ -62,14 +62,14 @@ def post_q():
     report("gain_db", 20 * math.log10(top))
 
 
-def supply_current(time, currents):
+def supply_current(currents):
     """Total current drawn from the counted sources (ngspice gives source current as negative)."""
     return -sum(currents)
 
 
 def post_power():
     time, currents = read_tran(folder() / "power.dat", 2)
-    current = settle.mean(time, supply_current(time, currents), 2e-6, time[-1])
+    current = settle.mean(time, supply_current(currents), 2e-6, time[-1])
     report("i_ua", current * 1e6)
     report("p_mw", supply() * current * 1e3)
 
@@ -84,7 +84,7 @@ def post_pd():
 
 def post_start():
     time, currents = read_tran(folder() / "start.dat", 2)
-    current = supply_current(time, currents)
+    current = supply_current(currents)
     final = settle.mean(time, current, time[-1] - 1e-6, time[-1])
     if final <= 0:
         raise MeasError("no supply current after power-down is released")
