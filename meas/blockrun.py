@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meas.corners import ROOT, SPICEINIT, header
+from meas.corners import ROOT, header, spiceinit
 from meas.errors import MeasError, guarded
 
 FIGURE = re.compile(r"^[A-Za-z_][\w.]*\s*=\s*[-+0-9.eE]+(\s|$)")
@@ -20,7 +20,7 @@ def prepare(deck, corner, seed=None):
     label = corner if seed is None else f"{corner}_seed{seed}"
     folder = ROOT / "build" / "blocks" / deck.stem / label
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "corner.spice").write_text(header(corner, seed))
     lines = []
     for line in deck.read_text().splitlines():
