@@ -8,6 +8,10 @@ from meas.spicedata import read_table
 
 def body():
     bench = Bench()
+
+    # remove the search's old data files, whose names the deck builds in a loop
+    for stale in bench.folder.glob("tune_*.dat"):
+        stale.unlink()
     curve = bench.tuning_curve()
     for target, label in ((3e6, "3mhz"), (10e6, "10mhz")):
         code, _ = tune.nearest_code(curve, target)

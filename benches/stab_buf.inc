@@ -7,7 +7,7 @@ Bstab_buf_ibb stab_buf_ibb 0 i=10u*(temper+273.15)/300.15
 
 * buffer at mid-rail into the ADC load
 Vstab_buf_in stab_buf_in 0 {vdd/2}
-Xstab_buf stab_buf_vdd 0 stab_buf_in stab_buf_out stab_buf_ibb stab_buf_pdb argo_buf
+Xstab_buf stab_buf_vdd 0 stab_buf_in stab_buf_out stab_buf_ibb stab_buf_pdb 0 argo_buf
 Cstab_buf_load stab_buf_out 0 1p
 
 * test current into OUT

@@ -8,6 +8,7 @@ Vpd pds 0 pulse({vdd} 0 1u 5n 5n 1 2)
 Vsig vs 0 {vdd/2}
 
 .control
+shell rm -f start.dat
 tran 2n 6u
 wrdata start.dat i(vsup) i(viref)
 .endc

@@ -3,7 +3,7 @@
 
 * control decoder
 Xctrl VDD VSS PD T0 T1 T2 T3 T4 PDI PDB R0 R1 R2 R3 R0B R1B R2B R3B L0 L1 L2 L0B L1B L2B
-+ PDH PDHB argo_ctrl
++ PDH PDHB PDBF argo_ctrl
 
 * biquad core, HP and LP are the A and C taps
 Xcore VDD VSS VIN HP BPI LP VCM IREF R0 R1 R2 R3 R0B R1B R2B R3B L0 L1 L2 L0B L1B L2B
@@ -14,7 +14,7 @@ Xvref VDD VSS IBR PDB VMID VCM argo_vref
 Xhold VDD VSS VMID HP BPI LP VCM PDI PDB PDH PDHB argo_hold
 
 * BP output buffer
-Xbuf VDD VSS BPI BP IBB PDB argo_buf
+Xbuf VDD VSS BPI BP IBB PDBF PDH argo_buf
 
 * estimated wire loads, 2 fF plus 0.1 fF per um until drawn
 XwBPI BPI VSS cparasitic c=6f
@@ -26,6 +26,7 @@ XwPDB PDB VSS cparasitic c=32f
 XwPDI PDI VSS cparasitic c=22f
 XwPDH PDH VSS cparasitic c=12f
 XwPDHB PDHB VSS cparasitic c=12f
+XwPDBF PDBF VSS cparasitic c=8f
 XwIBR IBR VSS cparasitic c=12f
 XwIBB IBB VSS cparasitic c=12f
 XwR0 R0 VSS cparasitic c=8f

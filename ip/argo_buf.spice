@@ -1,23 +1,28 @@
 * argo_buf BP output buffer
 
-.subckt argo_buf VDD VSS IN OUT IBB PDB
+.subckt argo_buf VDD VSS IN OUT IBB PDB PDH
 
 * bias diode and power-down pull-up
 XMPB IBB IBB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA with IBB near VDD - 1.2 V, inside the DAC compliance
 XMPU IBB PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; leakage only, needs no drive
 
-* NMOS bias branch, 5 uA
-XMPM NBIAS IBB VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode
-XMND NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; high overdrive keeps its gm and noise low
+* NMOS bias branch, 10 uA
+* Two sink units as the diode. At 5 uA the buffer's supply took 0.99 us at ss_cold to settle after a wake,
+* because the branch charges the filter from VSS.
+XMPM NBIAS IBB VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; equal to the IBB diode
+XMND1 NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; high overdrive keeps its gm and noise low
+XMND2 NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMND1
 
 * bias noise filter
-* The RC removes the diode and DAC noise above about 1.6 MHz before the sink copies it 13 times. A larger
-* capacitor lowers the noise but slows the wake, because the 5 uA branch must charge it from VSS.
+* 42 kohm and 1 pF remove the diode and DAC noise above about 3.8 MHz before the sink copies it 7 times.
+* XBYP shorts the resistor while the filter nodes are held, so the sink gate settles at the diode's speed
+* at wake. It opens when PDH falls, before the filter nodes are released to the signal.
 XRF NBIAS NGATE VSS rhigh w=0.5u l=15.4u b=0
 XCF NGATE VSS cap_cmim w=25.5u l=25.5u
+XBYP NBIAS PDH NGATE VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 kohm or less, small against the filter
 
 * follower sink, 70 uA
-XMS1 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit equal to XMND
+XMS1 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit equal to XMND1
 XMS2 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
 XMS3 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
 XMS4 X NGATE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMS1
@@ -51,8 +56,8 @@ XMSH OUT XG VDD VDD sg13_hv_pmos w=60u l=0.5u as=20.4p ad=20.4p ps=120.68u pd=12
 XCC XG VDD cap_cmim w=36.5u l=36.5u
 
 * power-down: sink gate low, shunt gate high
-* The filtered sink gate only leaks down slowly once its bias stops, and 13 sink units would still draw about
-* 0.1 uA through the level shift, so it is pulled to VSS by a local inverter of PDB.
+* The filtered sink gate only leaks down slowly once its bias stops, and the 14 sink units would still draw
+* about 0.1 uA through the level shift, so it is pulled to VSS by a local inverter of PDB.
 XMNP PDL PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XMNN PDL PDB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XMPG NGATE PDL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharges the 1 pF filter in tens of ns

@@ -1,7 +1,7 @@
 * argo_ctrl control decoder
 
 .subckt argo_ctrl VDD VSS PD T0 T1 T2 T3 T4 PDI PDB R0 R1 R2 R3 R0B R1B R2B R3B
-+ L0 L1 L2 L0B L1B L2B PDH PDHB
++ L0 L1 L2 L0B L1B L2B PDH PDHB PDBF
 
 * Input inverters
 * minimum-size gates, the pins see only a gate through their source resistance
@@ -70,41 +70,74 @@ XL2P L2 t2_n VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XL2BN L2B L2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL2BP L2B L2 VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Power-down drivers
-* taper of about 3.5 per stage, for edges near 2 ns into 3 pF on each line
+* Power-down input
 XPD1N pd_p pd_n VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XPD1P pd_p pd_n VDD VDD sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XPD2N PDB pd_p VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XPD2P PDB pd_p VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XPD3N PDI PDB VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XPD3P PDI PDB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* Hold release delay
-* 2 x 150 um of rhigh (0.82 Mohm) into 1 pF releases the filter nodes 0.73 us after PD falls at tt,
-* 1.17 us at ss_cold and 0.44 us at ff_hot, after the buffer and reference have woken. The 2u NMOS
-* empties the capacitor in a few ns when PD rises.
-XRD1 pd_n dly_m VSS rhigh w=0.5u l=150u b=0
-XRD2 dly_m dly VSS rhigh w=0.5u l=150u b=0
-XCD dly VSS cap_cmim w=26u l=26u
-XDRS dly pd_p VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Buffer enable, PDBF = not PD without delay
+* minimum inverter, the load is four small gates in argo_buf
+XBFN PDBF pd_p VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBFP PDBF pd_p VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Entry delay
+* pd_p charges 3 x 150 um of rhigh (1.2 Mohm) into 1 pF, so the bias is removed 1.1 us after PD rises
+* at tt (0.65 us at ff_hot, 1.7 us at ss_cold), once the OTA follower has taken the charge of A, B and
+* C. XERS empties the capacitor to VSS when PD falls, so the wake draws nothing from VDD here.
+XRE1 pd_p ent_a VSS rhigh w=0.5u l=150u b=0
+XRE2 ent_a ent_b VSS rhigh w=0.5u l=150u b=0
+XRE3 ent_b ent VSS rhigh w=0.5u l=150u b=0
+XCE ent VSS cap_cmim w=26u l=26u
+XERS ent pd_n VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Entry detector
+* 10 um long devices limit the crossing current on the slow ramp. The ramp settles at VDD within a
+* few microseconds, so no gate is left near its threshold in power-down.
+XEN1 ent_n ent VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEP1 ent_n ent VDD VDD sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XEIN ent_p ent_n VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEIP ent_p ent_n VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Bias drivers, PDB = not (pd_p and ent_p)
+* NAND2 with 2u devices, so PDB rises two gates after PD falls. Then a taper of about 3.5 per stage
+* for edges near 2 ns into 3 pF on PDB and PDI.
+XBNA pdb_x pd_p pdb_s VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBNB pdb_s ent_p VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPA pdb_x pd_p VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPB pdb_x ent_p VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBTI pdb_s pd_n VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ties the stack node while both inputs are low
+XPD2N pdb_y pdb_x VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPD2P pdb_y pdb_x VDD VDD sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPD3N PDB pdb_y VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XPD3P PDB pdb_y VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XPD4N PDI PDB VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XPD4P PDI PDB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* Release delay
+* XWST holds the ramp at VDD in power-down. When PD falls the ramp discharges through 2 x 150 um of
+* rhigh (0.8 Mohm) into pd_p, which is then at VSS, so the release draws no charge from VDD. A, B and
+* C are released 0.84 us after PD falls at tt (0.53 us at ff_hot, 1.25 us at ss_cold).
+XWST rel_ramp pd_n VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRW1 rel_ramp rel_a VSS rhigh w=0.5u l=150u b=0
+XRW2 rel_a pd_p VSS rhigh w=0.5u l=150u b=0
+XCW rel_ramp VSS cap_cmim w=24u l=24u
 
 * Release detector
-* 10 um long devices limit the crossing current while the slow ramp passes the threshold. The
-* 1u/1u feedback PMOS then pulls the ramp to VDD in about 70 ns, and XDRS overrides it at PD entry.
-XIN1 rel_n dly VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIP1 rel_n dly VDD VDD sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XFB dly rel_n VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRLN rel rel_n VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRLP rel rel_n VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 10 um long devices again. XWFB then pulls the ramp to VSS, which ends the crossing current within
+* tens of ns and draws nothing from VDD.
+XWN1 rel rel_ramp VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWP1 rel rel_ramp VDD VDD sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWFB rel_ramp rel VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Hold drivers, PDH = not (PDB and rel)
-* NAND2 with 2u devices, so PDH rises one gate after PDB falls. The load is three small
-* transmission gates.
-XHNA PDH PDB hld_x VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XHNB hld_x rel VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XHPA PDH PDB VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XHPB PDH rel VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XHBN PDHB PDH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XHBP PDHB PDH VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Hold drivers, PDH = not (pd_n and rel)
+* Long devices keep the crossing current of the release under a few uA, because the release falls
+* inside the start-up window. With 2u/0.45u gates it drew a 60 uA spike at tt. PDH and PDHB switch in
+* about 20 ns into the hold gates and the filter bypass.
+XHNA PDH pd_n hld_x VSS sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHNB hld_x rel VSS VSS sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHPA PDH pd_n VDD VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHPB PDH rel VDD VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHTI hld_x pd_p VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ties the stack node while both inputs are low
+XHBN PDHB PDH VSS VSS sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHBP PDHB PDH VDD VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends argo_ctrl

@@ -3,7 +3,8 @@
 .subckt argo_vref VDD VSS IBR PDB VMID VCM
 
 * divider, 20 x 340 kohm rhigh
-* Segments of 105 um give 6.8 Mohm in all, so the divider stays below 1 uA at 3.3 V on bcs and 85 C.
+* Segments of 105 um give 6.8 Mohm at typical, 4.5 Mohm on bcs at 85 C (0.74 uA at 3.3 V) and 9.9 Mohm on
+* wcs at -40 C.
 XR1 VDD top1 VSS rhigh w=0.5u l=105u b=0
 XR2 top1 top2 VSS rhigh w=0.5u l=105u b=0
 XR3 top2 top3 VSS rhigh w=0.5u l=105u b=0
@@ -39,20 +40,33 @@ XMPU IBR PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * tail source
 XMPT TAIL IBR VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1:1 with the diode, 0.2 V saturation at ss_cold
 
-* wake charge compensation on VMID
-* The gate sits on VMID and the channel on IBR, which moves to VDD in power-down. Its channel forms when the
-* pair's collapses and vanishes when the pair's forms, so the two gate charges on VMID largely cancel.
-XMD IBR VMID IBR IBR sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; sized for a zero net wake step at tt
+* charge compensation on VMID and VCM
+* The gates sit on VMID and VCM and the channels on IBR, which moves to VDD in power-down. Their channels form
+* when the pair's collapse and vanish when the pair's form. At wake only XM1 draws on VMID, because VCM is
+* released and driven at once, so XMD matches XM1 alone and XMDC adds the rest of the entry charge. IBR falls
+* some 30 ns before the tail rises, so XMD's gate is fed through 0.8 Mohm, which smooths the wake glitch.
+XRMD1 VMID md_a VSS rhigh w=0.5u l=150u b=0
+XRMD2 md_a md_gate VSS rhigh w=0.5u l=150u b=0
+XMD IBR md_gate IBR IBR sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; VMID step near zero at wake on ss_cold
+XMDC IBR VCM IBR IBR sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; with XMD, VMID step near 1 mV at entry on ss_cold
 
 * input pair in its own n-well on TAIL
-* With the tail off in power-down, TAIL floats down until the pair carries only leakage. The pair then wakes from weak
-* inversion, which draws the least gate charge from VMID.
+* In power-down XTT ties TAIL to VCM, so the pair sits at zero vgs and wakes from weak inversion, which draws
+* the least gate charge from VMID.
 XM1 DIODE VMID TAIL TAIL sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 16 um2 for offset, small enough for the wake charge
 XM2 VCM VCM TAIL TAIL sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; matches XM1
+XTT TAIL PDB VCM VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; leakage only, needs no drive
 
 * mirror load
 XM3 DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long L for matching, mirror pole above 100 MHz
 XM4 VCM DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches XM3
+
+* mirror off in power-down
+* Left alone, the mirror gate decays through its own diode for tens of microseconds, and XM4 keeps draining
+* VCM, which the hold has tied to VMID.
+XMDN DIODE pdb_n VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; empties the mirror gate in tens of ns
+XMIP pdb_n PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XMIN pdb_n PDB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 
 * output capacitor, 2 x 2.91 pF to VSS
 * It sets the dominant pole and keeps at least 5 pF on cap_bcs.

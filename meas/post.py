@@ -74,12 +74,94 @@ def post_power():
     report("p_mw", supply() * current * 1e3)
 
 
+def read_raw(path):
+    """Vector names and values of a one-plot real ngspice raw file (binary or ASCII)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    header = {}
+    names = []
+    offset = 0
+    while True:
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise MeasError(f"{path}: no Values or Binary section")
+        line = data[offset:end].decode("latin-1")
+        offset = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip()
+        if key == "Variables":
+            count = int(header["No. Variables"])
+            for _ in range(count):
+                end = data.find(b"\n", offset)
+                fields = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                if len(fields) < 3:
+                    raise MeasError(f"{path}: garbled variable line")
+                names.append(fields[1])
+        elif key in ("Values", "Binary"):
+            break
+        else:
+            header[key] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasError(f"{path}: no variable or point count") from None
+    if "complex" in header.get("Flags", ""):
+        raise MeasError(f"{path}: complex data, a transient was expected")
+    if len(names) != count:
+        raise MeasError(f"{path}: {len(names)} variable names for {count} variables")
+    if key == "Binary":
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=offset) \
+            if len(data) - offset >= 8 * count * points else None
+    else:
+        fields = data[offset:].decode("latin-1").split()
+        try:
+            numbers = [float(field) for index, field in enumerate(fields) if index % (count + 1) != 0]
+        except ValueError:
+            raise MeasError(f"{path}: not a number in the values") from None
+        values = np.array(numbers) if len(numbers) == count * points else None
+    if values is None or points < 1:
+        raise MeasError(f"{path}: fewer values than {points} points of {count} variables")
+    table = values.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasError(f"{path}: non-finite value")
+    return names, table
+
+
+def lowest_node(path, start=None):
+    """Name and lowest value of the circuit node voltages in a raw file, from `start` on.
+
+    Voltages inside device models (names with '#') and the thermal nodes of the resistor models
+    (names ending in .dt) are left out.
+    """
+    names, table = read_raw(path)
+    if not names or names[0] != "time":
+        raise MeasError(f"{path}: not a transient")
+    rows = table[:, 0] >= start if start is not None else np.ones(table.shape[0], dtype=bool)
+    if not np.any(rows):
+        raise MeasError(f"{path}: no points after {start:.4g} s")
+    nodes = [index for index, name in enumerate(names)
+             if name.lower().startswith("v(") and "#" not in name and not name.lower().endswith(".dt)")]
+    if not nodes:
+        raise MeasError(f"{path}: no node voltages")
+    lows = table[rows][:, nodes].min(axis=0)
+    worst = int(np.argmin(lows))
+    return names[nodes[worst]], float(lows[worst])
+
+
 def post_pd():
-    time, (i_supply, i_reference, i_divider, v_reference) = read_tran(folder() / "pd.dat", 4)
+    where = folder()
+    time, (i_supply, i_reference, i_divider, v_reference) = read_tran(where / "pd.dat", 4)
     start = time[-1] - 5e-6
     report("i_pd_ua", 1e6 * settle.mean(time, -(i_supply + i_reference), start, time[-1]))
     report("i_div_ua", 1e6 * settle.mean(time, -i_divider, start, time[-1]))
     report("v_iref", settle.mean(time, v_reference, start, time[-1]))
+    node, lowest = lowest_node(where / "pd_nodes.raw")
+    print(f"lowest node in power-down: {node}", flush=True)
+    report("v_low_mv", 1e3 * lowest)
 
 
 def post_start():
@@ -103,14 +185,26 @@ def falling_edge(time, value, level):
     return float(time[high[0] + after[0]])
 
 
-def post_ramp():
-    time, (bp, vmid, pd) = read_tran(folder() / "ramp.dat", 3)
-    release = falling_edge(time, pd, supply() / 2)
+def settled_reference(time, value, name, drift=0.5e-3):
+    """Mean of the last microsecond of a settled run; fails if it still drifts."""
     end = time[-1]
-    bp_final = settle.mean(time, bp, end - 2e-6, end)
-    vmid_final = settle.mean(time, vmid, end - 2e-6, end)
+    last = settle.mean(time, value, end - 1e-6, end)
+    before = settle.mean(time, value, end - 2e-6, end - 1e-6)
+    if abs(last - before) > drift:
+        raise MeasError(f"reference {name} still moves {1e3 * abs(last - before):.3g} mV per us")
+    return last
+
+
+def post_ramp():
+    where = folder()
+    time, (bp, vmid, pd) = read_tran(where / "ramp.dat", 3)
+    time_ref, (bp_ref, vmid_ref) = read_tran(where / "ramp_ref.dat", 2)
+    bp_final = settled_reference(time_ref, bp_ref, "BP")
+    vmid_final = settled_reference(time_ref, vmid_ref, "VMID")
+    release = falling_edge(time, pd, supply() / 2)
     report("t_release_us", release * 1e6)
     report("vmid_err_mv", 1e3 * abs(np.interp(release, time, vmid) - vmid_final))
+    report("bp_end_err_mv", 1e3 * (settle.mean(time, bp, time[-1] - 1e-6, time[-1]) - bp_final))
     report("t_wake_us", 1e6 * settle.settle_time(time, bp, release, bp_final, 5e-3))
 
 

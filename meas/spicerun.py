@@ -7,6 +7,7 @@ from pathlib import Path
 from meas.errors import MeasError
 
 ERROR_MARKS = ("error", "Error", "ERROR", "singular matrix", "Timestep too small", "timestep too small")
+WRITERS = ("wrdata", "write")
 
 
 def signoff_env():
@@ -34,10 +35,26 @@ def parameter(name):
         raise MeasError(f"{key}={text!r} is not a number") from None
 
 
+def outputs(body):
+    """Data files that the control lines of a deck body write, where the name is literal."""
+    names = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() in WRITERS and not any(mark in fields[1] for mark in "${}"):
+            names.append(fields[1])
+    return names
+
+
 def run(folder, name, body, header, netlist, params=None, timeout=1800):
     """Write folder/name.sp from header, netlist, parameters and a deck body, run it, return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # remove old data files, so a run that writes nothing cannot pass off an earlier result
+    written = [folder / output for output in outputs(body)]
+    for path in written:
+        path.unlink(missing_ok=True)
+
     lines = [f"* {name}", f".include {header}", f".include {netlist}"]
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
@@ -59,4 +76,7 @@ def run(folder, name, body, header, netlist, params=None, timeout=1800):
     for line in text.splitlines():
         if any(mark in line for mark in ERROR_MARKS) and "no error" not in line.lower():
             raise MeasError(f"{deck}: {line.strip()} (see {log})")
+    for path in written:
+        if not path.is_file():
+            raise MeasError(f"{deck}: the run wrote no {path.name} (see {log})")
     return text

@@ -2,7 +2,7 @@ import pytest
 
 from meas.bench import deck_body
 from meas.errors import MeasError
-from meas.spicerun import run
+from meas.spicerun import outputs, run
 
 
 @pytest.fixture
@@ -36,3 +36,29 @@ def test_deck_body_makes_includes_absolute():
 def test_missing_deck_raises():
     with pytest.raises(MeasError):
         deck_body("no_such_deck.sp")
+
+
+def test_outputs_are_found():
+    body = "V1 a 0 1\n.control\ntran 1n 1u\nwrdata first.dat v(a)\n  write second.raw\n.endc"
+    assert outputs(body) == ["first.dat", "second.raw"]
+
+
+def test_outputs_skip_names_built_in_a_loop():
+    body = ".control\nwrdata tune_{$&step}.dat v(bp)\nwrdata last.dat v(bp)\n.endc"
+    assert outputs(body) == ["last.dat"]
+
+
+def test_old_data_file_is_removed(tmp_path, empty_views):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    stale = folder / "out.dat"
+    stale.write_text("0 1\n1 1\n")
+    body = "V1 a 0 2\nR1 a 0 1k\n.control\nop\nwrdata out.dat v(a)\n.endc"
+    run(folder, "fresh", body, *empty_views)
+    assert float(stale.read_text().split()[1]) == 2.0
+
+
+def test_missing_data_file_fails(tmp_path, empty_views):
+    body = "V1 a 0 1\nR1 a 0 1k\n.control\nop\nif 0\nwrdata never.dat v(a)\nend\n.endc"
+    with pytest.raises(MeasError, match="never.dat"):
+        run(tmp_path / "run", "silent", body, *empty_views)

@@ -10,7 +10,7 @@ bbias ibb 0 i=10u*(temper+273.15)/300.15
 
 * input at mid-rail and ADC load
 vin in 0 {vdd/2} ac 1
-xbuf vdd 0 in out ibb pdb argo_buf
+xbuf vdd 0 in out ibb pdb 0 argo_buf
 cload out 0 1p
 
 .control

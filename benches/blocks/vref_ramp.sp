@@ -26,10 +26,13 @@ tran 100n 1m 0 200n uic
 meas tran vref_final find v(vmid) at=1m
 let vref_error = abs(v(vmid)-vref_final)
 meas tran vref_tsettle when vref_error=5m cross=last
+meas tran vref_tsettle_1mv when vref_error=1m cross=last
 let vref_settle_us = vref_tsettle*1e6
 let vref_settle_after_vdd_us = (vref_tsettle-10u)*1e6
+let vref_settle_1mv_after_vdd_us = (vref_tsettle_1mv-10u)*1e6
 echo "vref_settle_us = $&vref_settle_us"
 echo "vref_settle_after_vdd_us = $&vref_settle_after_vdd_us"
+echo "vref_settle_1mv_after_vdd_us = $&vref_settle_1mv_after_vdd_us"
 .endc
 
 .end

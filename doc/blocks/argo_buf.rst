@@ -26,15 +26,20 @@ Ports
      - bias input. 10 uA (PTAT) is pulled out of the pin by the DAC. The pin sits near
        VDD - 1.2 V and is pulled to VDD in power-down.
    * - PDB
-     - enable, high in operation
+     - enable, high in operation. The macro connects PDBF of argo_ctrl, which falls as soon as PD
+       rises, ahead of the bias removal.
+   * - PDH
+     - high while the filter nodes are held, which includes the first 0.5 to 1.25 us after a wake.
+       It shorts the bias filter resistor.
 
 Design
 ------
 
-The IBB diode (4 um / 2 um) feeds a 5 uA copy into an NMOS diode (2 um / 4 um). Its gate is
-filtered by 50 kohm of rhigh and a 1 pF cap_cmim before 14 equal NMOS units copy it into the
-70 uA sink at X. Without the filter, the diode noise copied 14 times would dominate the output
-noise.
+The IBB diode (4 um / 2 um) feeds a 10 uA copy into an NMOS diode of two units (2 um / 4 um each).
+Its gate is filtered by 42 kohm of rhigh and a 1 pF cap_cmim (corner near 3.8 MHz at typical) before
+14 equal NMOS units copy it, 7 times, into the 70 uA sink at X. Without the filter, the diode noise
+would dominate the output noise. The branch ran at 5 uA with one diode unit before the wake rework
+(see Power-down and wake).
 
 XMI (160 um / 1 um) carries 60 uA and has a gm near 0.65 mS. Its gate overdrive is small, so
 OUT sits only 0.7 to 0.9 V above IN. The remaining 10 uA of the sink comes from a level shift
@@ -48,20 +53,31 @@ VDD and OUT at ss_cold with IN at its top. The loop is compensated by 2 pF from 
 Miller capacitor across XMI was tried first, and it passes the output swing into XMI, which
 raised HD2 above 2 %.
 
-The supply current is 87 uA at tt (82 uA before the level shift was doubled). That is 27 uA
-above the first budget, which was the price of the HD2 and noise figures below.
+The supply current is 90 uA at tt (87 uA with the 5 uA diode branch, 82 uA before the level shift
+was doubled). That is 30 uA above the first budget, which was the price of the HD2, noise and wake
+figures below.
 
-Power-down
-----------
+Power-down and wake
+-------------------
 
 When PDB is low, a PMOS pulls IBB to VDD, a local inverter of PDB pulls the filtered sink gate to
-VSS, and a PMOS pulls XG to VDD, which turns XMSH off. XMI then pulls OUT up to VDD, so OUT is
-driven high in power-down (it does not float). The supply current in power-down is 55 pA at
-ff_hot.
+VSS, and a PMOS pulls XG to VDD, which turns XMSH off. XG pulls X up through the level-shift
+resistor, and XMI then ties OUT to VDD, so no node of the buffer floats. In power-down the whole
+macro draws 7 nA beside the divider at ff_hot (pd bench, 0.747 uA in all).
 
-The filtered sink gate starts from VSS at wake, so the sink turns on last. At tt the supply
-current of the buffer is within 5 % of its final value 1.06 us after PDB rises, and 1.5 us at
-ss_cold. OUT is within 1 mV of its final value 2 us after wake at ss_cold.
+The buffer is turned off at the start of a power-down entry, about 1 us before the bias removal.
+OUT then rises to VDD (0.5 V at ss_cold, 0.95 V at ff_hot) and kicks node B through the gate of XMI,
+and this charge goes through the held node B to VCM while the OTA follower still drives it. At wake,
+B stays held until OUT has settled. OUT cannot be kept near its working level in power-down without
+a current: no level between VMID and VDD is on offer there except the divider taps, and BP's 1.3 pF
+moved to a tap puts about half of its charge on VMID.
+
+At wake the 10 uA branch charges the sink gate directly, because PDH holds XBYP on, and the filter
+resistor comes back when PDH falls. The buffer's own supply current is within 5 % of its final value
+0.31 us after PD falls at tt, 0.44 us at ss_cold and 0.35 us at ff_cold (start deck with a separate
+supply source on the buffer, working deck, schematic). With the 5 uA branch and no switch it was
+0.99 us at ss_cold, with the switch alone 0.91 us and with the 10 uA branch alone 0.74 us (buffer
+alone with an ideal PTAT sink that ramps on in 0.2 us).
 
 Results
 -------
@@ -82,40 +98,40 @@ imaginary part of the input source current at 10 MHz.
      - Peak gain
      - Input C (fF)
    * - tt
-     - 87.2
-     - 0.780
+     - 90.5
+     - 0.777
      - 1.023
-     - 98
+     - 96
      - 1.24 at 42 MHz
-     - 18.6
+     - 18.3
    * - ss_hot
-     - 102.2
-     - 0.793
+     - 106.6
+     - 0.791
      - 1.026
-     - 92
-     - 1.21 at 40 MHz
-     - 17.0
-   * - ss_cold
-     - 67.4
-     - 0.869
-     - 1.027
-     - 93
+     - 91
      - 1.21 at 38 MHz
-     - 16.7
+     - 16.8
+   * - ss_cold
+     - 69.6
+     - 0.867
+     - 1.028
+     - 91
+     - 1.21 at 38 MHz
+     - 16.3
    * - ff_cold
-     - 69.0
-     - 0.762
-     - 1.020
-     - 101
-     - 1.26 at 47 MHz
-     - 20.6
+     - 71.0
+     - 0.760
+     - 1.021
+     - 98
+     - 1.26 at 45 MHz
+     - 20.2
    * - ff_hot
-     - 104.4
-     - 0.689
-     - 1.018
-     - 99
-     - 1.27 at 47 MHz
-     - 21.3
+     - 108.6
+     - 0.686
+     - 1.019
+     - 98
+     - 1.26 at 45 MHz
+     - 21.1
 
 The gain at 10 MHz is 1.02 to 1.03 at every corner, above the 0.97 that the BP gain budget
 needs. You should count the input capacitance (17 to 22 fF) in the parasitic of node B when you
@@ -191,17 +207,22 @@ it against a saturation voltage of 0.18 V.
 Open points
 -----------
 
-For the whole filter's start-up, the sink-gate filter capacitor was halved to 1 pF, and the level
-shift was changed from 5 uA through 190 kohm to 10 uA through 95 kohm with one more sink unit, so
-XG falls from VDD twice as fast at wake. The small-signal table above was rerun after both
-changes (``make buf-ac``). The other tables and the THD, noise and wake figures come from runs
-before them and have not been rerun. The sign-off run gives the buffer's phase margin after them
-(56 to 63 degrees).
+For the whole filter's start-up, the sink-gate filter capacitor was halved to 1 pF, the level shift
+was changed from 5 uA through 190 kohm to 10 uA through 95 kohm with one more sink unit, and then the
+diode branch was doubled to 10 uA with the filter switch on PDH. The small-signal table above was
+rerun after all of these (``make buf-ac``). The large-signal table comes from runs before them and has
+not been rerun. After the last change the sign-off benches give the buffer's phase margin as 56 to
+63 degrees, the whole filter's BP noise at tt as 286 and 320 uV at the 3 and 10 MHz codes (as
+before), and the whole filter's THD at ss_cold as 0.72 % at 150 mV (0.71 % before), from ``signoff
+sim signoff/argo.toml BENCH`` on the schematic with argo_gm, argo_leak, argo_dac and argo_core of
+commit a255883.
 
-THD is 0.24 % at ss_cold against a budget of 0.2 %, and the output noise is 33.5 uV at tt and
-up to 37.7 uV at 85 C against a budget of 30 uV. Both improve with more current in XMI, and the
-noise also with a sink at higher overdrive. The wake of the sink (1.5 us at ss_cold with 2 pF) is set
-by the 5 uA branch charging the filter from VSS. A 10 uA branch would halve it for 5 uA
-more supply.
+THD is 0.24 % at ss_cold against a budget of 0.2 %, and the output noise is 33.5 uV at tt and up to
+37.7 uV at 85 C against a budget of 30 uV, in the block runs before the changes. Both improve with
+more current in XMI, and the noise also with a sink at higher overdrive. The supply current is now
+30 uA above the first budget of 60 uA.
+
+BP is driven to VDD in power-down rather than held near its working level, for the reason given in
+Power-down and wake.
 
 Design failures met on this block are listed in doc/failures.rst.

@@ -2,10 +2,11 @@ argo_ctrl
 =========
 
 argo_ctrl is static HV CMOS with no static current. It buffers the tune code and PD, decodes T4 and
-T3 into the one-hot range lines, and makes the power-down lines for the rest of the macro. Besides
-PDI and PDB, it makes a second, delayed power-down line pair (PDH and PDHB) that keeps the filter
-nodes A, B and C held while the bias branches wake. Every figure on this page is from schematic
-simulation with the PDK's ngspice models.
+T3 into the one-hot range lines, and makes three power-down line sets for the rest of the macro:
+PDBF for the output buffer, PDI and PDB for every bias branch and the VCM clamp, and PDH and PDHB for
+the clamps of the filter nodes A, B and C. The three sets switch at different times, so that the
+charge of each power-down entry and wake is taken by the OTA follower rather than by the divider tap.
+Every figure on this page is from schematic simulation with the PDK's ngspice models.
 
 Ports
 -----
@@ -28,7 +29,10 @@ Ports
      - tune code, static CMOS up to 3.3 V
    * - PDI, PDB
      - output
-     - buffered PD and its complement, sized for 3 pF each
+     - delayed PD and its complement for the bias branches and the VCM clamp, sized for 3 pF each
+   * - PDBF
+     - output
+     - complement of PD without delay, enable of argo_buf
    * - R0 to R3, R0B to R3B
      - output
      - decoded T4T3 (R0 for 00) and complements
@@ -37,8 +41,8 @@ Ports
      - buffered T0 to T2 and complements
    * - PDH, PDHB
      - output
-     - hold line for argo_hold and its complement. PDH rises with PD and falls a delay after PD
-       falls.
+     - hold line for argo_hold and argo_buf and its complement. PDH rises with PD and falls a delay
+       after PD falls.
 
 Decoder
 -------
@@ -46,130 +50,141 @@ Decoder
 Every input pin drives one minimum inverter, so it sees only a gate through its source resistance,
 and the pins may sit at 3.3 V while VDD is 2.7 V. T4 and T3 go to a 2-to-4 NAND decoder that gives
 R0B to R3B, and inverters give R0 to R3. L0 to L2 follow T0 to T2 through two inverters, and L0B to
-L2B are one inverter further. PD goes through a tapered chain to PDB and then to PDI, whose last
-stages switch 3 pF in about 2 ns.
+L2B are one inverter further.
 
 Power-down sequence
 -------------------
 
-argo_hold ties the VCM line to VMID on PDI and PDB, and ties A, B and C to VCM on PDH and PDHB. The
-two pairs differ only when PD falls.
+The table gives the order of the edges. PD must stay high for at least 20 us, so every entry is
+complete before the next wake.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 40
+   :widths: 16 28 28 28
 
    * - Edge
-     - PDI, PDB (VCM switch, every bias branch)
-     - PDH, PDHB (A, B and C switches)
+     - PDBF (argo_buf)
+     - PDH, PDHB (A, B and C clamps)
+     - PDI, PDB (bias branches, VCM clamp)
    * - PD rises
-     - after the driver chain
-     - one gate after PDB falls
+     - two gates later
+     - two gates later
+     - 1.1 us later at tt (0.65 us at ff_hot, 1.7 us at ss_cold)
    * - PD falls
-     - after the driver chain
-     - 0.44 to 1.17 us later (table below)
+     - two gates later
+     - 0.84 us later at tt (0.53 us at ff_hot, 1.25 us at ss_cold)
+     - two gates later
 
-When PD falls, the DAC, the OTA follower, the gm cells and the output buffer start together. The
-buffer's output starts from VDD and falls by about 0.8 V when its sink turns on, and the gate and
-well capacitance of its 160 um input device pulls node B down with it. The gm cells also draw
-uneven output currents while their bias lines charge. With A, B and C still tied to VCM, this
-charge is taken by the OTA follower rather than by the divider tap, and the filter starts from
-nodes that sit at VCM once PDH falls.
+At entry the buffer turns off and A, B and C are tied to VCM while the OTA follower still drives
+it. The buffer output rises to VDD and kicks node B through the gate of the buffer's input device,
+and the tone still on A, B and C is shorted to VCM. Both charges are taken by the follower. About
+1 us later PDB falls, every bias branch stops and the VCM clamp ties VCM to VMID, so the divider tap
+sees only the follower's own release charge, which argo_vref compensates.
 
-The delay is an RC ramp. pd_n charges a 1 pF cap_cmim through 2 x 150 um of rhigh (about 0.82 Mohm
-at tt). A long-channel inverter detects the ramp, and a small PMOS fed back from its output pulls
-the ramp to VDD once it has switched, so the slow crossing ends in about 70 ns. A NAND2 of PDB and
-the detected release gives PDH, so PDH rises one gate after PDB falls and does not wait for the
-ramp. An NMOS on pd_p empties the capacitor when PD rises. Every branch of the delay is static
-CMOS or a charged capacitor, so it draws no current in operation or in power-down.
+At wake PDB and PDBF rise together, so the DAC, the follower, the gm cells and the buffer start at
+once, and the VCM clamp opens. A, B and C stay tied to VCM until PDH falls, so the charge that the
+buffer and the gm cells pull from the filter nodes while they wake goes to the follower. PDH also
+shorts the buffer's bias filter until the release (see argo_buf).
 
-The delay follows rhigh, which is slowest at ss_cold. That is also the corner where the bias
-branches wake last.
+Both delays are RC ramps of rhigh and cap_cmim, detected by inverters of 10 um long devices. The entry
+ramp charges from pd_p through 3 x 150 um of rhigh into 1 pF. The release ramp is held at VDD in
+power-down and discharges at wake through 2 x 150 um of rhigh into pd_p, which is then low, so the
+release draws no charge from VDD, and XWFB pulls it to VSS once the detector has switched. The hold
+NAND and the PDHB inverter use 1 um / 5 um devices, which keeps their crossing current at the release
+under a few microamperes. With 2 um / 0.45 um gates the release drew a 60 uA spike at tt, inside the
+start-up window. The stack nodes of both NAND gates are tied to VSS while both inputs are low.
+
+The delays follow rhigh, which is slowest at ss_cold. The release delay is set for the gm cells of
+a255883, whose bias lines settle last (see Results). A release at 0.41 us at ss_cold, before those
+lines settle, let their unbalanced output currents move A, B and C by up to 86 mV from VCM (52 mV
+with the release at 1.25 us), and the supply current settled later (1.40 us against 1.28 us).
 
 Results
 -------
 
-Hold release after PD falls, from the node traces of the start bench at code 0 (schematic).
+Start-up, from ``signoff sim signoff/argo.toml start -j 2 --out build/pd/final2/start`` (schematic,
+code 0). The runs were made on a copy of the tree in which argo_gm, argo_leak, argo_dac and argo_core
+are those of commit a255883 and every other block is the one described here. The right column is the
+sign-off run of a255883.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20
+   :widths: 20 20 20
 
    * - Corner
-     - PDH release (us)
+     - start.t_start_us
+     - a255883
    * - tt
-     - 0.73
+     - 0.85
+     - 0.78
+   * - ss_hot
+     - 1.01
+     - 0.94
    * - ss_cold
-     - 1.17
+     - 1.28
+     - 1.22
+   * - ff_cold
+     - 1.18
+     - 1.19
    * - ff_hot
-     - 0.44
+     - 0.54
+     - 0.51
 
-Figures of the whole macro with the sequenced hold, from ``signoff sim signoff/argo.toml BENCH
---corner CORNER`` (design-time runs, schematic, code 0 unless noted). The right column is the same
-deck with the earlier argo_ctrl and argo_hold, in which A, B and C were released with PD, run with
-the same gm cell and DAC netlists.
+The time at which each block's own supply current enters 5 % of its final value, from the same deck
+with a separate supply source on each block (a working deck under build/, not in the repository,
+schematic, code 0):
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 16 16
+   :widths: 20 14 14 14 14 14 14
 
-   * - Figure
-     - Corner
-     - Sequenced hold
-     - Earlier hold
-   * - start.t_start_us
-     - tt
-     - 0.98
-     - 1.60
-   * - start.t_start_us
-     - ss_cold
-     - 1.47
-     - 2.34
-   * - start.t_start_us
-     - ff_hot
-     - 0.54
-     - not run
-   * - wake.t_wake_us
-     - ss_cold
-     - 1.45
-     - 1.62
-   * - wake.vmid_entry_mv
-     - ss_cold
-     - 8.50
-     - 8.81
-   * - wake.vmid_wake_mv
-     - ss_cold
-     - 1.04
-     - 1.25
-   * - ramp.t_wake_us
-     - ss_cold
-     - 1.96
-     - 2.15
-   * - pd.i_pd_ua
-     - ff_hot
-     - 0.746
-     - not run
-   * - func.gain_db (code 16)
-     - tt
-     - -0.52
-     - not run
-   * - q.q at code 0 and 31
-     - tt
-     - 1.015 and 1.002
-     - not run
+   * - Corner
+     - argo_buf
+     - argo_vref
+     - argo_dac
+     - argo_leak
+     - gm1
+     - gm2
+   * - tt
+     - 0.31
+     - 0.15
+     - 0.18
+     - 0.61
+     - 0.79
+     - 0.93
+   * - ss_hot
+     - 0.34
+     - 0.15
+     - 0.14
+     - 0.48
+     - 0.62
+     - 0.73
+   * - ss_cold
+     - 0.44
+     - 0.18
+     - 0.25
+     - 0.91
+     - 1.15
+     - 1.37
+   * - ff_cold
+     - 0.35
+     - 0.16
+     - 0.22
+     - 0.79
+     - 1.22
+     - 1.18
+
+At ss_cold and ff_cold the gm cells settle last, and the start-up figure follows them. In gm1 the PMOS
+cascode bias (casc_p) is pulled to VDD in power-down and rises above VDD after wake (2.93 V at
+ss_cold, 3.79 V at ff_cold) before it falls to its working level 1.2 us after PD. At ss_hot the
+gm cells settle by 0.73 us, and the figure is set by the release itself at about 1.0 us.
 
 Open points
 -----------
 
-The start-up row (1.0 us) is still missed at ss_cold. The PMOS and NMOS cascode bias lines of each
-gm cell are reset to the rails in power-down and recharged from 0.04 and 0.056 of the cell current,
-which is about 0.1 uA at code 0. In gm1 they settle within 10 mV only 1.1 us (tt) and 1.65 us
-(ss_cold) after PD falls, and while they settle each cell draws up to 1 uA of common-mode output
-current into A, B and C. The hold release at ss_cold (1.17 us) is placed after most of this, so
-the remaining start-up time at ss_cold is set by the gm cells. The output buffer's own supply
-current settles to 5 % in 0.71 us at tt and 0.99 us at ss_cold.
-
-Note that the PD-entry step on VMID (8.5 mV at ss_cold after a 100 mV tone) is the charge of A, B,
-C and VCM landing on the divider tap, and it is larger than the 2 mV allowed for the OTA release.
+The start-up row (1.0 us, budget 0.8 us) is missed at ss_cold, ss_hot and ff_cold. argo_ctrl, the
+buffer, the follower and the DAC settle within 0.45 us at every corner, and the row waits on the gm
+cells' own bias lines. The release delay should be set again once the gm cells are reworked: it must
+fall after their bias lines settle and before 0.8 us.
 
 Design failures met on this block are listed in doc/failures.rst.

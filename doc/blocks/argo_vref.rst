@@ -29,17 +29,18 @@ Ports
    * - A, B, C
      - filter nodes held by argo_hold
    * - PD
-     - argo_hold VCM clamp control, high in power-down (PDI of argo_ctrl). PD and PDB must be
-       complementary.
+     - argo_hold VCM clamp control, high in power-down (PDI of argo_ctrl, which rises about 1 us
+       after the PD pin). PD and PDB must be complementary.
    * - PDH, PDHB
-     - argo_hold clamp control for A, B and C (PDH and PDHB of argo_ctrl). PDH rises with PD and
-       falls a delay after PD falls. PDH and PDHB must be complementary.
+     - argo_hold clamp control for A, B and C (PDH and PDHB of argo_ctrl). PDH rises with the PD
+       pin, ahead of PDI, and falls a delay after the pin falls. PDH and PDHB must be complementary.
 
 Divider and tap
 ---------------
 
 The divider has 20 equal rhigh segments (w = 0.5 um, l = 105 um, about 340 kohm each) for
-6.8 Mohm in all, with VMID between segments 10 and 11. The Thevenin resistance at the tap is
+6.8 Mohm at typical (4.5 Mohm on res_bcs at 85 C, 9.9 Mohm on res_wcs at -40 C), with VMID between
+segments 10 and 11. The Thevenin resistance at the tap is
 1.7 Mohm at typical and rises to about 2.45 Mohm on res_wcs at -40 C. Four cap_cmim units of
 45 um x 45 um (12.2 pF, at least 10.9 pF on cap_bcs) are placed from VMID to VSS. The tap
 capacitor goes to VSS rather than being split to VDD, so supply noise above a few kHz is filtered
@@ -62,17 +63,23 @@ Above the loop crossing near 1.5 MHz the output capacitor takes over, and the im
 Power-down and wake
 -------------------
 
-When PDB is low, a small PMOS pulls IBR to VDD, so the tail turns off. No other branch is
-switched. The common source of the pair then floats down until the pair carries only leakage,
-about 0.25 V above VMID. The pair therefore wakes from weak inversion, which draws the least gate
-charge from VMID. The pair's gate charge on VMID is compensated by XMD, a 2 um / 2 um PMOS with
-its gate on VMID and its channel on IBR. IBR moves from about VDD - 1.2 V to VDD in power-down,
-so the channel of XMD forms when the pair's collapses and vanishes when the pair's forms.
+When PDB is low, a small PMOS pulls IBR to VDD, so the tail turns off. XTT then ties the tail to VCM,
+so the pair sits at zero vgs and wakes from weak inversion, and XMDN pulls the mirror gate to VSS.
+Without XMDN the mirror gate decays through its own diode for tens of microseconds, and XM4 keeps
+draining VCM, which the hold has tied to VMID.
 
-At PD entry, the pair's release charge and the VCM line both land on VMID, because argo_hold
-closes at the same time. At wake the VCM switch opens with PD and only the input device XM1 draws
-charge from VMID. A, B and C stay tied to VCM until PDH falls, so the follower also takes the charge
-that the waking buffer and gm cells pull from the filter nodes.
+The bias is removed about 1 us after A, B and C have been tied to VCM (see argo_ctrl), so the
+follower has already taken their charge and that of the buffer's output. What is left at entry is
+the follower's own release: the channels of XM1 and XM2 vanish and the tail well falls by about
+0.85 V, and this charge lands on VMID and VCM, which the VCM clamp joins at the same moment (about
+24 pF). At wake the VCM clamp opens with PDB, so only XM1 draws on VMID (about 12 pF).
+
+Two PMOS devices with their gates on VMID and VCM and their channels on IBR compensate this. IBR moves
+from about VDD - 1.2 V to VDD in power-down, so their channels form when the pair's vanish and vanish
+when the pair's form. XMD (4 um / 2 um) on VMID is matched to XM1 for the wake, and XMDC (3 um / 2 um)
+on VCM adds the rest of the entry charge. IBR falls about 30 ns before the tail rises, which left a
+glitch of 2.3 to 2.8 mV at tt and ff_cold, so XMD's gate is fed from VMID through 0.8 Mohm of rhigh,
+which spreads its charge over the tail's rise.
 
 argo_hold
 ---------
@@ -86,11 +93,11 @@ opposite channel and overlap charge when the gate opens. The on-resistance is 4.
 and 5.4 kohm at ss_cold, so the held nodes and VCM follow VMID with a time constant of about
 70 ns.
 
-The A, B and C clamps open 0.44 to 1.17 us after the VCM clamp (see argo_ctrl). Their release
-charge lands on VCM, which the follower drives, and not on VMID. The VMID steps in the table below
-were taken with all four clamps on PD and PDB, before the hold was sequenced. With the sequenced
-hold, the wake bench at ss_cold gives 8.50 mV at PD entry after a 100 mV tone and 1.04 mV at wake
-(``signoff sim signoff/argo.toml wake --corner ss_cold``, schematic).
+The A, B and C clamps close with the PD pin, about 1 us before the VCM clamp, and at wake they open
+0.53 to 1.25 us after it (see argo_ctrl). Their charge at both edges lands on VCM while the follower
+drives it, and not on VMID. The VMID steps in the first table below were taken with all four clamps
+on PD and PDB, before the hold was sequenced. The wake bench figures that follow it are from the
+sequenced power-down.
 
 Results
 -------
@@ -152,6 +159,51 @@ The power-down supply is the divider plus the leakage of the OTA, so the divider
 ff_hot), so the OTA's own release moves VMID by at most 1.9 mV. The wake step stays below
 0.7 mV at every corner.
 
+With the sequenced power-down, from ``signoff sim signoff/argo.toml wake --corner CORNER -j 2 --out
+build/pd/final2/wake_CORNER`` (schematic, code 0, a 100 mV tone at f0 into a 20 us power-down). The
+runs were made on a copy of the tree in which argo_gm, argo_leak, argo_dac and argo_core are those of
+commit a255883. vmid_entry_mv is the largest VMID excursion during the power-down from its value
+before entry, vmid_wake_mv the largest excursion after the wake from its value just before it, and
+vmid_pd_end_mv the offset from the settled VMID that is left when PD falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18 18
+
+   * - Corner
+     - vmid_entry_mv
+     - vmid_wake_mv
+     - vmid_pd_end_mv
+     - t_wake_us
+   * - tt
+     - 1.69
+     - 0.80
+     - -1.43
+     - 0.75
+   * - ss_hot
+     - 1.84
+     - 0.63
+     - -1.73
+     - 0.66
+   * - ss_cold
+     - 1.60
+     - 0.78
+     - -1.40
+     - 1.06
+   * - ff_cold
+     - 1.71
+     - 1.31
+     - -0.56
+     - 1.30
+   * - ff_hot
+     - 1.55
+     - 1.70
+     - -0.14
+     - 0.88
+
+Before the rework the same bench gave 7.2 mV at entry at ss_cold, and VMID was still 4.3 mV off
+when PD fell.
+
 Loop stability, from ``benches/stab_ref.inc`` included in a deck with the corner header
 (schematic). The snippet drives VMID through a 1 F capacitor and takes the loop gain as
 T = H/(1 - H) with H = VCM/VMID, which is exact for a unity-feedback follower whose two inputs
@@ -182,6 +234,9 @@ cut of the pair.
      - 1.63
      - 89.4
 
+The table was taken again after the power-down rework (``signoff sim signoff/argo.toml stab``,
+schematic) and no figure moved by more than 0.01 degree.
+
 Noise on VCM at tt (schematic, ``.noise`` with 0.5 pF on VCM) is 30.7 uV rms from 1 to 20 MHz.
 Most of it is the OTA's, because the tap pole near 8 kHz leaves only about 1.4 uV of divider
 noise above 1 MHz (hand estimate).
@@ -190,26 +245,31 @@ Supply-on
 ---------
 
 After supply-on with PD high, the divider must charge the tap, VCM and the three held nodes
-(about 24 pF with the hold closed) through its Thevenin resistance. ``benches/blocks/vref_ramp.sp``
-(``make vref-ramp``) ramps VDD from 0 to the corner supply in 10 us with PD following VDD and
-2 pF on each of A, B and C, and prints the last time at which VMID is more than 5 mV from its
-value at 1 ms (schematic).
+(about 24 pF with the hold closed) through its Thevenin resistance, with a time constant near 70 us
+on res_wcs at -40 C. ``benches/blocks/vref_ramp.sp`` (``make vref-ramp``) ramps VDD from 0 to the
+corner supply in 10 us with PD following VDD and 2 pF on each of A, B and C, and prints the last
+time at which VMID is more than 5 mV and more than 1 mV from its value at 1 ms (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 30
+   :widths: 20 25 25
 
    * - Corner
-     - From start of ramp (us)
-     - From VDD valid (us)
+     - 5 mV, from VDD valid (us)
+     - 1 mV, from VDD valid (us)
    * - tt
-     - 239
-     - 229
+     - 230
+     - 296
    * - ss_cold
-     - 364
-     - 354
+     - 355
+     - 458
 
-You must keep PD high for at least 360 us after VDD is valid. Releasing PD earlier starts the
-filter from a VMID that is still moving.
+You must keep PD high for at least 500 us after VDD is valid, so that VMID is within 1 mV of its
+settled value when the filter wakes and the wake charge (up to 1.3 mV) still leaves room in the
+5 mV window. The supply-on bench (``benches/ramp.sp``, row wake_supply_on) releases PD exactly 500 us
+after VDD is valid. At ss_cold VMID is then 0.80 mV from its settled value and BP is within 5 mV of
+its settled DC 1.27 us after PD falls (``signoff sim signoff/argo.toml ramp -j 2 --out
+build/pd/final2/ramp``, schematic, same tree as the wake table). With 400 us the same bench gave
+3.0 mV and 1.14 us.
 
 Design failures met on this block are listed in doc/failures.rst.
