@@ -1,0 +1,210 @@
+Drawn core
+==========
+
+argo_core (both Gm cells, the leak, the DAC and the capacitors C1, C2, C3 and Cff) is drawn by
+one KLayout script, layout/argo_core.py, from the kit's PCells (nmosHV, pmosHV, cmim, rhigh,
+ptap1, ntap1). The script reads the size of every transistor, resistor and capacitor from
+ip/*.spice when it runs, so a resized device is redrawn by `make layout` without an edit. The
+placement and the wiring are written in the script by hand: each block is a list of rows, and
+each row names its transistors in order and the order of its wiring tracks. The script stops
+with an error if a device of the netlist is missing from the rows, is drawn with the wrong
+number of fingers, or has a terminal on a net without a track.
+
+.. image:: img/layout_core.png
+   :width: 600
+
+Build the layout with::
+
+    make layout
+
+which writes build/gds/argo_core.gds and the block views argo_dac.gds, argo_gm.gds and
+argo_leak.gds, the LVS schematic build/layout/argo_core.spice, and the picture above. GDS files
+are never committed.
+
+Floorplan
+---------
+
+The DAC and the capacitor array fill the lower half, the array turned so that its plates' bars
+face the channel. Above them gm1 and gm2 lie side by side in the same orientation, followed by
+the leak. A channel of Metal4 buses runs between the two halves and carries every net that
+joins two blocks (A, B, C, VCM, VIN, VDD, VSS, PDB, IBT1, IBF1, IBT2, IBF2, IBL). The signal
+buses are kept apart by the supply and bias buses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+   * - argo_core
+     - 338.0 x 387.9
+   * - argo_dac
+     - 216.4 x 196.8
+   * - argo_gm (each)
+     - 100.6 x 172.7
+   * - argo_leak
+     - 52.6 x 32.8
+   * - capacitor array
+     - 115.6 x 117.5
+
+Inside a block every row of transistors sits over its own channel of Metal2 tracks, one per
+net, and each terminal drops to its track on a Metal3 stub. Source and drain strips are joined
+by Metal2 bars below the fingers, and the gates by a poly bar with contacts above them. A net
+that spans several rows, and every port, has a Metal3 strap in a corridor in the middle of the
+block, and each row is split in two halves around that corridor so that its tracks stay short.
+Nothing in a block uses Metal4 or above.
+
+Matching
+--------
+
+Matched transistors are cut into single fingers and woven in one row in alternating order
+(ABCD DCBA ...), so that each device of a group has the same centroid within a finger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Woven devices
+   * - bottom mirrors and NMOS output copies
+     - XM23, XM25, XM29, XM33
+   * - their cascodes
+     - XM24, XM26, XM30, XM34
+   * - top mirrors and PMOS output copies
+     - XM19, XM21, XM27, XM31
+   * - column sinks around their bias diode
+     - XM11, XM14, XM8
+   * - floating pairs
+     - XM15, XM17
+
+gm1's two output copies (IOP and ION) therefore come from one interdigitated arrangement of
+each mirror. In the DAC, the reference XREF is cut into four parts that sit in the middle of four
+rows, with IBR, IBB, XR2 and XR3 split into parts on both sides of it, and XBASE sits between the
+IBT1 and IBT2 legs. Every mirror row of the DAC ends in shorted dummies on VSS, which LVS drops.
+
+The capacitors are built from 13 unit capacitors in one array. C1, C2 and C3 have four units
+each, placed in a 3 x 4 pattern whose centroid is the same for all three, and Cff is one unit
+in a fourth row. The unit side of each capacitor is the square root of a quarter of its area in
+the netlist (19.05 um for C1 and C3, 19.445 um for C2 and 16.68 um for Cff at present). Top plates
+are joined by TopMetal2 lanes over the array and TopMetal1 bars on its channel side, bottom
+plates by Metal4 lines under the units. C1's bottom plate is on VIN, so its substrate capacitance stays off A.
+
+Substrate and well ties
+-----------------------
+
+Every NMOS row has a ptap1 at each end and one more wherever the next transistor would end more
+than 30 um past the last tie. Each run of PMOS on one body net shares a well with an ntap1 at its
+start, and gets another whenever the next transistor would end more than 18 um past the last
+one, so no P+ area lies 20 um from a well tie (LU.a). PMOS on different bodies get separate wells
+2 um apart. The project's own check (below) puts the farthest N+ corner 15.5 um from a
+substrate tie.
+
+Ports
+-----
+
+Every port of argo_core is labelled on Metal3 in the top cell, on the strap that comes down
+from its block into the bus channel (at y = 195 to 207 um). No port lies on the cell's edge yet,
+so the level above must reach them there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Strap of
+   * - VDD, VSS, A, VCM, B, PDB
+     - gm1
+   * - C
+     - gm2
+   * - VIN
+     - capacitor array
+   * - IREF, R0..R3, R0B..R3B, L0..L2, L0B..L2B, IBR, IBB
+     - argo_dac
+
+Verification
+------------
+
+DRC, LVS and extraction come from::
+
+    make layout
+    signoff run signoff/core.toml
+
+which judges argo_core and, on their own, argo_dac, argo_gm and argo_leak. signoff/core.toml
+points argo_core at build/layout/argo_core.spice, a copy of ip/argo_core.spice without its
+estimated wire loads and with each capacitor written as its drawn units, because LVS compares
+the summed area and perimeter of parallel capacitors. ip/argo_core.spice must take the same
+form before the configuration can point at it again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - State
+   * - DRC (kit deck, no density, no antenna)
+     - no violation in argo_core, argo_dac, argo_gm, argo_leak
+   * - LVS
+     - argo_core matches with 255 devices and 25 ports, argo_dac with 106 and 25, argo_gm
+       with 64 and 9, argo_leak with 8 and 7
+   * - extraction (C only)
+     - 5555 fF of wiring in argo_core
+   * - area (argo_core.area_um2)
+     - 1.311e5 um2, far over the plan's 180 x 140 um
+   * - core_q, extracted
+     - missed, 1.089 to 1.206 with 3 of 6 values above 1.15
+
+Q of the BP response at node B comes from benches/core.sp, which drives the core through
+200 ohm, loads B with an argo_buf and its 1 pF, takes VCM from an argo_vref, sets the decoded
+code as static levels through 1 kohm and puts 50 fF on A and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, schematic
+     - Code 0, extracted
+     - Code 31, schematic
+     - Code 31, extracted
+   * - tt
+     - 1.004
+     - 1.129
+     - 1.037
+     - 1.164
+   * - ss_cold
+     - 0.983
+     - 1.089
+     - 1.015
+     - 1.123
+   * - ff_cold
+     - 1.018
+     - 1.156
+     - 1.061
+     - 1.206
+
+The schematic column comes from
+`signoff sim signoff/core.toml core --schematic -j 2 --out build/layout/core_sch`, the extracted
+column from the sign-off run above, both on the netlists of the same working tree. The
+extraction also lowers f0 by about 8 %. Most of the rise of Q comes from wiring capacitance
+between the inner nodes of the Gm cells (about 370 fF in all in each cell), and most of that sits
+in the wiring of each transistor rather than in the channels. At tt and code 0 the extracted
+netlist reads Q 0.974 with no wiring capacitance, 1.028 with only the capacitance to the
+supplies, and 1.037 with everything but the coupling inside the Gm cells. Cff or gm2's bias
+ratio has to be refitted on the extracted core, or the cells redrawn with shorter local wiring.
+
+Own rule check
+--------------
+
+layout/rules.py measures two of the kit's rules on the built GDS itself, with the layer numbers
+from the kit's layer properties (sg13g2.lyp) and the rule values from its DRC defaults::
+
+    make rules
+
+LU.b is held in its strict form: every part of an N+ active area outside an n-well must lie
+within 20 um of a substrate tie (P+ active outside an n-well). The wide-metal rules M1.e, M1.f,
+M2.e to M5.e, M2.f to M5.f and TM2.bR set the spacing beside a line wider than the rule's width
+over a parallel run longer than the rule's run. The script prints what it measured for
+each rule, exits with 1 on a violation and with 2 when the GDS is missing or cannot be read.
+Its tests (tests/test_rules.py) draw a passing and a failing layout for each rule into a
+temporary folder. They need the klayout Python module, which `$PYTHON_EXE` has.
+
+Not drawn yet
+-------------
+
+The capacitor array has no dummy ring, the blocks have no guard rings, and the ports do not lie
+on the cell's edge. argo_vref, argo_hold, argo_buf and argo_ctrl are not drawn.
