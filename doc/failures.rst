@@ -58,6 +58,41 @@ Whole filter
        about 75 uV.
      - Not fixed. Larger capacitors with the same Gm over C need more supply current than the
        power limit leaves.
+   * - The wake figure read 1.07 us at ss_cold against the tail of its own run, and 1.40 us against
+       the settled DC of BP.
+     - VMID was still 4.3 mV off its settled value at the end of the run, so the final DC that the
+       bench took was not settled.
+     - The wake and supply-on benches take the final DC from a settled operating run at the same code
+       (operating point, then 6 us of transient, which must move less than 0.5 mV per us). Wake then
+       reads 1.40 us with the old power-down and 1.06 us with the sequenced one.
+   * - The transient of the wake and pd benches stopped with "timestep too small" (node nref) where
+       the delayed bias removal of the sequenced entry begins, at ss_cold and ff_hot.
+     - Not found in the circuit. The stop moved or vanished with the time-step sequence: without
+       the rshunt option, with trtol=1, with vntol=1e-5, or with another tstart. Slower PDB drivers,
+       ideal resistors in the entry delay, short detector devices, sparse instead of KLU and a plain
+       current source in the fixture all still stopped.
+     - `.options trtol=1` in the decks that cross a power-down entry (wake, pd, ramp). They run at
+       every corner.
+   * - Start-up missed at ss_cold (1.22 us), ff_cold (1.19 us) and ss_hot after the rework of the
+       power-down.
+     - The gm cells' own bias lines settle last: gm1 enters its 5 % band 1.15 us and gm2 1.37 us after
+       PD at ss_cold, 1.22 and 1.18 us at ff_cold. gm1's casc_p rises above VDD after wake (2.93 V at
+       ss_cold, 3.79 V at ff_cold).
+     - Three attempts, all with the faster buffer and the spike-free release below. Release at 0.41 us
+       at ss_cold: 1.40 us (A, B and C move up to 86 mV because the gm cells are not settled),
+       release at 0.75 us: 1.41 us, release at 1.25 us: 1.28 us at ss_cold, 1.18 us at ff_cold,
+       1.01 us at ss_hot (the release bump), 0.85 us at tt. Not met. The gm cells' bias start must
+       be faster; the release delay is then set again.
+   * - BP was to be kept near its working level in power-down. It is still driven to VDD.
+     - BP sits about 0.8 V above VMID and 0.5 to 0.95 V below VDD. With no current drawn in
+       power-down, the only levels on offer are the rails, VMID and the divider taps. A tap near
+       0.75 VDD lies 0.15 to 0.2 V from the working level, and the charge of BP's 1.3 pF lands half
+       on VMID (about 5 mV). A separate divider for BP needs more than the 0.5 uA that the
+       power-down budget leaves at ff_hot.
+     - Not met. The buffer is turned off at the start of the entry instead, so the BP swing and its
+       kick on B are taken by the OTA follower through the hold, and at wake B stays held until BP
+       has settled. vmid_entry_mv is 1.60 and vmid_wake_mv 0.78 at ss_cold, at most 1.84 and 1.70
+       at every corner.
 
 Gm cell and leak (argo_gm)
 --------------------------
@@ -176,6 +211,15 @@ Control decoder and hold release (argo_ctrl)
      - The OTA follower needs about 0.5 us to pull VCM back after the buffer's kick, and the gm
        cells kept drawing output current while their cascode bias lines charged.
      - Release delay raised to 0.73 us at tt and 1.17 us at ss_cold.
+   * - The hold release drew a 60 uA spike from VDD at tt, 0.84 us after PD fell, inside the start-up
+       window (start-up 0.92 us at tt).
+     - The hold NAND and the PDHB inverter (2 um / 0.45 um) conducted through both stacks while the
+       detector output crossed mid-rail.
+     - NAND and inverter of 1 um / 5 um devices; the release draws a few microamperes. tt 0.85 us.
+   * - NAND stack nodes sat at -0.25 V (PDB NAND, in operation) and -0.17 V (hold NAND, in power-down)
+       at ss_cold.
+     - With both inputs low the stack node floats and is kicked below VSS by the gate that falls last.
+     - A minimum NMOS on each stack node, on while both inputs are low.
 
 Reference and hold switches (argo_vref)
 ---------------------------------------
@@ -196,6 +240,24 @@ Reference and hold switches (argo_vref)
        loop crossing at 0.8 MHz.
      - The pair ran at a gm/ID near 6 with 5 uA each.
      - Pair changed to 16 um / 1 um at the same area, so the gate charge on VMID stays the same.
+   * - With the OTA tail tied to VCM in power-down, VMID fell 3.2 mV at the bias removal and kept
+       falling (ss_cold, working deck build/pd/exp/entry_x.sp).
+     - The mirror gate decayed through its own diode for tens of microseconds, and XM4 drained VCM,
+       which the clamp had tied to VMID.
+     - XMDN pulls the mirror gate to VSS in power-down. -2.6 mV.
+   * - -2.6 mV at entry remained, and a larger XMD (4 um / 4 um) brought the entry to -1.3 mV but the
+       wake to -2.0 mV at ss_cold.
+     - The pair's channel and the tail well (0.85 V down) release their charge onto VMID and VCM
+       together at entry, on about 24 pF. At wake VCM is released at once, so only XM1 draws on VMID,
+       which carries 12 pF alone.
+     - XMD (4 um / 2 um) on VMID matched to XM1 for the wake and XMDC (3 um / 2 um) on VCM for the
+       rest of the entry charge. Entry 1.44 mV, wake 1.81 mV peak (0.1 mV net) at ss_cold.
+   * - The wake step of VMID peaked at 2.34 mV at tt and 2.83 mV at ff_cold (net step under 1 mV).
+     - IBR falls about 30 ns before the tail rises, so XMD releases its charge before the pair draws
+       its own. A compensating device with its gate on the mirror node and its channel on VMID was
+       tried for the timing, and its charge has the wrong sign (wake +3.8 mV at ss_cold).
+     - XMD's gate fed from VMID through 0.8 Mohm of rhigh. vmid_wake_mv 0.63 to 1.70 and
+       vmid_entry_mv 1.55 to 1.84 at the five corners.
 
 Output buffer (argo_buf)
 ------------------------
@@ -229,3 +291,73 @@ Output buffer (argo_buf)
    * - Phase margins from a first bench copy were 20 degrees too high.
      - The open copy shared its AC input source with the closed instance.
      - Separate input sources. The committed snippet has a single instance.
+   * - The buffer's supply current entered its 5 % band 0.99 us after PD fell at ss_cold.
+     - The 5 uA diode branch charged the sink-gate filter from VSS and then settled with the
+       filter's time constant.
+     - The branch at 10 uA (two diode units) and a switch across the filter resistor while PDH is
+       high. 0.44 us at ss_cold (0.91 us with the switch alone, 0.74 us with the current alone).
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First LVS of the DAC: every net matched but the resistor, which was not drawn.
+     - XRCAS (rhigh) had no place in the DAC rows.
+     - The resistor is laid along the switch row, outside its thick-oxide region. The DAC
+       matches, 106 devices and 25 ports (`signoff run signoff/core.toml --only drc,lvs`).
+   * - First DRC of the DAC: NW.e1 at every PMOS tie and LU.b along the long mirror rows.
+     - The wells enclosed the ntap1 ties by 0.4 um (0.62 needed), and the rows had substrate
+       ties only at their ends.
+     - Wells 0.7 um around every tie, and a substrate tie wherever the next part would end
+       more than 30 um past the last one. DRC clean.
+   * - Off-grid vias in the Gm cell (V1.a, V2.a, M3.c) and in the capacitor array (TV2.a).
+     - Centres of 0.625 um gates and of 17.75 um capacitor units fall on 2.5 nm, and each
+       edge of a via was snapped on its own.
+     - Every via centre is snapped to the 5 nm grid before its edges are drawn.
+   * - Whole core shorted VSS to PDB after the bus order changed.
+     - The DAC's straps, which rise into the bus channel, fell 0.2 um from a strap of gm2 that
+       comes down into it.
+     - The DAC slides sideways until all its straps are 0.8 um clear of every strap from the
+       upper row. LVS matches (255 devices, 25 ports).
+   * - core_q on the extracted core, attempt 1: Q 10.7 (code 0) and 15.3 (code 31) at tt, BP
+       gain +17 and +20 dB, against 1.04 and 1.09 on the schematic
+       (`signoff sim signoff/core.toml core --corner tt`).
+     - Coupling between the two halves of each Gm cell through adjacent channel tracks and
+       edge straps: 85 fF inp_up to inn_up, 79 fF top_a to top_b, 71 fF bottom_a to bottom_b
+       in gm1. Without those capacitors the same netlist gave Q 1.00.
+     - Tracks of the a and b halves ordered apart, with the supply, bias and power-down
+       tracks between them. Q 1.35 and 1.40 at tt.
+   * - core_q, attempt 2: Q 1.35 and 1.40 at tt.
+     - Long Metal2 tracks at 0.52 um pitch, each running from its devices to a strap at the
+       block's edge.
+     - A 1.0 um track pitch gave 1.16 and 1.20 at tt. Straps in a corridor in the middle of
+       every block with a 0.52 um pitch gave 1.18 and 1.22. Both together, with a 0.8 um pitch
+       in the Gm cells, give Q 1.089 to 1.206 over tt, ss_cold and ff_cold at codes 0 and 31,
+       3 of 6 values above 1.15, worst 1.206 at ff_cold code 31 (`signoff run
+       signoff/core.toml`). The schematic reads 0.983 to 1.061 (`signoff sim
+       signoff/core.toml core --schematic -j 2 --out build/layout/core_sch`).
+   * - core_q, attempt 3: Gm-cell track pitch 1.2 um and strap pitch 2.0 um. Q 1.093 to 1.213,
+       worst 1.213 at ff_cold code 31 (`signoff sim signoff/core.toml core -j 2`), and the
+       cell grew from 100.6 x 172.7 to 127.0 x 213.5 um.
+     - The coupling inside gm1 fell only from 368 to 341 fF. Most of it sits in the wiring of
+       each transistor (source and drain bars and strips, gate bars, stubs), not in the
+       channels. At tt and code 0 the extracted netlist reads Q 0.974 with no wiring
+       capacitance, 1.028 with only the capacitance to the supplies, and 1.037 with all but
+       the coupling inside the Gm cells.
+     - Reverted to the 0.8 um pitch. Row stopped after three attempts. Best figure 1.089 to
+       1.206 (attempt 2). Cff or gm2's bias ratio has to be refitted on the extracted core,
+       or the cells redrawn with shorter local wiring.
+   * - Core area 1.503e5 um2 (`signoff run signoff/core.toml`, figure argo_core.area_um2)
+       against the plan's 180 x 140 um (2.52e4 um2).
+     - Every row has its own wiring channel of one Metal2 track per net, every multi-row net a
+       strap, and each PMOS run on one body its own well and tie. The DAC is 216 x 197 um
+       against 60 x 40, a Gm cell 101 x 173 um against 40 x 40. The DAC under the whole upper
+       row left most of the lower half empty.
+     - The capacitor array moved beside the DAC, turned so its straps face the bus channel:
+       1.311e5 um2, 338.0 x 387.9 um. Still missed.
