@@ -5,10 +5,11 @@ VENV := .venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 SIGNOFF := signoff
-CONFIGS := signoff/argo.toml
+CONFIGS := signoff/argo.toml signoff/core.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+JOBS ?= 4
 
-.PHONY: all main test pytest signoff venv gm-sweep buf-ac dac-law vref-ramp gm-ac crossing-iref clean
+.PHONY: all main test pytest signoff venv gm-sweep buf-ac dac-law vref-ramp gm-ac crossings clean
 
 all: main
 
@@ -26,16 +27,15 @@ main: venv
 	$(SIGNOFF) sim signoff/argo.toml tune --corner tt
 	$(BIN)/python -m meas.plot build/signoff/argo.sim.tune/spec/tune/tt doc/img
 
-# measurement tests, then sign-off on every configuration
-test: pytest signoff
+# measurement tests, the drawn core and its own rule check, then sign-off on every configuration
+test: pytest layout rules signoff
 
 pytest: venv
 	$(BIN)/python -m pytest -q tests
 
-signoff: venv
-	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
-	@echo "open items (signoff/pending):"
-	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+signoff: venv layout
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
 
 # block benches, results recorded in doc/blocks
 gm-sweep: venv
@@ -53,9 +53,32 @@ dac-law: venv
 vref-ramp: venv
 	$(BIN)/python -m meas.blockrun benches/blocks/vref_ramp.sp tt ss_cold
 
-# tuning with a constant IREF, the crossing kept on record against the PTAT choice
-crossing-iref: venv
-	$(BIN)/python -m meas.crossing $(CORNERS)
+# BP noise by device group at one corner and code, by default the code nearest 10 MHz
+.PHONY: noise-breakdown
+noise-breakdown: venv
+	$(BIN)/python -m meas.noise_breakdown --corner $(or $(CORNER),tt) $(if $(CODE),--code $(CODE))
+
+# tune, func, start, wake and q at the crossings of benches/crossings.toml, table in doc
+crossings: venv
+	$(BIN)/python -m meas.crossings --jobs $(JOBS)
+
+# drawn core and its LVS schematic, into build/
+.PHONY: layout layout-png rules
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
+export KLAYOUT_PATH
+
+layout: venv
+	klayout -zz -r layout/argo_core.py
+	$(BIN)/python layout/schematic.py ip/argo_core.spice build/layout/argo_core.spice
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/argo_core.gds doc/img/layout_core.png
+
+# own LU.b and wide-metal spacing check of the drawn core
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/argo_core.gds
 
 clean:
 	rm -rf build

@@ -361,3 +361,69 @@ Drawn core
        row left most of the lower half empty.
      - The capacitor array moved beside the DAC, turned so its straps face the bus channel:
        1.311e5 um2, 338.0 x 387.9 um. Still missed.
+
+Drawn core, inner wiring of the Gm cell
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - core_q on the extracted core, after the block netlists changed in the working tree: Q 1.064
+       to 1.173, 1 of 6 above 1.15 (ff_cold code 31), with the layout of commit 569392e
+       (`signoff run signoff/core.toml -D gds=build/layout2/gds -D lvs=build/layout2 -j 2 --out
+       build/layout2/base`).
+     - Wiring capacitance on the inner nodes of the Gm cells, not only the coupling between their
+       halves. Rerunning the ff_cold code 31 deck with groups of extracted capacitors removed gave
+       1.128 without the 124 fF between the two halves of both cells, 1.068 without any capacitor
+       between two inner nets, 1.085 without those on inp_dn, inn_dn, col_p and col_n, 1.121
+       without those on inp_up and inn_up, and 1.121 without those on top_a and top_b. The
+       level-shifted nodes are the most sensitive, about 0.3e-3 of Q per fF.
+     - See the three attempts below. Their single-deck figures come from the ff_cold code 31
+       deck of that run, rerun in ngspice with the new extracted argo_core in place of the old
+       one (scratch script build/layout2/exp/strip.py, not part of the project).
+   * - core_q, attempt 1: a Metal2 supply shield between every two signal tracks of the Gm cell.
+       Q 1.228 at ff_cold code 31 (deck rerun on build/layout2/shield1) and the cell 40 um taller.
+     - The coupling between inner nets fell from 236 to 137 fF in argo_gm, but their capacitance
+       to the supplies rose from 412 to 771 fF. To the cell, a supply is as much a load as the
+       other half.
+     - Shields removed. The Gm cell's straps moved to Metal4 at the same time, which changed
+       nothing measurable (236 fF between inner nets before and after) and was kept.
+   * - core_q, attempt 2: Gm-cell tracks 0.2 um wide instead of 0.29 um. Q 1.167 at ff_cold code
+       31 (build/layout2/w02), and M2.b notches where two vias of one net sit 0.09 um apart on a
+       track.
+     - The width is a small share of a track's capacitance, which is mostly fringe and crossings.
+     - Back to 0.29 um.
+   * - core_q, attempt 3: every NMOS power-down switch moved to an end of the row that carries its
+       node's track, and the PMOS switches of top_a, top_b, top_a_c, top_b_c, iop_p and ion_p into
+       the top mirror rows, so the NMOS switch row and most of the PMOS one are gone. The
+       follower and column row moved next to the floating pairs.
+     - Met. With the strap pitch of the Gm cell at 0.8 um, Q reads 1.043 to 1.137 (ss_cold code 0 to
+       ff_cold code 31) on the extracted core, and argo_gm's wiring falls from 1008 to 863 fF
+       (`signoff run signoff/core.toml -D gds=build/layout2/gds -D lvs=build/layout2 -j 2
+       --out build/layout2/full2`). The schematic reads 0.968 to 1.038 on the same netlists
+       (`signoff sim signoff/core.toml core --schematic -j 2 --out build/layout2/core_sch`).
+     - Kept. Putting the output straps (IOP, ION) apart from the input straps with the supply
+       straps between them raised Q at ff_cold code 31 from 1.137 to 1.144, because the A to B
+       coupling of gm1 adds to Cff, so the ports keep their order. For margin, an empty track
+       slot now separates inp_dn, inn_dn, col_p and col_n from their other neighbours, which
+       took ff_cold code 31 from 1.137 to 1.129 for 4.8 um more cell height. Final figures, on
+       ip/ as changed at 11:14 UTC: Q 1.038 to 1.129, DRC clean, LVS 255 devices and 25 ports,
+       argo_gm 863 fF of wiring, 63 fF between its halves (`signoff run signoff/core.toml -D
+       gds=build/layout2/gds -D lvs=build/layout2 -j 2 -v --out build/layout2/final2`, and
+       `python3 layout/coupling.py build/layout2/final2/netlists/argo_gm.spice`).
+   * - Core area 1.315e5 um2 (`argo_core.area_um2`, build/layout2/base) against the plan's
+       180 x 140 um (2.52e4 um2).
+     - The DAC, 216 x 197 um against 60 x 40 um, sets the width of the lower row and most of the
+       height. Each row of the DAC and the Gm cell has its own channel of one track per net.
+     - Gm cell 93.9 x 154.2 um (from 100.6 x 173.9), capacitor units 3 um apart instead of 6 um,
+       DAC straps at 0.5 um pitch instead of 0.6 um (0.45 um gave M3.b at the bus vias), and the
+       upper row slid over the lower straps instead of the DAC under the upper ones: 1.194e5 um2,
+       319.1 x 374.2 um, with the Gm cell at 93.9 x 159.0 um (build/layout2/final2). Still missed
+       by a factor of 4.7. The DAC's rows are long because its mirror devices have 1 um wide,
+       4 um long fingers (XREF, XIBR and XIBB 20 fingers, XR3 26, about 100 um per device), so
+       the DAC cannot come near 60 x 40 um unless ip/argo_dac.spice draws them with fewer, wider
+       fingers.

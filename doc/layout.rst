@@ -28,7 +28,9 @@ The DAC and the capacitor array fill the lower half, the array turned so that it
 face the channel. Above them gm1 and gm2 lie side by side in the same orientation, followed by
 the leak. A channel of Metal4 buses runs between the two halves and carries every net that
 joins two blocks (A, B, C, VCM, VIN, VDD, VSS, PDB, IBT1, IBF1, IBT2, IBF2, IBL). The signal
-buses are kept apart by the supply and bias buses.
+buses are kept apart by the supply and bias buses. The upper row is slid sideways until every
+strap that comes down from it is 0.8 um clear of every strap that rises from the lower row, where
+the two would meet in the channel.
 
 .. list-table::
    :header-rows: 1
@@ -36,22 +38,33 @@ buses are kept apart by the supply and bias buses.
    * - Block
      - Size (um)
    * - argo_core
-     - 338.0 x 387.9
+     - 319.1 x 374.2
    * - argo_dac
-     - 216.4 x 196.8
+     - 209.5 x 196.8
    * - argo_gm (each)
-     - 100.6 x 172.7
+     - 93.9 x 159.0
    * - argo_leak
      - 52.6 x 32.8
    * - capacitor array
-     - 115.6 x 117.5
+     - 103.6 x 108.5
 
 Inside a block every row of transistors sits over its own channel of Metal2 tracks, one per
 net, and each terminal drops to its track on a Metal3 stub. Source and drain strips are joined
 by Metal2 bars below the fingers, and the gates by a poly bar with contacts above them. A net
-that spans several rows, and every port, has a Metal3 strap in a corridor in the middle of the
+that spans several rows, and every port, has a strap in a corridor in the middle of the
 block, and each row is split in two halves around that corridor so that its tracks stay short.
-Nothing in a block uses Metal4 or above.
+The straps are on Metal3 in the DAC and the leak, and on Metal4 in the Gm cell, where they cross
+the Metal2 tracks two layers apart. No block uses Metal5 or above.
+
+The Gm cell is drawn for the least wiring on its inner nodes, because every femtofarad there
+adds excess phase and raises Q. Its tracks and straps keep a 0.8 um pitch, and an empty track
+slot separates inp_dn, inn_dn, col_p and col_n from their other neighbours. The power-down
+switches sit at the ends of the rows that already carry their nodes' tracks (those of the a side
+on the left, those of the b side on the right), and only XM39, XM41 and XM44 keep a row of
+their own. The followers and columns (XM5, XM10, XM13, XM16, XM18, XM6) lie in the row next to
+the floating pairs, which keeps the level-shifted nodes inp_up, inn_up, inp_dn, inn_dn, col_p
+and col_n short. Do not put supply shields between the tracks. They turn the coupling into
+capacitance to the supplies, which raises Q further.
 
 Matching
 --------
@@ -100,9 +113,12 @@ substrate tie.
 Ports
 -----
 
-Every port of argo_core is labelled on Metal3 in the top cell, on the strap that comes down
-from its block into the bus channel (at y = 195 to 207 um). No port lies on the cell's edge yet,
-so the level above must reach them there.
+The ports of the DAC alone (IREF, R0..R3, R0B..R3B, L0..L2, L0B..L2B, IBR, IBB) are labelled on
+Metal5 at the bottom edge of argo_core. Each is a Metal5 line from its DAC strap straight down over
+the DAC, which has no Metal4 or Metal5 of its own. The other ports are labelled on Metal3 in the top
+cell, on the strap that comes down from their block into the bus channel (at y = 195 to 207 um).
+A, B and C are kept off the edge, because a longer lead adds to the filter's capacitors, so the
+level above must reach them, and VDD, VSS, VCM, PDB and VIN, in the channel.
 
 .. list-table::
    :header-rows: 1
@@ -110,13 +126,13 @@ so the level above must reach them there.
    * - Ports
      - Strap of
    * - VDD, VSS, A, VCM, B, PDB
-     - gm1
+     - gm1 (Metal3)
    * - C
-     - gm2
+     - gm2 (Metal3)
    * - VIN
-     - capacitor array
+     - capacitor array (Metal3)
    * - IREF, R0..R3, R0B..R3B, L0..L2, L0B..L2B, IBR, IBB
-     - argo_dac
+     - argo_dac (Metal5, bottom edge)
 
 Verification
 ------------
@@ -143,11 +159,15 @@ form before the configuration can point at it again.
      - argo_core matches with 255 devices and 25 ports, argo_dac with 106 and 25, argo_gm
        with 64 and 9, argo_leak with 8 and 7
    * - extraction (C only)
-     - 5555 fF of wiring in argo_core
+     - 5803 fF of wiring in argo_core, 863 fF in argo_gm
    * - area (argo_core.area_um2)
-     - 1.311e5 um2, far over the plan's 180 x 140 um
+     - 1.194e5 um2, far over the plan's 180 x 140 um
    * - core_q, extracted
-     - missed, 1.089 to 1.206 with 3 of 6 values above 1.15
+     - met, 1.038 to 1.129
+
+To judge a layout built in another folder, set the folders of the configuration::
+
+    signoff run signoff/core.toml -D gds=build/mine/gds -D lvs=build/mine -j 2 --out build/mine/run
 
 Q of the BP response at node B comes from benches/core.sp, which drives the core through
 200 ohm, loads B with an argo_buf and its 1 pF, takes VCM from an argo_vref, sets the decoded
@@ -162,30 +182,35 @@ code as static levels through 1 kohm and puts 50 fF on A and C.
      - Code 31, schematic
      - Code 31, extracted
    * - tt
-     - 1.004
-     - 1.129
-     - 1.037
-     - 1.164
+     - 0.985
+     - 1.066
+     - 1.021
+     - 1.106
    * - ss_cold
-     - 0.983
-     - 1.089
-     - 1.015
-     - 1.123
+     - 0.968
+     - 1.038
+     - 1.002
+     - 1.075
    * - ff_cold
-     - 1.018
-     - 1.156
-     - 1.061
-     - 1.206
+     - 0.991
+     - 1.072
+     - 1.038
+     - 1.129
 
 The schematic column comes from
-`signoff sim signoff/core.toml core --schematic -j 2 --out build/layout/core_sch`, the extracted
-column from the sign-off run above, both on the netlists of the same working tree. The
-extraction also lowers f0 by about 8 %. Most of the rise of Q comes from wiring capacitance
-between the inner nodes of the Gm cells (about 370 fF in all in each cell), and most of that sits
-in the wiring of each transistor rather than in the channels. At tt and code 0 the extracted
-netlist reads Q 0.974 with no wiring capacitance, 1.028 with only the capacitance to the
-supplies, and 1.037 with everything but the coupling inside the Gm cells. Cff or gm2's bias
-ratio has to be refitted on the extracted core, or the cells redrawn with shorter local wiring.
+`signoff sim signoff/core.toml core --schematic -j 2`, the extracted column from
+`signoff run signoff/core.toml -j 2`, both on the netlists of the same working tree. The
+extraction raises Q by 0.07 to 0.09 and lowers f0 by about 8 %. Most of the rise comes from
+wiring capacitance on the inner nodes of the Gm cells, both between them and to the supplies.
+The level-shifted nodes (inp_up, inn_up, inp_dn, inn_dn, col_p, col_n) are the most sensitive,
+at about 0.3e-3 of Q per fF at ff_cold and code 31, then top_a and top_b. Check the wiring of a
+changed Gm cell with::
+
+    python3 layout/coupling.py build/signoff/core/netlists/argo_gm.spice
+
+which prints the capacitance between each inner net and its mirror image, each one's
+capacitance to the supplies, and the sum of all capacitors between the two halves (63 fF at
+present). Give `--prefix xgm1_` to read the flat argo_core netlist instead.
 
 Own rule check
 --------------
@@ -206,5 +231,6 @@ temporary folder. They need the klayout Python module, which `$PYTHON_EXE` has.
 Not drawn yet
 -------------
 
-The capacitor array has no dummy ring, the blocks have no guard rings, and the ports do not lie
-on the cell's edge. argo_vref, argo_hold, argo_buf and argo_ctrl are not drawn.
+The capacitor array has no dummy ring, because a ring of units would widen the core by about
+50 um. The blocks have no guard rings, and only the ports of the DAC lie on the cell's edge.
+argo_vref, argo_hold, argo_buf and argo_ctrl are not drawn.

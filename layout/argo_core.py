@@ -20,7 +20,7 @@ TRACK_W = 0.29
 TRACK_PITCH = 0.52
 STUB_W = 0.2
 GM_TRACK_PITCH = 0.8
-GM_STRAP_PITCH = 1.2
+GM_STRAP_PITCH = 0.8
 VIA = 0.19
 
 
@@ -267,8 +267,10 @@ class Row:
 class Block:
     """Rows of transistors, each over its channel, with corridor straps for nets that leave a channel."""
 
-    def __init__(self, canvas, name, ports, rows, straps, strap_pitch=0.6, track_pitch=TRACK_PITCH):
+    def __init__(self, canvas, name, ports, rows, straps, strap_pitch=0.6, track_pitch=TRACK_PITCH,
+                 strap_metal="Metal3"):
         self.canvas = canvas
+        self.strap_metal = strap_metal
         self.cell = canvas.layout.create_cell(name)
         self.name = name
         self.ports = ports
@@ -384,7 +386,7 @@ class Block:
         canvas, cell = self.canvas, self.cell
         if self.straps is None:
             self.straps = list(self.ports) + [
-                net for net in dict.fromkeys(row_net for row in self.rows for row_net in row.tracks)
+                net for net in dict.fromkeys(name for row in self.rows for name in row.tracks if name)
                 if net not in self.ports and sum(net in row.tracks for row in self.rows) > 1]
 
         # split each row around the strap corridor
@@ -405,7 +407,8 @@ class Block:
         for number, row in enumerate(self.rows):
             channel_top = y
             for k, net in enumerate(row.tracks):
-                self.track_y[(number, net)] = channel_top - k * self.track_pitch
+                if net is not None:
+                    self.track_y[(number, net)] = channel_top - k * self.track_pitch
             y0 = channel_top + 2.0
             left, right_items, width = halves[number]
             terminals, _, top, _ = self.place_items(cell, row, left, corridor - width, y0)
@@ -431,6 +434,8 @@ class Block:
             if net in self.strap_x:
                 xs = self.strap_x[net]
                 via2(canvas, cell, xs, ty)
+                if self.strap_metal == "Metal4":
+                    via3(canvas, cell, xs, ty)
                 low = xs if low is None else min(low, xs)
                 high = xs if high is None else max(high, xs)
             if low is None:
@@ -440,7 +445,7 @@ class Block:
             ys = [ty for (number, name), ty in self.track_y.items() if name == net]
             if not ys:
                 raise KitError(f"{self.name}: strap {net} meets no track")
-            canvas.box(cell, "Metal3.drawing", xs - 0.1, min(ys) - 0.3, xs + 0.1, max(ys) + 0.3)
+            canvas.box(cell, f"{self.strap_metal}.drawing", xs - 0.1, min(ys) - 0.3, xs + 0.1, max(ys) + 0.3)
             self.strap_span[net] = (min(ys), max(ys))
         for net in self.ports:
             if net not in self.strap_x:
@@ -563,7 +568,7 @@ def dac_block(canvas):
         Row(p("XFOLDIN") + p("XFOLDINC") + p("XFOLDOUT") + p("XFOLDOUTC") + p("XPDIODE"),
             ["VDD", "pgate", "fold_in", "pcascode", "fold_out", "base_gate"], pmos=True),
     ]
-    block = Block(canvas, "argo_dac", circuit.ports, rows, None)
+    block = Block(canvas, "argo_dac", circuit.ports, rows, None, strap_pitch=0.5)
     block.check(circuit)
     return block
 
@@ -583,6 +588,15 @@ def switch_row(circuit, gate, model, skip=()):
     return Row(items, list(dict.fromkeys(tracks)), pmos=model.endswith("pmos"))
 
 
+def switch_on(circuit, drain, gate):
+    """The power-down switch that pulls one node."""
+    found = [device for device in circuit.devices.values()
+             if device.nodes[0] == drain and device.nodes[1] == gate]
+    if len(found) != 1:
+        raise KitError(f"{len(found)} switches on {drain} with gate {gate}")
+    return found[0]
+
+
 def gm_block(canvas):
     circuit = devices_of("argo_gm")
     d = circuit.devices
@@ -593,36 +607,51 @@ def gm_block(canvas):
     def w(*names):
         return weave([d[name] for name in names])
 
+    moved = set()
+
+    def off(*drains, gate="power_down"):
+        switches = [switch_on(circuit, drain, gate) for drain in drains]
+        moved.update(device.name for device in switches)
+        return [part for device in switches for part in parts(device)]
+
+    # Most power-down switches sit at the ends of the row that already has their node's track, which
+    # keeps the inner nodes out of a row of their own. An empty slot (None) in a channel widens the gap
+    # beside the level-shifted nodes, the ones whose capacitance raises Q most.
     rows = [
         # weave mirrors with their output copies
-        Row(w("XM29", "XM33", "XM23", "XM25"),
-            ["bottom_a", "bottom_a_c", "ion_n", "VSS", "iop_n", "bottom_b_c", "bottom_b"]),
-        Row(w("XM30", "XM34", "XM24", "XM26"),
-            ["bottom_a", "bottom_a_c", "ION", "ion_n", "casc_n", "VSS", "iop_n", "IOP", "bottom_b_c",
-             "bottom_b"]),
+        Row(off("bottom_a", "bottom_a_c", "ion_n") + w("XM29", "XM33", "XM23", "XM25")
+            + off("iop_n", "bottom_b_c", "bottom_b"),
+            ["bottom_a", "bottom_a_c", "ion_n", "VSS", "power_down", "iop_n", "bottom_b_c", "bottom_b"]),
+        Row(w("XM30", "XM34", "XM24", "XM26") + off("casc_n"),
+            ["bottom_a", "bottom_a_c", "ION", "ion_n", "casc_n", "VSS", "power_down", "iop_n", "IOP",
+             "bottom_b_c", "bottom_b"]),
         # weave the column sinks around their diode
-        Row(w("XM11", "XM14", "XM8"), ["inp_dn", "VSS", "bias_n", "inn_dn"]),
+        Row(off("inp_dn") + w("XM11", "XM14", "XM8") + off("bias_n", "inn_dn"),
+            ["inp_dn", None, "VSS", "power_down", "bias_n", None, "inn_dn"]),
         # place the pairs between the columns
-        Row(p("XM9") + w("XM15", "XM17") + p("XM12") + p("XM37") + p("XM36") + p("XM40"),
-            ["inp_up", "col_p", "top_a", "src_a", "VSS", "VDD", "bias_n", "casc_p", "casc_n", "power_down",
-             "PDB", "src_b", "top_b", "col_n", "inn_up"]),
-        switch_row(circuit, "power_down", "sg13_hv_nmos"),
-        # place the PMOS
+        Row(off("inp_up", "col_p", "src_a") + p("XM9") + w("XM15", "XM17") + p("XM12") + p("XM37")
+            + p("XM36") + p("XM40") + off("src_b", "col_n", "inn_up"),
+            ["inp_up", "col_p", None, "top_a", "src_a", "VSS", "VDD", "bias_n", "casc_p", "casc_n",
+             "power_down", "PDB", "src_b", "top_b", None, "col_n", "inn_up"]),
+        # place the PMOS, followers and columns next to the pairs
+        Row(p("XM5") + p("XM10") + p("XM16") + p("XM18") + p("XM13") + p("XM6"),
+            ["INP", "inp_up", "col_p", "inp_dn", None, "src_b", "bottom_b", "VSS", "bottom_a", "src_a", None,
+             "inn_dn", "col_n", "inn_up", "INN"], pmos=True),
         Row(p("XM3") + p("XM1") + p("XM7") + p("XM4") + p("XM35") + p("XM2"),
             ["inp_up", "IBT", "VDD", "IBF", "VSS", "bias_n", "casc_n", "inn_up"], pmos=True),
-        Row(p("XM5") + p("XM10") + p("XM16") + p("XM18") + p("XM13") + p("XM6"),
-            ["INP", "inp_up", "col_p", "inp_dn", "src_b", "bottom_b", "VSS", "bottom_a", "src_a", "inn_dn",
-             "col_n", "inn_up", "INN"], pmos=True),
-        Row(w("XM27", "XM31", "XM19", "XM21"),
-            ["top_a", "top_a_c", "iop_p", "VDD", "ion_p", "top_b_c", "top_b"], pmos=True),
-        Row(p("XM20") + p("XM28") + p("XM32") + p("XM22") + p("XM38"),
-            ["top_a", "top_a_c", "IOP", "iop_p", "VDD", "casc_p", "ion_p", "ION", "top_b_c", "top_b"],
+        Row(off("top_a_c", "iop_p", gate="PDB") + w("XM27", "XM31", "XM19", "XM21")
+            + off("ion_p", "top_b_c", gate="PDB"),
+            ["top_a", "top_a_c", "iop_p", "VDD", "PDB", "ion_p", "top_b_c", "top_b"], pmos=True),
+        Row(off("top_a", gate="PDB") + p("XM20") + p("XM28") + p("XM32") + p("XM22") + p("XM38")
+            + off("top_b", gate="PDB"),
+            ["top_a", "top_a_c", "IOP", "iop_p", "VDD", "PDB", "casc_p", "ion_p", "ION", "top_b_c", "top_b"],
             pmos=True),
-        switch_row(circuit, "PDB", "sg13_hv_pmos"),
+        switch_row(circuit, "PDB", "sg13_hv_pmos", skip=moved),
     ]
-    # Use wide track and strap pitches, because coupling between the cell's inner nodes raises Q.
+    # Keep the track pitch wide and the straps on Metal4, because wiring capacitance on the cell's inner
+    # nodes raises Q. A supply shield between tracks raised it further.
     block = Block(canvas, "argo_gm", circuit.ports, rows, None, strap_pitch=GM_STRAP_PITCH,
-                  track_pitch=GM_TRACK_PITCH)
+                  track_pitch=GM_TRACK_PITCH, strap_metal="Metal4")
     block.check(circuit)
     return block
 
@@ -665,7 +694,7 @@ CAP_PATTERN = [
 def cap_array(canvas, units):
     cell = canvas.layout.create_cell("argo_caps")
     side = max(u[1] for u in units.values())
-    pitch = side + 1.2 + 6.0
+    pitch = side + 1.2 + 3.0
     top_nets = ["A", "B", "C"]
     bottom_nets = ["VIN", "VSS", "B"]
     placed = []
@@ -799,8 +828,8 @@ def assemble(canvas, top, core, dac, gm, leak, caps, cap_straps):
     channel_high = channel_low + BUS_PITCH * len(BUSES) + 2.0
     bus_y = {net: channel_high - 1.0 - k * BUS_PITCH for k, net in enumerate(BUSES)}
 
-    # place the upper row above the channel
-    placed = []
+    # line up the upper row above the channel
+    row = []
     x = 0.0
     for block, instance in ((gm, "Xgm1"), (gm, "Xgm2"), (leak, "Xleak")):
         if instance not in core.devices:
@@ -809,23 +838,41 @@ def assemble(canvas, top, core, dac, gm, leak, caps, cap_straps):
         box = block.cell.bbox()
         origin_x = x - box.left / 1000
         origin_y = channel_high + 3.0 - box.bottom / 1000
-        canvas.place(top, block.cell, origin_x, origin_y)
-        placed.append((block, nets, origin_x, origin_y))
+        row.append((block, nets, origin_x, origin_y))
         x = origin_x + box.right / 1000 + 6.0
-    upper = [origin_x + block.strap_x[port] for block, nets, origin_x, origin_y in placed for port in nets]
+
+    def upper(shift):
+        return [(shift + origin_x + block.strap_x[port], bus_y[net], origin_y + block.strap_span[port][0])
+                for block, nets, origin_x, origin_y in row for port, net in nets.items()]
 
     # turn the capacitor array so its straps face the channel, top just under it
     def cap_point(shift, name):
         x, y = cap_straps[name]
         return shift + dac_width + 6.0 + caps_right - x, channel_low - 3.0 + caps_bottom - y
 
-    # slide the DAC and the array clear of the upper straps
-    def lower(shift):
-        return ([shift + dac.strap_x[port] for port in dac.ports]
-                + [cap_point(shift, name)[0] for name in CAPS])
+    # slide the upper row clear of the DAC's and the array's straps
+    # A lower strap and an upper one may share x where one ends on its bus before the other starts.
+    if "Xdac" not in core.devices:
+        raise KitError("argo_core has no Xdac")
+    dac_nets = dict(zip(dac.ports, core.devices["Xdac"].nodes))
 
-    dac_x = next(shift for shift in range(0, 400)
-                 if all(abs(x - u) > 0.8 for x in lower(shift) for u in upper))
+    def lower(shift):
+        return ([(shift + dac.strap_x[port], dac.strap_span[port][1], bus_y.get(net, channel_low - 1.0))
+                 for port, net in dac_nets.items()]
+                + [(*cap_point(shift, name), bus_y[net]) for name, net in CAPS.items()])
+
+    def clear(first, second):
+        x1, low1, high1 = first
+        x2, low2, high2 = second
+        return abs(x1 - x2) > 0.8 or min(low1, high1) > max(low2, high2) + 1.0 or \
+            min(low2, high2) > max(low1, high1) + 1.0
+
+    dac_x = 0.0
+    upper_x = next(step / 10 for step in range(0, 4000)
+                   if all(clear(strap, other) for strap in lower(dac_x) for other in upper(step / 10)))
+    placed = [(block, nets, upper_x + origin_x, origin_y) for block, nets, origin_x, origin_y in row]
+    for block, nets, origin_x, origin_y in placed:
+        canvas.place(top, block.cell, origin_x, origin_y)
     canvas.place(top, dac_cell, dac_x, 0.0)
     canvas.place(top, caps, dac_x + dac_width + 6.0 + caps_right, channel_low - 3.0 + caps_bottom, rotation=2)
 
@@ -834,13 +881,13 @@ def assemble(canvas, top, core, dac, gm, leak, caps, cap_straps):
     labelled = set()
     ports = set(core.ports)
 
-    def drop(net, x, y_from, y_to):
+    def drop(net, x, y_from, y_to, label=True):
         canvas.box(top, "Metal3.drawing", x - 0.1, min(y_from, y_to) - 0.3, x + 0.1, max(y_from, y_to) + 0.3)
         if net in bus_y:
             via3(canvas, top, x, bus_y[net])
             low, high = reach.get(net, (x, x))
             reach[net] = (min(low, x), max(high, x))
-        if net in ports and net not in labelled:
+        if label and net in ports and net not in labelled:
             canvas.label(top, "Metal3", net, x, y_to)
             labelled.add(net)
 
@@ -851,11 +898,20 @@ def assemble(canvas, top, core, dac, gm, leak, caps, cap_straps):
     for name, net in CAPS.items():
         x, y = cap_point(dac_x, name)
         drop(net, x, y, bus_y[net])
-    if "Xdac" not in core.devices:
-        raise KitError("argo_core has no Xdac")
-    for port, net in zip(dac.ports, core.devices["Xdac"].nodes):
+    edge = dac_cell.bbox().bottom / 1000
+    for port, net in dac_nets.items():
         low, high = dac.strap_span[port]
-        drop(net, dac_x + dac.strap_x[port], high, bus_y.get(net, channel_low - 1.0))
+        x = dac_x + dac.strap_x[port]
+        if net in bus_y or net not in ports or net in labelled:
+            drop(net, x, high, bus_y.get(net, channel_low - 1.0))
+            continue
+        # take a port of the DAC alone down to the cell's bottom edge on Metal5, over the DAC
+        drop(net, x, high, channel_low - 1.0, label=False)
+        via3(canvas, top, x, channel_low - 1.0)
+        via4(canvas, top, x, channel_low - 1.0)
+        canvas.box(top, "Metal5.drawing", x - 0.1, edge, x + 0.1, channel_low - 1.0)
+        canvas.label(top, "Metal5", net, x, edge + 0.3)
+        labelled.add(net)
 
     # draw the buses
     for net, (low, high) in reach.items():
