@@ -35,14 +35,14 @@ XIBR ibr_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=3
 * IBB, 20 units for 10 uA
 XIBBC ibb_shield cascode ibb_mid VSS sg13_hv_nmos w=20u l=1u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
 XIBB ibb_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-* IBF1, 3 units for 1.5 uA
-XIBF1C ibf1_shield cascode ibf1_mid VSS sg13_hv_nmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-XIBF1 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=3u l=4u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-* IBF2, 0.78 of IBF1 as 2 units of 1.165u for 1.17 uA
-* The width was trimmed in simulation, because current per micron depends on
-* finger width in the kit's model (1.17u read 0.3 % high).
-XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=2.33u l=1u ng=2 as=0.7922p ad=0.4427p ps=6.02u pd=3.09u
-XIBF2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=2.33u l=4u ng=2 as=0.7922p ad=0.4427p ps=6.02u pd=3.09u
+* IBF1, one unit for 0.5 uA, a third of the pedestal
+XIBF1C ibf1_shield cascode ibf1_mid VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF1 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* IBF2, 0.78 of IBF1 as one finger of 0.777u for 0.39 uA
+* The width was set in simulation, because current per micron depends on
+* finger width in the kit's model.
+XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=0.777u l=1u as=0.2642p ad=0.2642p ps=2.234u pd=2.234u
+XIBF2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=0.777u l=4u as=0.2642p ad=0.2642p ps=2.234u pd=2.234u
 * IBL pedestal share, 0.3 unit as a stack of four 1.2u/4u devices
 XIBLPC ibl_shield cascode iblp_mid VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIBLP iblp_mid ref_gate iblp_low1 VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -54,9 +54,9 @@ XIBLP3 iblp_low3 ref_gate VSS VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p p
 * two units, 1 uA, so the line settles fast after power-down
 XPBIASC pcascode cascode pbias_mid VSS sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XPBIAS pbias_mid ref_gate VSS VSS sg13_hv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-* Long diode, leaves about 0.2 V across the fold devices on range 3. Both sides
-* see the same drop, so the fold still matches near the edge of saturation.
-XPDIODE pcascode pcascode VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Long diode, sets the vds of the fold devices on range 3. 1u/8u keeps them out
+* of the edge of saturation at ss_cold, where 1u/4u left them 19 mV.
+XPDIODE pcascode pcascode VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Range legs
 * range 0, 2 units for 1.0 uA
@@ -95,9 +95,11 @@ XFOLDOUT fold_out pgate VDD VDD sg13_hv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p p
 XFOLDOUTC base_gate pcascode fold_out VDD sg13_hv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * Base diode
-* 6 units of 2.2u/2u, the reference's density on range 3 so the cascode line fits both
-XBASEC base_gate cascode base_mid VSS sg13_hv_nmos w=13.2u l=1u ng=6 as=3.168p ad=2.508p ps=20.48u pd=15.48u
-XBASE base_mid base_gate VSS VSS sg13_hv_nmos w=13.2u l=2u ng=6 as=3.168p ad=2.508p ps=20.48u pd=15.48u
+* 18 units of 2.2u/2u. The IBT legs have 6 units for the base, so they carry a third of the
+* range current, which is what the Gm cells' bias diodes take. The units run at a third of
+* the reference's density on range 3, so the cascode line leaves them more vds.
+XBASEC base_gate cascode base_mid VSS sg13_hv_nmos w=39.6u l=1u ng=18 as=8.184p ad=7.524p ps=51.44u pd=46.44u
+XBASE base_mid base_gate VSS VSS sg13_hv_nmos w=39.6u l=2u ng=18 as=8.184p ad=7.524p ps=51.44u pd=46.44u
 
 * Select the steps
 XL0N cascode L0 lsb0 VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -139,29 +141,29 @@ XT2S2C ibt2_shield lsb2 t2s2_mid VSS sg13_hv_nmos w=7.005u l=1u ng=3 as=1.6812p 
 XT2S2 t2s2_mid base_gate VSS VSS sg13_hv_nmos w=7.005u l=2u ng=3 as=1.6812p ad=1.6812p ps=10.78u pd=10.78u
 
 * IBL tuned share
-* A tenth of IBT as stacks of four 2u devices at 0.4 of the IBT width. The widths
-* were trimmed by 1 to 10 % in simulation, because the stacks do not track a single
-* 2u device exactly.
-XLBC ibl_shield cascode lb_mid VSS sg13_hv_nmos w=2.64u l=1u as=0.8976p ad=0.8976p ps=5.96u pd=5.96u
-XLB lb_mid base_gate lb_low1 VSS sg13_hv_nmos w=5.15u l=2u as=1.751p ad=1.751p ps=10.98u pd=10.98u
-XLB1 lb_low1 base_gate lb_low2 VSS sg13_hv_nmos w=5.15u l=2u as=1.751p ad=1.751p ps=10.98u pd=10.98u
-XLB2 lb_low2 base_gate lb_low3 VSS sg13_hv_nmos w=5.15u l=2u as=1.751p ad=1.751p ps=10.98u pd=10.98u
-XLB3 lb_low3 base_gate VSS VSS sg13_hv_nmos w=5.15u l=2u as=1.751p ad=1.751p ps=10.98u pd=10.98u
-XLS0C ibl_shield lsb0 ls0_mid VSS sg13_hv_nmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XLS0 ls0_mid base_gate ls0_low1 VSS sg13_hv_nmos w=0.81u l=2u as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XLS01 ls0_low1 base_gate ls0_low2 VSS sg13_hv_nmos w=0.81u l=2u as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XLS02 ls0_low2 base_gate ls0_low3 VSS sg13_hv_nmos w=0.81u l=2u as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XLS03 ls0_low3 base_gate VSS VSS sg13_hv_nmos w=0.81u l=2u as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XLS1C ibl_shield lsb1 ls1_mid VSS sg13_hv_nmos w=0.9u l=1u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XLS1 ls1_mid base_gate ls1_low1 VSS sg13_hv_nmos w=1.76u l=2u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
-XLS11 ls1_low1 base_gate ls1_low2 VSS sg13_hv_nmos w=1.76u l=2u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
-XLS12 ls1_low2 base_gate ls1_low3 VSS sg13_hv_nmos w=1.76u l=2u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
-XLS13 ls1_low3 base_gate VSS VSS sg13_hv_nmos w=1.76u l=2u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
-XLS2C ibl_shield lsb2 ls2_mid VSS sg13_hv_nmos w=1.795u l=1u as=0.6103p ad=0.6103p ps=4.27u pd=4.27u
-XLS2 ls2_mid base_gate ls2_low1 VSS sg13_hv_nmos w=3.555u l=2u as=1.2087p ad=1.2087p ps=7.79u pd=7.79u
-XLS21 ls2_low1 base_gate ls2_low2 VSS sg13_hv_nmos w=3.555u l=2u as=1.2087p ad=1.2087p ps=7.79u pd=7.79u
-XLS22 ls2_low2 base_gate ls2_low3 VSS sg13_hv_nmos w=3.555u l=2u as=1.2087p ad=1.2087p ps=7.79u pd=7.79u
-XLS23 ls2_low3 base_gate VSS VSS sg13_hv_nmos w=3.555u l=2u as=1.2087p ad=1.2087p ps=7.79u pd=7.79u
+* A tenth of I as stacks of four 2u devices at 1.2 of the IBT width, since the IBT legs
+* carry a third of I. The widths are three times those trimmed by 1 to 10 % in simulation
+* for a 6-unit base, because the stacks do not track a single 2u device exactly.
+XLBC ibl_shield cascode lb_mid VSS sg13_hv_nmos w=7.92u l=1u as=2.6928p ad=2.6928p ps=16.52u pd=16.52u
+XLB lb_mid base_gate lb_low1 VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
+XLB1 lb_low1 base_gate lb_low2 VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
+XLB2 lb_low2 base_gate lb_low3 VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
+XLB3 lb_low3 base_gate VSS VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
+XLS0C ibl_shield lsb0 ls0_mid VSS sg13_hv_nmos w=1.35u l=1u as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XLS0 ls0_mid base_gate ls0_low1 VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
+XLS01 ls0_low1 base_gate ls0_low2 VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
+XLS02 ls0_low2 base_gate ls0_low3 VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
+XLS03 ls0_low3 base_gate VSS VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
+XLS1C ibl_shield lsb1 ls1_mid VSS sg13_hv_nmos w=2.7u l=1u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XLS1 ls1_mid base_gate ls1_low1 VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
+XLS11 ls1_low1 base_gate ls1_low2 VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
+XLS12 ls1_low2 base_gate ls1_low3 VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
+XLS13 ls1_low3 base_gate VSS VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
+XLS2C ibl_shield lsb2 ls2_mid VSS sg13_hv_nmos w=5.385u l=1u as=1.8309p ad=1.8309p ps=11.45u pd=11.45u
+XLS2 ls2_mid base_gate ls2_low1 VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
+XLS21 ls2_low1 base_gate ls2_low2 VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
+XLS22 ls2_low2 base_gate ls2_low3 VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
+XLS23 ls2_low3 base_gate VSS VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
 
 * Output shields
 * The gate sits on PDB so each cascode sees at most about 2 V. Without the shields,

@@ -3,85 +3,90 @@
 .subckt argo_gm VDD VSS INP INN IOP ION IBT IBF PDB
 
 * bias diode, IBT and IBF summed
-* 90/1 holds the overdrive near 0.1 V at 30.3 uA, and every copy below runs at 1.11
-* times its nominal share of I+P to raise Gm for the tuning range
-XM1 IBT IBT VDD VDD sg13_hv_pmos w=90u l=1u ng=9 as=19.8p ad=17.1p ps=112.0u pd=93.42u
+* The DAC delivers (I+P)/3, so the diode takes only a third of the bias. 30/1 keeps the
+* density of the copies, and every copy below is sized as a share of I+P.
+XM1 IBT IBT VDD VDD sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 * always-on pass device, since two pins cannot share one net directly
 XM2 IBF VSS IBT VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* up-shift followers
-* 0.3 (I+P) each, raised from 0.2 to move the pole of the up-shifted node above 60 MHz at code 0
-XM3 inp_up IBT VDD VDD sg13_hv_pmos w=30u l=1u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
-XM4 inn_up IBT VDD VDD sg13_hv_pmos w=30u l=1u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
-* 5/0.5 sets the up-shift that centres the ss_cold headroom window at the higher current
-XM5 VSS INP inp_up inp_up sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM6 VSS INN inn_up inn_up sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* up-shift followers, 0.6 (I+P) each
+* The followers and their sources make the largest share of the cell's noise for the least
+* current, so they run at 1.5 times the scale of the rest of the cell. The sources are 0.5 um
+* long to keep the gate load on IBT small, which the diode charges from (I+P)/3 at wake.
+* 18.8/0.5 was set in simulation for 0.6 (I+P), since the short devices do not follow the
+* W/L of the 1 um diode.
+XM3 inp_up IBT VDD VDD sg13_hv_pmos w=18.8u l=0.5u ng=2 as=6.392p ad=3.572p ps=38.96u pd=19.56u
+XM4 inn_up IBT VDD VDD sg13_hv_pmos w=18.8u l=0.5u ng=2 as=6.392p ad=3.572p ps=38.96u pd=19.56u
+* 9/0.5 keeps the density, and with it the up-shift that centres the ss_cold headroom window
+XM5 VSS INP inp_up inp_up sg13_hv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XM6 VSS INN inn_up inn_up sg13_hv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
-* nmos bias, 0.3 (I+P)
+* nmos bias, 0.4 (I+P)
 * Both column currents copy this branch, and the pair currents and Gm follow it one to one, so
 * XM7 and XM8 are sized for matching rather than for area.
-XM7 bias_n IBT VDD VDD sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XM7 bias_n IBT VDD VDD sg13_hv_pmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 * two thirds of each column sink, same length
-XM8 bias_n bias_n VSS VSS sg13_hv_nmos w=32u l=1.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM8 bias_n bias_n VSS VSS sg13_hv_nmos w=38.4u l=1.5u ng=4 as=10.176p ad=7.296p ps=59.72u pd=39.92u
 
-* down-shift columns, 0.45 (I+P) each
+* down-shift columns, 0.6 (I+P) each
 * Each column is a copy of a floating pair with its pmos diode-connected. The pair nmos has its
 * source near mid-rail, and only a column nmos at the same level cancels that body effect in the loop.
-* The column nmos is 4/0.5 rather than 8/1 because its gate loads the up-shifted node.
-XM9 VDD inp_up col_p VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM10 inp_dn inp_dn col_p col_p sg13_hv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-* 48/1.5 keeps the W/L of 32/1 for the ss_cold headroom, with 2.25 times the area for matching
-XM11 inp_dn bias_n VSS VSS sg13_hv_nmos w=48u l=1.5u ng=5 as=10.56p ad=10.56p ps=59.8u pd=59.8u
-XM12 VDD inn_up col_n VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM13 inn_dn inn_dn col_n col_n sg13_hv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=48u l=1.5u ng=5 as=10.56p ad=10.56p ps=59.8u pd=59.8u
+* The column nmos is short because its gate loads the up-shifted node.
+XM9 VDD inp_up col_p VSS sg13_hv_nmos w=4.8u l=0.5u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XM10 inp_dn inp_dn col_p col_p sg13_hv_pmos w=10.8u l=0.5u ng=2 as=3.672p ad=2.052p ps=22.96u pd=11.56u
+* W/L of 38.4/1 for the ss_cold headroom, 1.5 um long for matching
+XM11 inp_dn bias_n VSS VSS sg13_hv_nmos w=57.6u l=1.5u ng=6 as=13.824p ad=10.944p ps=79.68u pd=59.88u
+XM12 VDD inn_up col_n VSS sg13_hv_nmos w=4.8u l=0.5u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XM13 inn_dn inn_dn col_n col_n sg13_hv_pmos w=10.8u l=0.5u ng=2 as=3.672p ad=2.052p ps=22.96u pd=11.56u
+XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=57.6u l=1.5u ng=6 as=13.824p ad=10.944p ps=79.68u pd=59.88u
 
-* floating pairs, 0.55 (I+P) each at zero input
+* floating pairs, 0.75 (I+P) each at zero input
 * W/L is 1.25 times the column devices, which sets the pair current through the loop
-XM15 top_a inp_up src_a VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM16 bottom_a inn_dn src_a src_a sg13_hv_pmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
-XM17 top_b inn_up src_b VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM18 bottom_b inp_dn src_b src_b sg13_hv_pmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XM15 top_a inp_up src_a VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM16 bottom_a inn_dn src_a src_a sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
+XM17 top_b inn_up src_b VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM18 bottom_b inp_dn src_b src_b sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
 
 * top mirrors, low-voltage cascode
 * The mirror devices run at a fixed small vds set by casc_p, the same on the input and output
 * sides, so the pmos and nmos copies of a pair current match and IOP and ION carry no
 * systematic offset.
-XM19 top_a_c top_a VDD VDD sg13_hv_pmos w=10.5u l=0.5u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-XM20 top_a casc_p top_a_c top_a_c sg13_hv_pmos w=15.75u l=0.5u ng=3 as=3.78p ad=3.78p ps=22.44u pd=22.44u
-XM21 top_b_c top_b VDD VDD sg13_hv_pmos w=10.5u l=0.5u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-XM22 top_b casc_p top_b_c top_b_c sg13_hv_pmos w=15.75u l=0.5u ng=3 as=3.78p ad=3.78p ps=22.44u pd=22.44u
+XM19 top_a_c top_a VDD VDD sg13_hv_pmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+XM20 top_a casc_p top_a_c top_a_c sg13_hv_pmos w=18.9u l=0.5u ng=3 as=4.536p ad=4.536p ps=26.64u pd=26.64u
+XM21 top_b_c top_b VDD VDD sg13_hv_pmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+XM22 top_b casc_p top_b_c top_b_c sg13_hv_pmos w=18.9u l=0.5u ng=3 as=4.536p ad=4.536p ps=26.64u pd=26.64u
 
 * bottom mirrors, low-voltage cascode
 * The NMOS mirror devices are 0.625 um long, which cuts their share of the Gm spread by a third.
 * Longer devices put more gate capacitance on bottom_a and bottom_b and cost excess phase.
-XM23 bottom_a_c bottom_a VSS VSS sg13_hv_nmos w=10.5u l=0.625u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-XM24 bottom_a casc_n bottom_a_c VSS sg13_hv_nmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
-XM25 bottom_b_c bottom_b VSS VSS sg13_hv_nmos w=10.5u l=0.625u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u
-XM26 bottom_b casc_n bottom_b_c VSS sg13_hv_nmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+XM23 bottom_a_c bottom_a VSS VSS sg13_hv_nmos w=12.6u l=0.625u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+XM24 bottom_a casc_n bottom_a_c VSS sg13_hv_nmos w=15.12u l=0.5u ng=3 as=3.6288p ad=3.6288p ps=21.6u pd=21.6u
+XM25 bottom_b_c bottom_b VSS VSS sg13_hv_nmos w=12.6u l=0.625u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+XM26 bottom_b casc_n bottom_b_c VSS sg13_hv_nmos w=15.12u l=0.5u ng=3 as=3.6288p ad=3.6288p ps=21.6u pd=21.6u
 
 * outputs, ratio 4/3 from four fingers against three of the same width
-* The cascodes are 1.5 times wider than the mirror devices for a lower vdsat at code 31.
-XM27 iop_p top_a VDD VDD sg13_hv_pmos w=14u l=0.5u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM28 IOP casc_p iop_p iop_p sg13_hv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
-XM29 iop_n bottom_b VSS VSS sg13_hv_nmos w=14u l=0.625u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM30 IOP casc_n iop_n VSS sg13_hv_nmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
-XM31 ion_p top_b VDD VDD sg13_hv_pmos w=14u l=0.5u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM32 ION casc_p ion_p ion_p sg13_hv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
-XM33 ion_n bottom_a VSS VSS sg13_hv_nmos w=14u l=0.625u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XM34 ION casc_n ion_n VSS sg13_hv_nmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
+* The pmos cascodes are 1.5 times and the nmos cascodes 1.2 times wider than their mirror
+* devices, for a lower vdsat at code 31.
+XM27 iop_p top_a VDD VDD sg13_hv_pmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
+XM28 IOP casc_p iop_p iop_p sg13_hv_pmos w=25.2u l=0.5u ng=4 as=6.678p ad=4.788p ps=39.92u pd=26.72u
+XM29 iop_n bottom_b VSS VSS sg13_hv_nmos w=16.8u l=0.625u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
+XM30 IOP casc_n iop_n VSS sg13_hv_nmos w=20.16u l=0.5u ng=4 as=5.3424p ad=3.8304p ps=32.36u pd=21.68u
+XM31 ion_p top_b VDD VDD sg13_hv_pmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
+XM32 ION casc_p ion_p ion_p sg13_hv_pmos w=25.2u l=0.5u ng=4 as=6.678p ad=4.788p ps=39.92u pd=26.72u
+XM33 ion_n bottom_a VSS VSS sg13_hv_nmos w=16.8u l=0.625u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
+XM34 ION casc_n ion_n VSS sg13_hv_nmos w=20.16u l=0.5u ng=4 as=5.3424p ad=3.8304p ps=32.36u pd=21.68u
 
-* nmos cascode bias, 0.13 (I+P)
-* Three times the current the bias needs, so the cascode gates recharge within about 0.5 us
-* after power-down. 1.5/6 sets the split of vds between the bottom mirrors and their cascodes.
-XM35 casc_n IBT VDD VDD sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM36 casc_n casc_n VSS VSS sg13_hv_nmos w=1.5u l=6u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* nmos cascode bias, 0.16 (I+P)
+* Three times the current the bias needs, so the cascode gates recharge soon after power-down.
+* 1.8/6 sets the split of vds between the bottom mirrors and their cascodes.
+XM35 casc_n IBT VDD VDD sg13_hv_pmos w=14.4u l=1u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
+XM36 casc_n casc_n VSS VSS sg13_hv_nmos w=1.8u l=6u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
-* pmos cascode bias, 0.19 (I+P)
-* Three times the current for the same wake reason. 3/2.5 is a compromise between the mirror
+* pmos cascode bias, 0.23 (I+P)
+* Three times the current for the same wake reason. 3.6/2.5 is a compromise between the mirror
 * devices at ss_cold and the input cascodes at tt.
-XM37 casc_p bias_n VSS VSS sg13_hv_nmos w=18u l=1.5u as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XM38 casc_p casc_p VDD VDD sg13_hv_pmos w=3u l=2.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM37 casc_p bias_n VSS VSS sg13_hv_nmos w=21.6u l=1.5u ng=3 as=5.184p ad=5.184p ps=30.24u pd=30.24u
+XM38 casc_p casc_p VDD VDD sg13_hv_pmos w=3.6u l=2.5u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
 * local power-down inverter, minimum size
 XM39 power_down PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -21,6 +21,8 @@ END_CODES = (0, CODES - 1)
 AC_FIELDS = ("phase10_deg", "f45", "cin")
 OUT_FIELDS = ("gout", "cout")
 LEAK_FIELDS = ("ib", "gm")
+TABLE_CODES = (0, 24, 31)
+RANGE3 = range(24, CODES)
 
 
 class SweepError(MeasError):
@@ -66,6 +68,8 @@ def parse(text, path):
     codes = {}
     margins = {}
     devices = {}
+    gmid = {}
+    nodes = {}
     small = {}
     leak = {}
     down = None
@@ -98,6 +102,17 @@ def parse(text, path):
             if not name:
                 raise SweepError(f"{where}: no device name")
             devices.setdefault(code, {})[name] = number(pairs.get("margin", ""), f"{where} margin")
+        elif tag == "gm_gmid":
+            code = code_of(pairs, where)
+            name = pairs.get("device", "")
+            if not name:
+                raise SweepError(f"{where}: no device name")
+            gmid.setdefault(code, {})[name] = number(pairs.get("gmid", ""), f"{where} gmid")
+        elif tag == "gm_node":
+            name = pairs.get("node", "")
+            if not name:
+                raise SweepError(f"{where}: no node name")
+            nodes[name] = number(pairs.get("v", ""), f"{where} v")
         elif tag in ("gm_ac", "gm_out"):
             code = code_of(pairs, where)
             names = AC_FIELDS if tag == "gm_ac" else OUT_FIELDS
@@ -126,6 +141,11 @@ def parse(text, path):
             raise SweepError(f"{path}: leak figures missing at code {code}")
     if down is None:
         raise SweepError(f"{path}: no power-down line")
+    if not nodes:
+        raise SweepError(f"{path}: no power-down node lines")
+    for code in TABLE_CODES:
+        if set(gmid.get(code, {})) != set(devices.get(code, {})):
+            raise SweepError(f"{path}: gm/ID and margin lines list different devices at code {code}")
     for code in range(CODES):
         least, worst = margins[code]
         listed = devices.get(code, {})
@@ -133,10 +153,20 @@ def parse(text, path):
             raise SweepError(f"{path}: code {code} least margin does not match its device lines")
         if min(listed.values()) < least - 1e-9:
             raise SweepError(f"{path}: code {code} has a device below its least margin")
-    return corner, codes, margins, small, leak, down
+    down["nodes"] = nodes
+    return corner, codes, margins, small, leak, down, devices, gmid
 
 
-def table(label, corner, codes, margins, small, leak, down):
+def device_table(devices, gmid):
+    """gm/ID at zero input and least margin over the swing of every device at the table codes."""
+    print("\ndevice " + "".join(f"  gm/ID {code:2d}" for code in TABLE_CODES)
+          + "".join(f"  margin {code:2d}/mV" for code in TABLE_CODES))
+    for name in sorted(devices[TABLE_CODES[0]], key=lambda item: int(item.lstrip("xmXM") or 0)):
+        print(f"{name:6s} " + "".join(f" {gmid[code][name]:9.1f}" for code in TABLE_CODES)
+              + "".join(f" {devices[code][name] * 1e3:13.0f}" for code in TABLE_CODES))
+
+
+def table(label, corner, codes, margins, small, leak, down, devices=None, gmid=None):
     print(f"\n{label}: {corner['vdd']:g} V, {corner['temp']:g} C")
     print(" code  I+P/uA   Gm/uS  gm/ID n  gm/ID p  supply/uA  margin/mV  worst")
     for code in range(CODES):
@@ -154,6 +184,11 @@ def table(label, corner, codes, margins, small, leak, down):
     print(f"{label}.span = {gm_last / gm_first:.3f}")
     print(f"{label}.supply_code31_ua = {codes[CODES - 1]['supply'] * 1e6:.1f}")
     print(f"{label}.margin_least_mv = {least_all * 1e3:.0f}")
+    least_range3 = min(RANGE3, key=lambda code: margins[code][0])
+    print(f"{label}.margin_range3_mv = {margins[least_range3][0] * 1e3:.0f}")
+    print(f"{label}.margin_range3_worst = code {least_range3} {margins[least_range3][1]}")
+    print(f"{label}.margin_code31_mv = {margins[CODES - 1][0] * 1e3:.0f}")
+    print(f"{label}.copy_ratio_code0 = {-codes[0]['gm'] / codes[0]['gm_ion']:.4f}")
     for code in END_CODES:
         figures = small[code]
         print(f"{label}.code{code}.phase_10mhz_deg = {figures['phase10_deg']:.1f}")
@@ -165,16 +200,29 @@ def table(label, corner, codes, margins, small, leak, down):
         print(f"{label}.code{code}.leak_ratio = {codes[code]['gm'] / leak[code]['gm']:.1f}")
     print(f"{label}.supply_down_na = {down['supply'] * 1e9:.2f}")
     print(f"{label}.leak_down_na = {down['leak'] * 1e9:.2f}")
+    nodes = down.get("nodes", {})
+    if nodes:
+        lowest = min(nodes, key=nodes.get)
+        highest = max(nodes, key=nodes.get)
+        print(f"{label}.down_lowest_node = {lowest} {nodes[lowest] * 1e3:.1f} mV")
+        print(f"{label}.down_highest_node = {highest} {nodes[highest]:.3f} V")
+    if devices and gmid:
+        device_table(devices, gmid)
 
 
 def spread(samples):
     values = []
+    ratios = []
     for label, result in samples:
         codes = result[1]
+        if codes[0]["gm_ion"] >= 0:
+            raise SweepError(f"{label}: ION does not sink against INP (Gm- {codes[0]['gm_ion']:.3g} S)")
         values.append(codes[0]["gm"])
-        print(f"{label}: Gm(code 0) = {codes[0]['gm'] * 1e6:.3f} uS")
+        ratios.append(-codes[0]["gm"] / codes[0]["gm_ion"])
+        print(f"{label}: Gm(code 0) = {codes[0]['gm'] * 1e6:.3f} uS, Gm+/Gm- = {ratios[-1]:.4f}")
     if len(values) < 2:
         raise SweepError("a spread needs at least two samples")
+    ratios = np.array(ratios)
     values = np.array(values)
     mean = values.mean()
     sigma = values.std(ddof=1)
@@ -183,6 +231,10 @@ def spread(samples):
     print(f"mismatch.gm_sigma_pct = {100 * sigma / mean:.2f}")
     print(f"mismatch.gm_min_us = {values.min() * 1e6:.3f}")
     print(f"mismatch.gm_max_us = {values.max() * 1e6:.3f}")
+    print(f"mismatch.copy_ratio_mean = {ratios.mean():.4f}")
+    print(f"mismatch.copy_ratio_sigma_pct = {100 * ratios.std(ddof=1) / ratios.mean():.2f}")
+    print(f"mismatch.copy_ratio_min = {ratios.min():.4f}")
+    print(f"mismatch.copy_ratio_max = {ratios.max():.4f}")
 
 
 def labelled(items):

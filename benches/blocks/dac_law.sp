@@ -31,7 +31,7 @@ RT2 t2_src T2 1k
 RT3 t3_src T3 1k
 RT4 t4_src T4 1k
 
-XCTRL vdd_ctl 0 PD T0 T1 T2 T3 T4 PDI PDB R0 R1 R2 R3 R0B R1B R2B R3B L0 L1 L2 L0B L1B L2B argo_ctrl
+XCTRL vdd_ctl 0 PD T0 T1 T2 T3 T4 PDI PDB R0 R1 R2 R3 R0B R1B R2B R3B L0 L1 L2 L0B L1B L2B PDH PDHB PDBF argo_ctrl
 XDAC vdd_dac 0 IREF R0 R1 R2 R3 R0B R1B R2B R3B L0 L1 L2 L0B L1B L2B PDB
 + IBT1 IBT2 IBF1 IBF2 IBR IBB IBL argo_dac
 
@@ -55,6 +55,8 @@ set noaskquit
 * Declare every result before the first analysis, so it lives in the constants plot
 let supply = 0
 let high = 3.3
+* IBT1, IBT2, IBF1 and IBF2 carry a third of the Gm cells' I+P
+let share = 1/3
 let levels = vector(3)
 let weight = vector(4)
 let weight[0] = 1
@@ -150,7 +152,7 @@ let s_code = 0
 while s_code < 32
   let s_range = floor(s_code/8)
   let s_step = s_code - 8*s_range
-  let s_law = a_iref[s_code]/10*weight[s_range]*(1 + 0.17*s_step)
+  let s_law = share*a_iref[s_code]/10*weight[s_range]*(1 + 0.17*s_step)
   let s_err = (a_ibt1[s_code]/s_law - 1)*100
   let s_ratio = a_ibt2[s_code]/a_ibt1[s_code]
   let s_fratio = a_ibf2[s_code]/a_ibf1[s_code]
@@ -217,10 +219,10 @@ end
 let s_v0 = a_iref[0]*1e6
 let s_v1 = worst_low*100
 let s_v2 = worst_high*100
-let s_v3 = (a_ibf1[0]/(0.15*a_iref[0]) - 1)*100
+let s_v3 = (a_ibf1[0]/(share*0.15*a_iref[0]) - 1)*100
 let s_v4 = (a_ibr[0]/a_iref[0] - 1)*100
-let s_v5 = (a_ibl[0]/((a_ibt1[0] + a_ibf1[0])/10) - 1)*100
-let s_v6 = (a_ibl[31]/((a_ibt1[31] + a_ibf1[31])/10) - 1)*100
+let s_v5 = (a_ibl[0]/((a_ibt1[0] + a_ibf1[0])/(10*share)) - 1)*100
+let s_v6 = (a_ibl[31]/((a_ibt1[31] + a_ibf1[31])/(10*share)) - 1)*100
 let s_v7 = a_idd[0]*1e6
 let s_v8 = a_idd[31]*1e6
 echo "dac.iref_ua = $&s_v0"
@@ -246,6 +248,23 @@ let s_v0 = (levels[2] - 1.5)/(a_ibt1[95] - a_ibt1[31])/1e6
 let s_v1 = (levels[2] - 1.5)/(a_ibt2[95] - a_ibt2[31])/1e6
 echo "dac.rout_ibt1_code31_mohm = $&s_v0"
 echo "dac.rout_ibt2_code31_mohm = $&s_v1"
+
+* Find the least saturation margin of the fold and base devices at code 31
+alter vcomp dc = 1.5
+alter vt0 dc = high
+alter vt1 dc = high
+alter vt2 dc = high
+alter vt3 dc = high
+alter vt4 dc = high
+op
+foreach d xfoldin xfoldinc xfoldout xfoldoutc xpdiode
+  let s_v0 = (@n.xdac.{$d}.nsg13_hv_pmos[vds] - @n.xdac.{$d}.nsg13_hv_pmos[vdss])*1e3
+  echo "dac.margin_code31_mv.$d = $&s_v0"
+end
+foreach d xbase xbasec xr3 xr3c xt1b xt1bc
+  let s_v0 = (@n.xdac.{$d}.nsg13_hv_nmos[vds] - @n.xdac.{$d}.nsg13_hv_nmos[vdss])*1e3
+  echo "dac.margin_code31_mv.$d = $&s_v0"
+end
 
 * Enter and leave power-down at code 0, pins parked at VDD as the consumers do
 echo "dac_law: power-down transient at code 0"

@@ -43,8 +43,11 @@ foreach code 0 8 16 24 31
   let step = $code - 8*range
   let itune = 1e-6*ptat*(2.36^range)*(1 + 0.17*step)
   let ipedestal = 1.5e-6*ptat
-  alter itune dc = $&itune
-  alter ipedestal dc = $&ipedestal
+  * the pins carry a third of I+P, as the DAC delivers it
+  let pin_tune = itune/3
+  let pin_pedestal = ipedestal/3
+  alter itune dc = $&pin_tune
+  alter ipedestal dc = $&pin_pedestal
 
   * read output offsets against the output quiescent current
   op
@@ -75,8 +78,8 @@ foreach code 0 8 16 24 31
   echo "gm_ac.code{$code}.gm_ion_us = $&gm_ion"
   echo "gm_ac.code{$code}.iop_ion_pct = $&mismatch_pct"
 
-  * read lag at f0 for 2.15 pF per node
-  let f0 = 1e-6*gm_iop/(2*pi*2.15e-12)
+  * read lag at f0 for 2.58 pF per node
+  let f0 = 1e-6*gm_iop/(2*pi*2.58e-12)
   let f0_mhz = 1e-6*f0
   meas ac lag_iop find lag_p at=$&f0
   meas ac lag_ion find lag_n at=$&f0
@@ -111,8 +114,11 @@ foreach code 31 0
   let step = $code - 8*range
   let itune = 1e-6*ptat*(2.36^range)*(1 + 0.17*step)
   let ipedestal = 1.5e-6*ptat
-  alter itune dc = $&itune
-  alter ipedestal dc = $&ipedestal
+  * the pins carry a third of I+P, as the DAC delivers it
+  let pin_tune = itune/3
+  let pin_pedestal = ipedestal/3
+  alter itune dc = $&pin_tune
+  alter ipedestal dc = $&pin_pedestal
   if $code = 31
     let ftone = 10e6
   else

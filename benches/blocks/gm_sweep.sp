@@ -57,6 +57,12 @@ foreach d $pmos
   save @n.xdut.{$d}.nsg13_hv_pmos[vds] @n.xdut.{$d}.nsg13_hv_pmos[vdss]
 end
 
+set down_nodes = ( inp_up inn_up inp_dn inn_dn col_p col_n src_a src_b top_a top_b top_a_c top_b_c bottom_a bottom_b bottom_a_c bottom_b_c iop_p iop_n ion_p ion_n bias_n casc_p casc_n )
+foreach node $down_nodes
+  save v(xdut.$node)
+end
+save v(xleak.tail) v(xleak.mirror)
+
 let code = 0
 while code < 32
   * set code currents
@@ -64,9 +70,12 @@ while code < 32
   let step = code - 8*range
   let itune = 1e-6*ptat*(2.36^range)*(1 + 0.17*step)
   let ipedestal = 1.5e-6*ptat
+  * the pins carry a third of I+P, as the DAC delivers it
+  let pin_tune = itune/3
+  let pin_pedestal = ipedestal/3
   let ibias = itune + ipedestal
-  alter itune dc = $&itune
-  alter ipedestal dc = $&ipedestal
+  alter itune dc = $&pin_tune
+  alter ipedestal dc = $&pin_pedestal
   alter vinp dc = $&vmid
 
   * solve the operating point at zero input
@@ -78,6 +87,14 @@ while code < 32
   let gmid_pb = @n.xdut.xm18.nsg13_hv_pmos[gm]/@n.xdut.xm18.nsg13_hv_pmos[ids]
   let iq = @n.xdut.xm15.nsg13_hv_nmos[ids]
   set point = "supply=$&supply iq=$&iq gmid_na=$&gmid_na gmid_pa=$&gmid_pa gmid_nb=$&gmid_nb gmid_pb=$&gmid_pb"
+  foreach d $nmos
+    let gmid = @n.xdut.{$d}.nsg13_hv_nmos[gm]/@n.xdut.{$d}.nsg13_hv_nmos[ids]
+    echo "gm_gmid code=$&code device=$d gmid=$&gmid"
+  end
+  foreach d $pmos
+    let gmid = @n.xdut.{$d}.nsg13_hv_pmos[gm]/@n.xdut.{$d}.nsg13_hv_pmos[ids]
+    echo "gm_gmid code=$&code device=$d gmid=$&gmid"
+  end
 
   * sweep INP over the swing, INN stays at mid-rail
   dc vinp $&low $&high 0.01
@@ -118,8 +135,11 @@ foreach code 0 31
   let step = $code - 8*range
   let itune = 1e-6*ptat*(2.36^range)*(1 + 0.17*step)
   let ipedestal = 1.5e-6*ptat
-  alter itune dc = $&itune
-  alter ipedestal dc = $&ipedestal
+  * the pins carry a third of I+P, as the DAC delivers it
+  let pin_tune = itune/3
+  let pin_pedestal = ipedestal/3
+  alter itune dc = $&pin_tune
+  alter ipedestal dc = $&pin_pedestal
   alter vinp dc = $&vmid
   alter vinp acmag = 1
   alter viop acmag = 0
@@ -167,6 +187,16 @@ op
 let idown = -i(vsupply)
 let idown_leak = -i(vleak_supply)
 echo "gm_down supply=$&idown leak=$&idown_leak"
+
+* list the internal nodes in power-down, none may sit below VSS or above VDD
+foreach node $down_nodes
+  let vnode = v(xdut.$node)
+  echo "gm_node node=$node v=$&vnode"
+end
+foreach node tail mirror
+  let vnode = v(xleak.$node)
+  echo "gm_node node=leak_$node v=$&vnode"
+end
 echo "gm_done"
 .endc
 .end
