@@ -149,6 +149,62 @@ Gm cell and leak (argo_gm)
   both tried and gave worse margins than the single diode.
 - A feed-forward capacitor from each up-shifted node to its down-shifted node gave no phase lead,
   because the column between them has a gain of 0.84 and the capacitor mostly loads the follower.
+- The first noise breakdown of the whole filter put 96 % of the 1 to 20 MHz BP noise in the
+  two Gm cells (320 uV at tt and 369 uV at ff_hot on the code nearest 10 MHz, ``make
+  noise-breakdown`` at tt and ff_hot, schematic). The level-shift followers, their current
+  sources and the column sinks made about half of it, and gm1's output, top and bottom mirrors
+  most of the rest. Attempt 1 on noise_10mhz: every copy of the cell scaled by 1.2 at the same
+  densities, the bias diode at a third of I+P, the cascode bias at 1.5 times its need, and
+  C1 to C3 and Cff scaled with the cells. 291 uV at tt and 337 uV at ff_hot (codes 27 and 24).
+- Attempt 2 on noise_10mhz: the follower current raised by a further 1.5 at the same density.
+  273 uV at tt and 316 uV at ff_hot (``signoff sim signoff/argo.toml noise --corner tt`` and
+  ``--corner ff_hot``). Followers twice as wide at the same current gave the same noise, but
+  moved the up-shift down by about 60 mV and left the column sink XM11 at -65 mV and the pair
+  PMOS XM18 at -47 mV of saturation margin at ss_hot, code 31 (``python -m meas.gm_sweep
+  --corners ss_hot --seeds 0``). Followers at twice the current reached 264 and 304 uV, but put
+  the power at code 31 near 1.59 mW against the 1.6 mW limit.
+- Attempt 3 on noise_10mhz: the final cell (follower sources 0.5 um long, cascode bias at three
+  times its need, Cff at 0.42 pF). 271 uV at tt, 292 uV at ss_hot and 312 uV at ff_hot on the
+  10 MHz code (``signoff sim signoff/argo.toml noise --corner tt,ff_hot,ss_hot``, schematic), so
+  the row is still missed at ff_hot only, best figure 312 uV. At ff_hot the cells reach 10 MHz
+  at code 24, where every current source runs near weak inversion. Lower gm/ID in the column
+  sinks, follower sources and mirrors needs headroom that ss_hot at 2.7 V does not leave (XM11
+  at -8 mV and the top input cascode XM20 at -36 mV at code 31 before any such change).
+- Column devices and pair PMOS devices 1.5 and 2 times wider, to lift the down-shifted node and
+  give the column sinks and XM18 more room, raised Gm at code 31 by 11 and 19 % at ss_hot but
+  took the room from the top input cascodes (XM20 at -48 and -56 mV) and added 0.2 to 0.4
+  degree of lag at 10 MHz, with no gain in noise at the same code (variant netlists through
+  ``python -m meas.gm_sweep --corners ss_hot ss_cold --seeds 0``, schematic). Not kept.
+- Attempt 1 on sigma(Gm1+/Gm1-): every top and bottom mirror and output device 1.6 times wider
+  and longer (2.56 times the area at the same W/L). Over ten mismatch samples at tt the copy
+  ratio sigma fell from 5.4 to 3.2 % and the Gm sigma at code 0 from 6.0 to 5.0 % (``python -m
+  meas.gm_sweep --corners tt``, schematic), but the lag at f0 rose from 4.2 to 4.8 degrees to
+  5.9 to 6.9 degrees (``python -m meas.blockrun benches/blocks/gm_ac.sp tt``). With Cff at 0.62
+  and 0.70 pF the nominal Q stayed at 1.04 to 1.05 and 1.03 to 1.04 at the end codes while f0
+  at code 31 fell from 12.5 to 11.7 MHz (``signoff sim signoff/argo.toml q --corner tt
+  --samples 0 --at code=0,31``). Not kept, because the Q must then be trimmed by gm2's bias
+  ratio or C2 and the 10 MHz code moves toward the top of the range at ss_hot.
+- Attempt 2 on the Gm sigma: the NMOS bias chain and the column sinks (XM1, XM7, XM8, XM11,
+  XM14) at twice the width and twice the length. The Gm sigma at code 0 fell only from 6.0 to
+  5.7 % over ten samples at tt, the copy ratio sigma stayed at 5.5 %, and the change cost 1.1
+  degree of phase at 10 MHz at code 0 and the margin of the top mirror inputs at ss_cold, code
+  24 (-23 mV). The mirrors, not the bias chain, now set the spread. Not kept. sigma(Gm1+/Gm1-)
+  stays at 5.4 % and the Gm sigma at 6.0 % (6.1 and 6.6 % before the rework), against 2 and 4 %.
+- With the cells scaled and Cff scaled with them to 0.46 pF, the code nearest 10 MHz at ff_hot
+  read 4.504 % off (codes 24 and 25 at 9.55 and 10.45 MHz, on either side of 10 MHz), against
+  4.5 % (``signoff sim signoff/argo.toml tune --corner ff_hot``). The followers at 1.5 times the
+  current had cut the cells' lag at f0 from 4.5 to 5.1 degrees to 4.2 to 4.8 degrees at tt, so
+  Cff was refitted to 0.42 pF in proportion, which raised f0 by about 1 %. In the final cell
+  code 24 at ff_hot lies 3.8 % from 10 MHz and the nominal Q at tt is 0.983 and 0.969 at codes
+  0 and 31 (``signoff sim signoff/argo.toml q --corner tt --samples 0 --at code=0,31``).
+- With the cascode bias at 1.5 times its need, as planned, the wake bench read 2.09 us at
+  ss_cold against 2 us (1.07 us before the rework). BP settled within 1 mV by 1.0 us after PD
+  fell, but the release of the hold at 1.17 us kicked it by 42 mV and the filter rang, because
+  the bias lines had not settled. Back at three times its need the wake read 1.94 us, and with
+  the follower sources shortened from 1 to 0.5 um (a third of the gate load on IBT, which the
+  bias diode charges from (I+P)/3) 1.61 us (``signoff sim signoff/argo.toml wake --corner
+  ss_cold``, schematic). Both are kept, at a cost of about 10 uA at code 31. Without the
+  power-down ties the wake read 1.88 us against 1.94 us with them.
 
 Tune current DAC (argo_dac)
 ---------------------------
@@ -190,6 +246,33 @@ Tune current DAC (argo_dac)
   density. The IBT2 shield now has 3 of the 4 fingers, and the gap is 0.02 to
   0.08 ns. The rest comes from the trimmed fingers' own settling and is below
   0.02 % of the wake time.
+- The first way to bring the tuned and pedestal outputs to a third of I+P made every IBT and
+  IBF leg three times as long (6 um against the 2 um base diode). The legs carried 0.46 instead
+  of 0.33 of the earlier current, so the law read 38 % high at tt, and the IBT2 and IBF2 ratios
+  moved to -1.6 and +1.4 % (``python -m meas.blockrun benches/blocks/dac_law.sp tt``,
+  schematic). The fix was a base diode of 18 units instead of 6 with the IBT legs unchanged,
+  and IBF1 and IBF2 as one unit and one 0.777 um finger. The law error is 0.26 % and both ratios
+  lie within 0.24 % at tt.
+- The 18-unit base diode slows IBT1 at wake: it reaches 1 % at code 0 after 1.17 us at ss_cold
+  (``python -m meas.blockrun benches/blocks/dac_law.sp ss_cold``, schematic). A 6-unit base
+  with IBT legs a third as wide woke in 0.41 us at tt, but the 0.748 um step fingers carried
+  16 % more current per micron than the 2.2 um base fingers and the 0.578 um IBT2 step fingers
+  34 % more, so the law read 10 % high at code 15 and IBT2/IBT1 9 % high (same command at tt).
+  Trimming fingers that narrow would not hold across corners, so the 18-unit base was kept.
+- With the 1u/4u PMOS cascode diode the fold devices kept only 29 and 30 mV above saturation at
+  code 31 at tt, and less at ss_cold. With 1u/8u they keep 145 mV at ss_cold and 190 mV at tt,
+  and the fold cascodes 93 mV at ff_hot, their lowest (``python -m meas.blockrun benches/blocks/dac_law.sp tt ss_hot ss_cold ff_cold
+  ff_hot``, schematic).
+- Minimum ties in argo_gm for every node that floats in power-down (NMOS to VSS on the
+  down-shifted nodes, the column and pair sources and the NMOS cascode sources, PMOS to VDD on
+  the PMOS cascode sources, gates on the local power_down line and on PDB) held every node at a
+  rail with PDB low (``python -m meas.gm_sweep --corners tt ss_hot ss_cold ff_cold ff_hot``).
+  With the reworked reference, hold and decoder of the same tree, the operating point of the
+  whole filter then failed at ss_cold, code 0 (``signoff sim signoff/argo.toml q --corner
+  ss_cold --samples 0 --at code=0``, "Transient op failed, timestep too small") and at tt,
+  code 31 in the noise bench's code search. Without the ties in argo_gm the same run converges.
+  The ties were taken out of argo_gm, and only argo_leak's tail tie (to INP) is kept. Not
+  fixed: the floating nodes of argo_gm in power-down remain.
 
 Control decoder and hold release (argo_ctrl)
 --------------------------------------------
