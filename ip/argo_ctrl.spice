@@ -114,12 +114,13 @@ XPD4P PDI PDB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u 
 
 * Release delay
 * XWST holds the ramp at VDD in power-down. When PD falls the ramp discharges through 2 x 150 um of
-* rhigh (0.8 Mohm) into pd_p, which is then at VSS, so the release draws no charge from VDD. A, B and
-* C are released 0.84 us after PD falls at tt (0.53 us at ff_hot, 1.25 us at ss_cold).
+* rhigh (0.8 Mohm) into pd_p, which is then at VSS, so the release draws no charge from VDD. The
+* 13 um cap releases A, B and C about 0.5 us after PD falls at ss_cold, after the gm cells' bias
+* lines have settled (0.36 us).
 XWST rel_ramp pd_n VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRW1 rel_ramp rel_a VSS rhigh w=0.5u l=150u b=0
 XRW2 rel_a pd_p VSS rhigh w=0.5u l=150u b=0
-XCW rel_ramp VSS cap_cmim w=24u l=24u
+XCW rel_ramp VSS cap_cmim w=13u l=13u
 
 * Release detector
 * 10 um long devices again. XWFB then pulls the ramp to VSS, which ends the crossing current within

@@ -25,8 +25,10 @@ XREF ref_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=3
 * minimum devices, the lines carry no current once the reference is open
 XOFFREF ref_gate PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOFFCAS cascode PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XOFFBASE base_gate PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOFFPG pgate PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The base gate goes to VDD, not VSS. Every leg on it then ties its stack nodes to VSS while its
+* cascode is off, and at wake the base diode pulls the gate down from above within 0.2 us.
+XOFFBASE base_gate PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Fixed outputs
 * IBR, 20 units for 10 uA
@@ -176,5 +178,25 @@ XSHB IBB PDB ibb_shield VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.
 XSHF1 IBF1 PDB ibf1_shield VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSHF2 IBF2 PDB ibf2_shield VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSHL IBL PDB ibl_shield VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Tie the reference legs
+* Minimum devices. Without them the stack nodes under the reference and cascode lines fell to
+* -0.26 V at entry, when both gates fell. The base gate legs are tied by their own channels.
+XTREF ref_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBR ibr_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBB ibb_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBF1 ibf1_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBF2 ibf2_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBLP iblp_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBLP1 iblp_low1 PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBLP2 iblp_low2 PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIBLP3 iblp_low3 PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTPBIAS pbias_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTR0 r0_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTR1 r1_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTR2 r2_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTR3 r3_mid PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTSHR ibr_shield PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTSHB ibb_shield PDI VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends argo_dac

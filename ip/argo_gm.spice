@@ -88,9 +88,10 @@ XM36 casc_n casc_n VSS VSS sg13_hv_nmos w=1.8u l=6u as=0.612p ad=0.612p ps=4.28u
 XM37 casc_p bias_n VSS VSS sg13_hv_nmos w=21.6u l=1.5u ng=3 as=5.184p ad=5.184p ps=30.24u pd=30.24u
 XM38 casc_p casc_p VDD VDD sg13_hv_pmos w=3.6u l=2.5u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
-* local power-down inverter, minimum size
+* local power-down inverter
 XM39 power_down PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM40 power_down PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 4u pull-down for a fast wake edge into the start-up kicks
+XM40 power_down PDB VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * power-down switches, minimum size
 XM41 IBT PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -104,5 +105,32 @@ XM47 bias_n power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.6
 XM48 bottom_a power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM49 bottom_b power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM50 casc_n power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* start-up kicks
+* MOS capacitors switched by the power-down edges step each bias line to near its working level at
+* wake. At code 0 the bias currents alone took about 1 us to slew these gates off the rails. The
+* lines then settle on their own diodes, which take back an overshoot fast. Sizes were set in
+* simulation at ss_cold and ff_cold, roughly in proportion to the gate area on each line.
+XM51 power_down IBT power_down VSS sg13_hv_nmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM52 power_down casc_p power_down VSS sg13_hv_nmos w=6.5u l=4.5u as=2.21p ad=2.21p ps=13.68u pd=13.68u
+XM53 bias_n PDB bias_n VSS sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM54 casc_n PDB casc_n VSS sg13_hv_nmos w=6.4u l=4u as=2.176p ad=2.176p ps=13.48u pd=13.48u
+
+* power-down ties, minimum size
+* Left floating, these nodes were kicked up to 0.3 V past the rails at entry.
+XM55 bottom_a_c power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM56 bottom_b_c power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM57 ion_n power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM58 iop_n power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM59 inp_dn power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM60 inn_dn power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM61 col_p power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM62 col_n power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM63 src_a power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM64 src_b power_down VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM65 top_a_c PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM66 top_b_c PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM67 iop_p PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM68 ion_p PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends argo_gm

@@ -72,7 +72,7 @@ complete before the next wake.
      - 1.1 us later at tt (0.65 us at ff_hot, 1.7 us at ss_cold)
    * - PD falls
      - two gates later
-     - 0.84 us later at tt (0.53 us at ff_hot, 1.25 us at ss_cold)
+     - 0.37 us later at tt (0.25 us at ff_hot, 0.52 us at ss_cold)
      - two gates later
 
 At entry the buffer turns off and A, B and C are tied to VCM while the OTA follower still drives
@@ -94,18 +94,22 @@ NAND and the PDHB inverter use 1 um / 5 um devices, which keeps their crossing c
 under a few microamperes. With 2 um / 0.45 um gates the release drew a 60 uA spike at tt, inside the
 start-up window. The stack nodes of both NAND gates are tied to VSS while both inputs are low.
 
-The delays follow rhigh, which is slowest at ss_cold. The release delay is set for the gm cells of
-a255883, whose bias lines settle last (see Results). A release at 0.41 us at ss_cold, before those
-lines settle, let their unbalanced output currents move A, B and C by up to 86 mV from VCM (52 mV
-with the release at 1.25 us), and the supply current settled later (1.40 us against 1.28 us).
+The delays follow rhigh, which is slowest at ss_cold. The release cap (XCW, 13 x 13 um) releases A, B
+and C 0.52 us after PD falls at ss_cold (PDH within 5 mV of VSS, from a copy of the start deck with
+PDH written out, schematic). The Gm cells step their bias lines to near their working
+level on the wake edge, and every bias line is within 5 mV of its final value 0.36 us after PD at
+ss_cold, so the release falls after the cells have settled. A release before they settle lets their
+unbalanced output currents move A, B and C away from VCM, and the filter then rings after the release.
+At tt and ff_hot the release (0.37 and 0.25 us) comes before casc_p and casc_n of the Gm cells are
+within 5 mV (0.38 and 0.43 us), because the DAC's outputs overshoot for the first 0.2 us and pull the
+cascode lines past their working level. The supply current is already within 5 % there.
 
 Results
 -------
 
-Start-up, from ``signoff sim signoff/argo.toml start -j 2 --out build/pd/final2/start`` (schematic,
-code 0). The runs were made on a copy of the tree in which argo_gm, argo_leak, argo_dac and argo_core
-are those of commit a255883 and every other block is the one described here. The right column is the
-sign-off run of a255883.
+Start-up, from ``signoff sim signoff/argo.toml start --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
+code=0 -j 2 --out build/start/d_start`` (schematic, code 0). Wake, from ``signoff sim
+signoff/argo.toml wake --corner ss_cold --at code=0 -j 1 --out build/start/d_wake`` (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -113,78 +117,31 @@ sign-off run of a255883.
 
    * - Corner
      - start.t_start_us
-     - a255883
+     - wake.t_wake_us
    * - tt
-     - 0.85
-     - 0.78
+     - 0.36
+     -
    * - ss_hot
-     - 1.01
-     - 0.94
+     - 0.42
+     -
    * - ss_cold
-     - 1.28
-     - 1.22
-   * - ff_cold
-     - 1.18
-     - 1.19
-   * - ff_hot
-     - 0.54
      - 0.51
-
-The time at which each block's own supply current enters 5 % of its final value, from the same deck
-with a separate supply source on each block (a working deck under build/, not in the repository,
-schematic, code 0):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 14 14 14 14 14 14
-
-   * - Corner
-     - argo_buf
-     - argo_vref
-     - argo_dac
-     - argo_leak
-     - gm1
-     - gm2
-   * - tt
-     - 0.31
-     - 0.15
-     - 0.18
-     - 0.61
-     - 0.79
-     - 0.93
-   * - ss_hot
-     - 0.34
-     - 0.15
-     - 0.14
-     - 0.48
-     - 0.62
-     - 0.73
-   * - ss_cold
-     - 0.44
-     - 0.18
-     - 0.25
-     - 0.91
-     - 1.15
-     - 1.37
+     - 1.51
    * - ff_cold
-     - 0.35
-     - 0.16
-     - 0.22
-     - 0.79
-     - 1.22
-     - 1.18
+     - 0.34
+     -
+   * - ff_hot
+     - 0.24
+     -
 
-At ss_cold and ff_cold the gm cells settle last, and the start-up figure follows them. In gm1 the PMOS
-cascode bias (casc_p) is pulled to VDD in power-down and rises above VDD after wake (2.93 V at
-ss_cold, 3.79 V at ff_cold) before it falls to its working level 1.2 us after PD. At ss_hot the
-gm cells settle by 0.73 us, and the figure is set by the release itself at about 1.0 us.
+At ss_cold the supply current is within 5 % from about 0.45 us on, and the release adds a short bump
+of about 10 % at 0.52 us, which sets the start-up figure there.
 
-Open points
------------
-
-The start-up row (1.0 us, budget 0.8 us) is missed at ss_cold, ss_hot and ff_cold. argo_ctrl, the
-buffer, the follower and the DAC settle within 0.45 us at every corner, and the row waits on the gm
-cells' own bias lines. The release delay should be set again once the gm cells are reworked: it must
-fall after their bias lines settle and before 0.8 us.
+The wake figure is set by VMID rather than by the release. VMID falls 5.1 mV below its settled value
+during the 20 us power-down of the wake bench, and BP follows it. The same deck with the simulator's
+node shunts at 1e12 ohm instead of 1e10 ohm leaves VMID 1.5 mV low and reads 0.80 us (a copy of the
+wake deck under build/start/wprobe, schematic, before the DAC's reference-leg ties). This points to
+the 1e10 ohm shunts of the configuration, which would have to draw about 3 nA from the divider tap
+(an estimate from the drift and the divider's 1.7 Mohm).
 
 Design failures met on this block are listed in doc/failures.rst.

@@ -61,13 +61,27 @@ Power-down
 
 With PDB low, a series transmission gate opens the IREF path and a PMOS clamps
 the IREF pin to VDD, so the outside PMOS mirror stops with no voltage across it.
-The reference, cascode and base gate lines are pulled to VSS, the fold gate is
-pulled to VDD and every shield gate is at VSS, so every output is off. PDI is
-made inside the block from PDB, and argo_dac needs no other power-down line.
+The reference and cascode lines are pulled to VSS, the fold gate is pulled to
+VDD and every shield gate is at VSS, so every output is off. PDI is made inside
+the block from PDB, and argo_dac needs no other power-down line.
 
-Coming out of power-down, IBT1 at code 0 is within 1 % of its final value
-0.60 to 1.17 us after PD falls (slowest at ss_cold), because the fold current
-must charge the 18-unit base diode. IBT2 reaches 1 % within 0.1 ns of IBT1.
+The base gate is pulled to VDD (XOFFBASE), not to VSS. Its legs then hold their
+stack nodes at VSS through their own channels while the cascodes and shields are
+off, and the base diode draws nothing because its cascode gate is at VSS. With
+the base gate at VSS the line took about 0.8 us to charge from the 1 uA of range
+0 at ss_cold, and the IBL stack nodes were kicked to -0.28 V at entry.
+
+The stack nodes of the legs on the reference gate (the reference, IBR, IBB,
+IBF1, IBF2, the IBL pedestal stack, the PMOS cascode bias and the range legs)
+and the IBR and IBB shield sources are tied to VSS by minimum NMOS devices on
+PDI (XTREF to XTSHB). Without them these nodes fell to -0.26 V at entry, when
+the reference and cascode lines fell together.
+
+At wake the cascode line rises first, and the base diode then pulls the base
+gate down from VDD. The outputs sink more than their final current for about
+0.2 us, which brings the Gm cells' bias diodes down fast as well. The base gate
+is within 5 mV of its final value 0.25 us after PD falls at ss_cold, code 0
+(schematic, from a copy of the start bench with the node written out).
 
 argo_ctrl
 ---------
@@ -261,7 +275,8 @@ The output changes compare every output at 0.8 V and at VDD with its value at
 devices. The power-down currents are averaged from 2 to 3 us after PD rises,
 with the output pins at VDD as the consumers leave them. IBT2 reaches 1 % within
 0.01 us of IBT1 at every corner. The wake figures include argo_ctrl's PD drivers
-of the committed netlist.
+of the committed netlist. They were taken with the base gate pulled to VSS in
+power-down and have not been run again since it is pulled to VDD.
 
 Mismatch
 ~~~~~~~~

@@ -119,9 +119,15 @@ XM36      nmos        1.8/6           1    casc_n diode
 XM37      nmos        21.6/1.5        3    casc_p bias sink
 XM38      pmos        3.6/2.5         1    casc_p diode
 XM39      pmos        1/0.5           1    power-down inverter
-XM40      nmos        0.5/0.5         1    power-down inverter
+XM40      nmos        4/0.5           1    power-down inverter
 XM41-44   pmos        1/0.5           1    power-down switches to VDD
 XM45-50   nmos        1/0.5           1    power-down switches to VSS
+XM51      nmos        10/5            1    IBT start-up step
+XM52      nmos        6.5/4.5         1    casc_p start-up step
+XM53      nmos        10/8            1    bias_n start-up step
+XM54      nmos        6.4/4           1    casc_n start-up step
+XM55-64   nmos        1/0.5           1    power-down ties to VSS
+XM65-68   pmos        1/0.5           1    power-down ties to VDD
 ========  ==========  ==============  ===  ==========================================
 
 Every PMOS has its n-well tied to its source. Fingers are at most 10 um wide, the upper limit of
@@ -137,10 +143,42 @@ casc_p to VDD. A local inverter (XM39, XM40) drives NMOS switches that pull the 
 nodes, the NMOS bias, the bottom mirror gates and casc_n to VSS. With the up-shifted nodes at
 VSS both pairs and both columns are off.
 
-The down-shifted nodes, the column and pair sources and the cascode source nodes are left
-floating, and the cell then draws 1.3 nA at ff_hot, with the bias sinks stopped as the DAC
-stops them. The gm sweep prints every internal node with PDB low. argo_leak ties its tail to INP
-in power-down (see below).
+Every other inner node is tied as well. Minimum NMOS devices (XM55 to XM64) pull the NMOS cascode
+sources, the output cascode sources, the down-shifted nodes and the column and pair sources to
+VSS, and minimum PMOS devices (XM65 to XM68) pull the PMOS cascode sources to VDD. Left floating,
+these nodes were kicked up to 0.3 V past the rails at entry.
+
+Start-up
+--------
+
+At code 0 the bias currents are a few microamperes, and the bias lines carry up to 1.2 pF of
+gate. Slewing them from the rails took about 1 us at ss_cold, one line after the other (IBT, then
+bias_n, then casc_p and casc_n). Four MOS capacitors step the lines close to their working level
+on the wake edge instead:
+
+=======  ===========  =================  ==========================================
+Device   Line         Driven by          Step at wake
+=======  ===========  =================  ==========================================
+XM51     IBT          power_down         down from VDD
+XM52     casc_p       power_down         down from VDD
+XM53     bias_n       PDB                up from VSS
+XM54     casc_n       PDB                up from VSS
+=======  ===========  =================  ==========================================
+
+Each is an NMOS with its channel on the edge and its gate on the line (or the reverse), so the
+step grows with VDD less the threshold. The lines then settle on their own diodes, which take back
+an overshoot fast because they then carry more than their share of current. XM40 is 4 um wide so that power_down falls
+within a few nanoseconds into XM51 and XM52. The capacitors couple in the other direction at
+entry as well, where the power-down switches take the charge.
+
+With these steps, the DAC's base gate held at VDD in power-down (see argo_dac) and the release at
+0.52 us, the whole filter's supply current is within 5 % of its final value 0.36 us (tt), 0.42 us
+(ss_hot), 0.51 us (ss_cold), 0.34 us (ff_cold) and 0.24 us (ff_hot) after PD falls at code 0, from
+``signoff sim signoff/argo.toml start --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at code=0 -j 2``
+(schematic). Every bias line of both cells is within 5 mV of its final value 0.36 us after PD at
+ss_cold and 0.43 us at ff_hot (from a copy of the start deck with the nodes written out). Because the
+DAC's outputs overshoot for the first 0.2 us, casc_n reaches 1.69 V (final 0.81 V) at ss_cold and
+1.78 V (final 0.68 V) at ff_hot before its diode takes it back.
 
 Testbench
 ---------
@@ -417,16 +455,6 @@ Open points
 - The THD of one output current at 150 mV peak is 3.3 to 3.6 % at code 31 and 3.8 to 5.3 % at
   code 0, well above the cell's 0.4 % budget, while the whole filter stays within 1 % (thd
   bench). The drive is single-ended on INP, as in the filter.
-- The nodes of the cell that float in power-down are not tied. Minimum NMOS ties to VSS on the
-  down-shifted nodes, the column and pair sources and the NMOS cascode sources, and PMOS ties to
-  VDD on the PMOS cascode sources, kept every node at a rail with PDB low, but with them the
-  operating point of the whole filter failed at ss_cold, code 0 and at tt, code 31 (see
-  doc/failures.rst). A floating node can drift below VSS over a long power-down (146 mV at
-  ss_cold after 200 us was seen before), so the ties remain to be done with an operating point
-  that converges.
-- In the power-down of the wake bench at ss_cold, node bottom_a_c of gm2 falls to -281 mV and
-  the internal nodes of the DAC's IBL stacks to -327 mV (``signoff sim signoff/argo.toml wake
-  --corner ss_cold``, lowest nodes of its power-down record).
 - The wells of the source-tied PMOS devices (XM5, XM6, XM10, XM13, XM16, XM18 and the PMOS
   cascodes) add n-well to substrate capacitance on internal nodes, which the schematic does not
   contain.
