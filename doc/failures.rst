@@ -511,94 +511,8 @@ Drawn core, inner wiring of the Gm cell
        the DAC cannot come near 60 x 40 um unless ip/argo_dac.spice draws them with fewer, wider
        fingers.
 
-Cause found
------------
-
-A copy of the start deck with the bias nodes written out (build/start/probe/probe.py, ss_cold,
-code 0, schematic) showed a chain of slews from the rails, one after the other: the DAC base gate
-(0 to 0.65 V from the 1 uA of range 0, 0.93 us), then each Gm cell's IBT line, then bias_n
-(1.2 pF of gate from 1 uA, 1.02 to 1.19 us), then casc_p and casc_n (1.35 to 1.62 us). The
-supply current entered 5 % only 1.60 us after PD at ss_cold (1.36 us at ff_cold) on the tree as
-found (``signoff sim signoff/argo.toml start --corner ss_cold --at code=0 -j 2 --out
-build/start/base_ss_cold``).
-
-Changes
--------
-
-- argo_gm: four NMOS capacitors step the bias lines at wake (XM51 on IBT and XM52 on casc_p,
-  driven down by power_down, XM53 on bias_n and XM54 on casc_n, driven up by PDB). XM40 widened
-  to 4 um for a fast power_down edge. Fourteen minimum ties (XM55 to XM68) on the NMOS cascode
-  sources, output cascode sources, down-shifted nodes, column and pair sources (to VSS) and the
-  PMOS cascode sources (to VDD). No signal-path device was changed.
-- argo_dac: XOFFBASE now pulls the base gate to VDD (PMOS, gate PDB) instead of VSS. The legs
-  on the base gate then tie their own stack nodes to VSS in power-down, and at wake the base
-  diode pulls the gate down from above within 0.25 us. No output ratio changed.
-- argo_ctrl: release cap XCW 24 x 24 um to 13 x 13 um, so A, B and C are released about 0.5 us
-  after PD at ss_cold (0.52 us, against 1.29 us before), after the bias lines settle (0.36 us).
-- argo_dac: sixteen minimum NMOS ties on PDI (XTREF to XTSHB) on the stack nodes of the
-  reference-gate legs and the IBR and IBB shield sources.
-- layout/argo_core.py: a row for XM51 to XM54 at the lower edge of argo_gm, XOFFBASE moved to
-  the DAC's PMOS switch row, and a row for the DAC's sixteen ties. The Gm cell's ties use the
-  places the script already had for them.
-
-Results
--------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Figure
-     - Command
-   * - startup (us), tt / ss_hot / ss_cold / ff_cold / ff_hot
-     - 0.36 / 0.42 / 0.51 / 0.34 / 0.24, met, within the 0.8 us budget
-     - ``signoff sim signoff/argo.toml start --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at code=0 -j 2 --out build/start/d_start``
-   * - wake, ss_cold (us)
-     - 1.51, met (limit 2), 0.01 us over the 1.5 us budget
-     - ``signoff sim signoff/argo.toml wake --corner ss_cold --at code=0 -j 1 --out build/start/d_wake``
-   * - pd_total, ff_hot (uA)
-     - 0.77 (limit 2), pd_divider 0.74, lowest node in power-down 0 mV
-     - ``signoff sim signoff/argo.toml pd --corner ff_hot -j 2 --out build/start/d_pd``
-   * - q, codes 0 and 31, five corners, no samples
-     - operating point converges everywhere, Q 0.966 to 1.012. With the DAC's ties f0 moves by
-       at most +0.23 % (ss_cold, code 31, 10.619 to 10.643 MHz) and LP's DC by about -0.9 mV
-       against build/start/b_q
-     - ``signoff sim signoff/argo.toml q --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --at code=0,31 -j 2 --out build/start/d_q``
-   * - power, code 31, tt (mW)
-     - 1.5669 (limit 1.6), against 1.567 on the tree as found
-     - ``signoff sim signoff/argo.toml power --corner tt -j 1 --out build/start/d_power``
-   * - stab_ref, stab_buf, ff_hot (deg)
-     - 89.4, 56.1, unchanged
-     - ``signoff sim signoff/argo.toml stab --corner ff_hot -j 1 --out build/start/d_stab``
-   * - tune, ss_cold
-     - tune_3mhz / tune_10mhz / tune_step (%): tt 1.05 / 1.11 / 9.57, ss_cold 1.79 / 1.58 / 9.63,
-       ff_hot 1.82 / 1.53 / 9.03, met. ss_hot and ff_cold not run. ss_cold read 1.68 / 1.37 / 9.62
-       before the DAC's sixteen ties (build/start/b_tune).
-     - ``signoff sim signoff/argo.toml tune --corner ss_cold -j 1 --out build/start/d_tune``, the
-       same with ``--corner tt`` (d_tune_tt) and ``--corner ff_hot`` (d_tune_ff_hot)
-   * - core (DRC, LVS, PEX, core_q), extracted
-     - DRC, LVS and PEX pass. core_q fails at ff_cold, code 31: 1.161 (limit 1.15), the other five
-       values 1.058 to 1.13. The own rule check (layout/rules.py) passes. argo_dac grows from
-       41242 to 44462 um2 with the tie row, argo_core from 1.244e5 to 1.294e5 um2.
-     - ``ARGO_GDS_DIR=build/start/gds3 klayout -zz -r layout/argo_core.py`` (with KLAYOUT_PATH as
-       the Makefile sets it), ``python3 layout/rules.py build/start/gds3/argo_core.gds``,
-       ``signoff run signoff/core.toml -D gds=build/start/gds3 -j 2 --out build/start/core3``
-
-Power-down node levels:
-
-- Lowest node at the end of the wake bench's power-down at ss_cold: the DAC's ibf1_shield at
-  -86 mV and ibf2_shield at -70 mV, no other node below VSS by more than a few mV, highest 2.70 V
-  (VDD) (``signoff sim signoff/argo.toml wake --corner ss_cold --at code=0 -j 1 --out
-  build/start/d_wake``, v_low_mv -89.9, wake 1.51 us). Before the ties gm2's bottom_a_c sat at
-  -281 mV and the DAC's stack nodes at -0.28 V.
-
-Not run: thd, func, noise, ramp (wake_supply_on), the mismatch samples of q, and the DAC's
-block bench (``make dac-law``, stopped unfinished). The kick
-capacitors sit on bias lines only and the ties are off in operation, so these rows should not
-move, but that is not verified.
-
-Attempts (ready for doc/failures.rst)
--------------------------------------
+Bias start-up (argo_gm, argo_dac)
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -628,35 +542,10 @@ Attempts (ready for doc/failures.rst)
    * - Wake at ss_cold 1.51 us, over the 1.5 us budget (limit 2 us).
      - VMID drifts 5.1 mV below its settled value during the 20 us power-down (1.6 mV 2 us after
        entry), against 1.6 mV at entry before, so BP takes 1.5 us to come within 5 mV.
-     - Not in these files. The same wake deck with the simulator's node shunts at 1e12 ohm instead
-       of the configuration's 1e10 ohm leaves VMID 1.47 mV low at the end of power-down and reads
+     - Not in the Gm cells or the DAC. The same wake deck with the simulator's node shunts at 1e12
+       ohm instead of the configuration's 1e10 ohm leaves VMID 1.47 mV low at the end of power-down and reads
        0.80 us with the cells before the DAC's sixteen ties (build/start/wprobe, schematic,
        ss_cold). The original
        gm and DAC netlists with the new release show the same 5.5 mV drift, so it is not caused by
        the new devices. A drift of that size over the divider's 1.7 Mohm means roughly 3 nA drawn from the tap, which
-       fits the shunts (estimate, not measured).
-
-Open items
-----------
-
-- At ss_cold the supply current is within 5 % from about 0.45 us, and the release adds a bump of
-  about 10 % for a few tens of ns at 0.52 us, which sets the 0.51 us figure. A later release
-  would cost wake, an earlier one comes before the bias lines settle.
-- core_q at ff_cold, code 31 reads 1.161 on the extracted core (limit 1.15). Deleting the four kick
-  capacitors from the extracted netlist of that run moves Q by 0.0007, and deleting the fourteen
-  ties as well leaves 1.1608 (build/start/qtest, ngspice on the extracted netlist of core2), so the
-  excess comes from the Gm rework of 8c4e829 and not from these changes. The committed
-  layout script could not draw that rework's netlist, since it already expected the ties that this
-  change restores, so core_q had not been run on it before. The earlier layout read 1.129 there
-  (doc/layout.rst). Pending key suggested: ``core_q``, reason as above.
-- At tt and ff_hot the release (0.37 and 0.25 us after PD) comes before casc_p and casc_n settle
-  within 5 mV (0.38 and 0.43 us), because the DAC's outputs overshoot at wake when the base gate
-  comes down from VDD. The supply current is settled by then and the wake row is judged at ss_cold
-  only, so nothing fails, but the wake at those corners was not run. A smaller casc_p kick
-  (6.5/2 um) did not change that overshoot (ff_hot, casc_p minimum 1.39 V against 1.41 V), so it
-  was not kept.
-- Suggested pending or configuration item: the rshunt=1e10 option in signoff/argo.toml sets the
-  wake figure through the VMID drift (1.51 us against 0.80 us with 1e12). It is not a circuit
-  effect of the filter.
-- The DAC's block bench table (doc/blocks/argo_dac.rst, "IBT1 wake to 1 %") was measured with
-  the base gate pulled to VSS and is stale at every corner.
+       fits the shunts (estimate, not measured). The configuration's shunts are now 1e11 ohm.
