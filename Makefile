@@ -62,7 +62,7 @@ noise-breakdown: venv
 crossings: venv
 	$(BIN)/python -m meas.crossings --jobs $(JOBS)
 
-# drawn core and its LVS schematic, into build/
+# drawn core, into build/gds
 .PHONY: layout layout-png rules
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
@@ -70,7 +70,6 @@ export KLAYOUT_PATH
 
 layout: venv
 	klayout -zz -r layout/argo_core.py
-	$(BIN)/python layout/schematic.py ip/argo_core.spice build/layout/argo_core.spice
 
 # picture of the drawn core for the documents
 layout-png: layout

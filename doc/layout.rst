@@ -18,8 +18,7 @@ Build the layout with::
     make layout
 
 which writes build/gds/argo_core.gds and the block views argo_dac.gds, argo_gm.gds and
-argo_leak.gds, the LVS schematic build/layout/argo_core.spice, and the picture above. GDS files
-are never committed.
+argo_leak.gds. `make layout-png` renders the picture above. GDS files are never committed.
 
 Floorplan
 ---------
@@ -142,11 +141,10 @@ DRC, LVS and extraction come from::
     make layout
     signoff run signoff/core.toml
 
-which judges argo_core and, on their own, argo_dac, argo_gm and argo_leak. signoff/core.toml
-points argo_core at build/layout/argo_core.spice, a copy of ip/argo_core.spice without its
-estimated wire loads and with each capacitor written as its drawn units, because LVS compares
-the summed area and perimeter of parallel capacitors. ip/argo_core.spice must take the same
-form before the configuration can point at it again.
+which judges argo_core and, on their own, argo_dac, argo_gm and argo_leak, against the
+netlists in ip/. ip/argo_core.spice writes each capacitor as its drawn units, because LVS
+compares the summed area and perimeter of parallel capacitors, and it carries no estimated wire
+loads, because the extraction brings the real ones.
 
 .. list-table::
    :header-rows: 1
@@ -165,9 +163,9 @@ form before the configuration can point at it again.
    * - core_q, extracted
      - met, 1.038 to 1.129
 
-To judge a layout built in another folder, set the folders of the configuration::
+To judge a layout built in another folder, set the folder of the configuration::
 
-    signoff run signoff/core.toml -D gds=build/mine/gds -D lvs=build/mine -j 2 --out build/mine/run
+    signoff run signoff/core.toml -D gds=build/mine/gds -j 2 --out build/mine/run
 
 Q of the BP response at node B comes from benches/core.sp, which drives the core through
 200 ohm, loads B with an argo_buf and its 1 pF, takes VCM from an argo_vref, sets the decoded

@@ -40,11 +40,11 @@ XIBB ibb_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=3
 * IBF1, one unit for 0.5 uA, a third of the pedestal
 XIBF1C ibf1_shield cascode ibf1_mid VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIBF1 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* IBF2, 0.78 of IBF1 as one finger of 0.777u for 0.39 uA
-* The width was set in simulation, because current per micron depends on
-* finger width in the kit's model.
-XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=0.777u l=1u as=0.2642p ad=0.2642p ps=2.234u pd=2.234u
-XIBF2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=0.777u l=4u as=0.2642p ad=0.2642p ps=2.234u pd=2.234u
+* IBF2, gm2's share of the pedestal as one finger of 0.515u, two thirds of the 0.777u
+* that gave 0.78 of IBF1 in simulation, because current per micron depends on finger width
+* in the kit's model.
+XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=0.515u l=1u as=0.1751p ad=0.1751p ps=1.71u pd=1.71u
+XIBF2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=0.515u l=4u as=0.1751p ad=0.1751p ps=1.71u pd=1.71u
 * IBL pedestal share, 0.3 unit as a stack of four 1.2u/4u devices
 XIBLPC ibl_shield cascode iblp_mid VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIBLP iblp_mid ref_gate iblp_low1 VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -127,20 +127,21 @@ XT1S2C ibt1_shield lsb2 t1s2_mid VSS sg13_hv_nmos w=8.98u l=1u ng=4 as=2.3797p a
 XT1S2 t1s2_mid base_gate VSS VSS sg13_hv_nmos w=8.98u l=2u ng=4 as=2.3797p ad=1.7062p ps=15.59u pd=10.5u
 
 * IBT2
-* 0.78 of IBT1 in every leg, widths trimmed in simulation against the IBT1 legs.
-* Fingers stay near the 2.2u unit where they can, because a 0.78 finger carries
-* about 1 % more current per micron at tt and up to 2 % more on the cold corners.
-* base, 5 units of 2.055u for 0.78 of 6 x 2.2u
-XT2BC ibt2_shield cascode t2b_mid VSS sg13_hv_nmos w=10.275u l=1u ng=5 as=2.2605p ad=2.2605p ps=14.53u pd=14.53u
-XT2B t2b_mid base_gate VSS VSS sg13_hv_nmos w=10.275u l=2u ng=5 as=2.2605p ad=2.2605p ps=14.53u pd=14.53u
-* steps 0 and 1, 1 and 2 units of 1.735u, as 0.78 of one step unit fits no wider finger
-XT2S0C ibt2_shield lsb0 t2s0_mid VSS sg13_hv_nmos w=1.735u l=1u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
-XT2S0 t2s0_mid base_gate VSS VSS sg13_hv_nmos w=1.735u l=2u as=0.5899p ad=0.5899p ps=4.15u pd=4.15u
-XT2S1C ibt2_shield lsb1 t2s1_mid VSS sg13_hv_nmos w=3.47u l=1u ng=2 as=1.1798p ad=0.6593p ps=8.3u pd=4.23u
-XT2S1 t2s1_mid base_gate VSS VSS sg13_hv_nmos w=3.47u l=2u ng=2 as=1.1798p ad=0.6593p ps=8.3u pd=4.23u
-* step 2, 3 units of 2.335u for 0.78 of 4 x 2.245u
-XT2S2C ibt2_shield lsb2 t2s2_mid VSS sg13_hv_nmos w=7.005u l=1u ng=3 as=1.6812p ad=1.6812p ps=10.78u pd=10.78u
-XT2S2 t2s2_mid base_gate VSS VSS sg13_hv_nmos w=7.005u l=2u ng=3 as=1.6812p ad=1.6812p ps=10.78u pd=10.78u
+* Each leg is two thirds as wide as the 0.78 legs first trimmed against IBT1, which
+* sets gm2 low enough for Q near 1.0 on the extracted core, where the Gm cells' wiring
+* raised Q by about 0.1. Narrow fingers carry more current per micron, so the ratio is
+* read from the DAC law bench rather than from the widths.
+* base, 5 fingers of 1.365u
+XT2BC ibt2_shield cascode t2b_mid VSS sg13_hv_nmos w=6.825u l=1u ng=5 as=1.5015p ad=1.5015p ps=10.39u pd=10.39u
+XT2B t2b_mid base_gate VSS VSS sg13_hv_nmos w=6.825u l=2u ng=5 as=1.5015p ad=1.5015p ps=10.39u pd=10.39u
+* steps 0 and 1, 1 and 2 fingers of 1.15u
+XT2S0C ibt2_shield lsb0 t2s0_mid VSS sg13_hv_nmos w=1.15u l=1u as=0.391p ad=0.391p ps=2.98u pd=2.98u
+XT2S0 t2s0_mid base_gate VSS VSS sg13_hv_nmos w=1.15u l=2u as=0.391p ad=0.391p ps=2.98u pd=2.98u
+XT2S1C ibt2_shield lsb1 t2s1_mid VSS sg13_hv_nmos w=2.3u l=1u ng=2 as=0.782p ad=0.437p ps=5.96u pd=3.06u
+XT2S1 t2s1_mid base_gate VSS VSS sg13_hv_nmos w=2.3u l=2u ng=2 as=0.782p ad=0.437p ps=5.96u pd=3.06u
+* step 2, 3 fingers of 1.55u
+XT2S2C ibt2_shield lsb2 t2s2_mid VSS sg13_hv_nmos w=4.65u l=1u ng=3 as=1.116p ad=1.116p ps=7.64u pd=7.64u
+XT2S2 t2s2_mid base_gate VSS VSS sg13_hv_nmos w=4.65u l=2u ng=3 as=1.116p ad=1.116p ps=7.64u pd=7.64u
 
 * IBL tuned share
 * A tenth of I as stacks of four 2u devices at 1.2 of the IBT width, since the IBT legs

@@ -557,14 +557,20 @@ def dac_block(canvas):
             + p("XL0N") + p("XL0D") + p("XL1N") + p("XL1D") + p("XL2N") + p("XL2D"),
             ["VSS", "cascode", "R0", "R0B", "range0", "R1", "R1B", "range1", "R2", "R2B", "range2",
              "R3", "R3B", "range3", "L0", "L0B", "lsb0", "L1", "L1B", "lsb1", "L2", "L2B", "lsb2"]),
-        Row(p("XSWN") + p("XPDIN") + p("XOFFREF") + p("XOFFCAS") + p("XOFFBASE") + [Tap("VSS"),
-            Resistor(d["XRCAS"])],
-            ["VSS", "IREF", "PDB", "cascode", "PDI", "ref_gate", "base_gate"]),
+        Row(p("XSWN") + p("XPDIN") + p("XOFFREF") + p("XOFFCAS") + [Tap("VSS"), Resistor(d["XRCAS"])],
+            ["VSS", "IREF", "PDB", "cascode", "PDI", "ref_gate"]),
+        # tie the reference legs
+        Row(p("XTREF") + p("XTIBR") + p("XTIBB") + p("XTIBF1") + p("XTIBF2") + p("XTIBLP") + p("XTIBLP1")
+            + p("XTIBLP2") + p("XTIBLP3") + p("XTPBIAS") + p("XTR0") + p("XTR1") + p("XTR2") + p("XTR3")
+            + p("XTSHR") + p("XTSHB"),
+            ["ref_mid", "ibr_mid", "ibb_mid", "ibf1_mid", "ibf2_mid", "iblp_mid", "iblp_low1", "iblp_low2",
+             "VSS", "PDI", "iblp_low3", "pbias_mid", "r0_mid", "r1_mid", "r2_mid", "r3_mid", "ibr_shield",
+             "ibb_shield"]),
         # place the PMOS
         Row(p("XS0P") + p("XS1P") + p("XS2P") + p("XS3P") + p("XL0P") + p("XL1P") + p("XL2P") + p("XSWP")
-            + p("XCLAMP") + p("XPDIP") + p("XOFFPG"),
+            + p("XCLAMP") + p("XPDIP") + p("XOFFPG") + p("XOFFBASE"),
             ["VDD", "cascode", "R0B", "range0", "R1B", "range1", "R2B", "range2", "R3B", "range3",
-             "L0B", "lsb0", "L1B", "lsb1", "L2B", "lsb2", "IREF", "PDI", "PDB", "pgate"], pmos=True),
+             "L0B", "lsb0", "L1B", "lsb1", "L2B", "lsb2", "IREF", "PDI", "PDB", "pgate", "base_gate"], pmos=True),
         Row(p("XFOLDIN") + p("XFOLDINC") + p("XFOLDOUT") + p("XFOLDOUTC") + p("XPDIODE"),
             ["VDD", "pgate", "fold_in", "pcascode", "fold_out", "base_gate"], pmos=True),
     ]
@@ -618,6 +624,9 @@ def gm_block(canvas):
     # keeps the inner nodes out of a row of their own. An empty slot (None) in a channel widens the gap
     # beside the level-shifted nodes, the ones whose capacitance raises Q most.
     rows = [
+        # place the start-up kicks at the edge, away from the level-shifted nodes
+        Row(p("XM51") + p("XM52") + p("XM53") + p("XM54"),
+            ["IBT", "casc_p", "power_down", "VSS", "PDB", "bias_n", "casc_n"]),
         # weave mirrors with their output copies
         Row(off("bottom_a", "bottom_a_c", "ion_n") + w("XM29", "XM33", "XM23", "XM25")
             + off("iop_n", "bottom_b_c", "bottom_b"),
@@ -673,13 +682,18 @@ def leak_block(canvas):
 # Capacitor array
 
 def cap_units(circuit):
-    """Unit count and unit side of every capacitor, from the netlist's w and l."""
+    """Unit count, side and nodes of every capacitor, from its unit devices in the netlist."""
     units = {}
     for name, count in CAP_UNITS.items():
-        if name not in circuit.devices:
-            raise KitError(f"argo_core has no {name}")
-        device = circuit.devices[name]
-        units[name] = (count, unit_side(device, count), device.nodes)
+        parts = [f"{name}_{k}" for k in range(count)] if count > 1 else [name]
+        missing = [part for part in parts if part not in circuit.devices]
+        if missing:
+            raise KitError(f"argo_core has no {' '.join(missing)}")
+        sides = {unit_side(circuit.devices[part], 1) for part in parts}
+        nodes = {tuple(circuit.devices[part].nodes) for part in parts}
+        if len(sides) != 1 or len(nodes) != 1:
+            raise KitError(f"the units of {name} differ in size or nodes")
+        units[name] = (count, sides.pop(), list(nodes.pop()))
     return units
 
 
