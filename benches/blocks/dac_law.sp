@@ -96,6 +96,8 @@ let s_v5 = 0
 let s_v6 = 0
 let s_v7 = 0
 let s_v8 = 0
+* IBT2 and IBF2 against IBT1 and IBF1, the share that sets gm2's bias
+let ratio2 = 0.53
 let worst_law = 0
 let worst_ratio = 0
 let worst_fratio = 0
@@ -159,11 +161,11 @@ while s_code < 32
   if abs(s_err) > abs(worst_law)
     let worst_law = s_err
   end
-  let s_rerr = (s_ratio/0.78 - 1)*100
+  let s_rerr = (s_ratio/ratio2 - 1)*100
   if abs(s_rerr) > abs(worst_ratio)
     let worst_ratio = s_rerr
   end
-  let s_rerr = (s_fratio/0.78 - 1)*100
+  let s_rerr = (s_fratio/ratio2 - 1)*100
   if abs(s_rerr) > abs(worst_fratio)
     let worst_fratio = s_rerr
   end
@@ -210,7 +212,7 @@ end
 * Check both ratios at every compliance level
 let s_n = 0
 while s_n < 96
-  let s_rerr = max(abs(a_ibt2[s_n]/a_ibt1[s_n]/0.78 - 1), abs(a_ibf2[s_n]/a_ibf1[s_n]/0.78 - 1))
+  let s_rerr = max(abs(a_ibt2[s_n]/a_ibt1[s_n]/ratio2 - 1), abs(a_ibf2[s_n]/a_ibf1[s_n]/ratio2 - 1))
   let worst_ratio_all = max(worst_ratio_all, s_rerr*100)
   let s_n = s_n + 1
 end

@@ -13,7 +13,7 @@ cascode shares that one gate line. No extra bias branch is needed for it.
 
 The fixed outputs (IBR, IBB, IBF1, IBF2 and the pedestal share of IBL) are
 plain cascoded copies of the reference diode. IBF1 is a third of the Gm cell's
-pedestal (0.5 uA), and IBF2 is 0.78 of IBF1 (0.39 uA).
+pedestal (0.5 uA), and IBF2 is 0.54 of IBF1 (0.27 uA) at tt.
 
 The tuned current is built in two steps. Four range legs hang on the reference
 diode with weights 1 : 2.36 : 5.57 : 13.14 (1.0 to 13.14 uA). Exactly one of them
@@ -31,13 +31,15 @@ cascode line leaves them more vds than the reference. IBL is the pedestal share
 (0.15 uA) plus a tenth of I(code), built from stacks of four 2u devices at 1.2
 of the IBT1 widths.
 
-The second Gm cell is biased at 0.78 of the first. IBT2 is 0.78 of IBT1 at
-every code and IBF2 is 0.78 of IBF1, so gm2 runs at 0.78 (I + P). The BP peak
-gain does not depend on Gm2 while Q goes with its square root, so this ratio
-takes back the Q that the Gm cells' excess phase adds. Every IBT2 leg is a
-scaled copy of the matching IBT1 leg on the same base diode gate, so the ratio
-holds on every range and IBT2 wakes up with IBT1. The ratios must stay within
-0.5 % of 0.78 at tt and within 1 % at every corner.
+The second Gm cell is biased at about 0.53 of the first. IBT2 is 0.524 to 0.536 of IBT1
+over the 32 codes and IBF2 is 0.540 of IBF1 at tt (``python -m meas.blockrun
+benches/blocks/dac_law.sp tt``, schematic), so gm2 runs at about 0.53 (I + P). The BP peak
+gain does not depend on Gm2 while Q goes with its square root, so this ratio takes back the
+Q that the Gm cells' excess phase and the drawn core's wiring add. It was first 0.78, set on
+the schematic, and was lowered with the capacitors when the whole filter came to be judged
+on the extracted core. Every IBT2 leg is a scaled copy of the matching IBT1 leg on the same
+base diode gate, so the ratio holds on every range and IBT2 wakes up with IBT1. The DAC law
+bench holds the ratios against 0.53.
 
 Range and step legs are switched on their cascode gates. A transmission gate
 connects the gate to the cascode line when the leg is selected, and an NMOS
@@ -138,7 +140,8 @@ Note that the finger width itself moves the current per micron slightly in the
 kit's model (about +0.2 % at 1.11u against 1.0u), which was measured and
 compensated. The step unit is trimmed the same way, to 1.0205 of the base unit.
 
-IBT2 and IBF2 are built the same way at 0.78 of their partners. A finger at 0.78
+IBT2 and IBF2 were first built the same way at 0.78 of their partners, and every leg was
+then narrowed to two thirds of that width. A finger at 0.78
 of the unit width carries about 1 % more current per micron than the unit at tt
 and up to 2 % more on the cold corners, and the excess grows with the inversion
 level. A single trim of such fingers cannot hold across ranges and corners, so
@@ -180,7 +183,10 @@ Every figure here is from the schematic with the kit's models, made by the
 testbench below. The law table is the tt run at 3.0 V and 27 C with the outputs
 at 1.5 V, from ``.venv/bin/python -m meas.blockrun benches/blocks/dac_law.sp tt``
 (``make dac-law``). The law is I(code)/3 from the measured IREF (10.016 uA).
-IBF2/IBF1 is 0.7787 at every code (IBF2 = 0.3902 uA).
+The tables below were made with the 0.78 legs of IBT2 and IBF2 and have not been run
+again since those legs were narrowed, except the ratio itself, which reads 0.524 to 0.536
+(IBT2/IBT1) and 0.540 (IBF2/IBF1) at tt. The IBT1, law and IBL columns do not depend on
+those legs.
 
 .. table:: Law at tt, schematic
 
