@@ -23,7 +23,7 @@ $(BIN)/python: requirements.txt
 venv: $(BIN)/python
 
 # tuning curve and BP response at typical
-main: venv
+main: venv layout
 	$(SIGNOFF) sim signoff/argo.toml tune --corner tt
 	$(BIN)/python -m meas.plot build/signoff/argo.sim.tune/spec/tune/tt doc/img
 

@@ -1,6 +1,5 @@
 """Noise bench: .noise on the codes nearest 3 and 10 MHz"""
 
-from meas import tune
 from meas.bench import Bench, main, report
 from meas.noise import integrate_rms
 from meas.spicedata import read_table
@@ -8,14 +7,10 @@ from meas.spicedata import read_table
 
 def body():
     bench = Bench()
-
-    # remove the search's old data files, whose names the deck builds in a loop
-    for stale in bench.folder.glob("tune_*.dat"):
-        stale.unlink()
-    curve = bench.tuning_curve()
+    known = {}
     for target, label in ((3e6, "3mhz"), (10e6, "10mhz")):
-        code, _ = tune.nearest_code(curve, target)
-        print(f"{label}: code {code}, f0 {curve[code] / 1e6:.4f} MHz", flush=True)
+        code, f0 = bench.nearest(target, known)
+        print(f"{label}: code {code}, f0 {f0 / 1e6:.4f} MHz", flush=True)
         bench.simulate(f"noise_{label}", "noise_ac.sp", {"code": code})
         table = read_table(bench.folder / "noise.dat", 2)
         report(f"code_{label}", code)

@@ -1,6 +1,5 @@
 """THD bench: code nearest 10 MHz, tone at its f0"""
 
-from meas import tune
 from meas.bench import Bench, main, report
 from meas.spicerun import parameter
 from meas.spicedata import read_tran
@@ -10,9 +9,7 @@ from meas.thd import thd_pct
 def body():
     bench = Bench()
     amplitude = parameter("vpk")
-    curve = bench.tuning_curve()
-    code, _ = tune.nearest_code(curve, 10e6)
-    f0 = curve[code]
+    code, f0 = bench.nearest(10e6)
     print(f"code {code}, f0 {f0 / 1e6:.4f} MHz, {amplitude * 1e3:.0f} mV peak", flush=True)
 
     bench.simulate("thd", "thd_tran.sp", {"code": code, "ftone": f"{f0:.6g}", "vpk": amplitude})

@@ -83,7 +83,15 @@ Results
 
 ``make crossings`` runs the tune, func, start, wake (code 0) and q (codes 0 and 31, nominal,
 no mismatch samples) benches at every crossing with ``signoff sim`` and writes the table below.
+The whole filter is simulated with the extracted core (``make layout`` first), as in the sign-off
+run.
 The rows that ``signoff sim`` reported as missed are named in the last column against the
 specification's limits.
+
+Only ss_3v3_cold and ss_3v3_hot have been run on the design as it stands. The tune run at
+ss_3v3_hot was stopped before it ended, so its three tune columns read "failed", and the other
+eight crossings have not been run. Both 3.3 V slow crossings miss the wake limit (3.12 and
+2.23 us against 2 us), because VMID moves 5.5 mV at the power-down entry at 3.3 V against
+1.6 mV at 2.7 V. That case is not mended and stands in signoff/pending.
 
 .. include:: crossings_table.rst

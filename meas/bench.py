@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from meas import acfit
+from meas import acfit, tune
 from meas.errors import MeasError, guarded
 from meas.spicedata import read_ac
 from meas.post import tuning_curve
@@ -15,12 +15,16 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def deck_body(name):
     """Return a bench deck without its title line, with its includes made absolute."""
-    path = ROOT / "benches" / name
+    return deck_text(ROOT / "benches" / name)
+
+
+def deck_text(path):
+    """Return a deck file without its title line and .end, with its includes made absolute."""
+    path = Path(path)
     if not path.is_file():
         raise MeasError(f"{path}: no such deck")
-    lines = path.read_text().splitlines()[1:]
     body = []
-    for line in lines:
+    for line in path.read_text().splitlines()[1:]:
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and not fields[1].startswith("/"):
             line = f".include {ROOT / fields[1]}"
@@ -43,6 +47,12 @@ class Bench:
         """Run the AC of every code and return f0 per code."""
         self.simulate("search", "tune.sp")
         return tuning_curve(self.folder)
+
+    def nearest(self, target, known=None):
+        """Return the code whose f0 lies nearest `target`, and that f0, from a few AC runs."""
+        known = {} if known is None else known
+        code, _ = tune.search_code(self.centre, target, known=known)
+        return code, known[code]
 
     def centre(self, code):
         """Run the AC at one code and return its f0."""

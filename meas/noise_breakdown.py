@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from meas import tune
+from meas.bench import deck_text
 from meas.corners import ROOT, header, spiceinit
 from meas.errors import MeasError, guarded
 from meas.noise import integrate_rms
+from meas.spicedata import read_raw
 
 DECK = ROOT / "benches" / "blocks" / "noise_breakdown.sp"
 BAND = (1e6, 20e6)
@@ -34,65 +36,6 @@ GM_GROUPS = (
 GM_ROLE = {f"xm{number}": role for role, numbers in GM_GROUPS for number in numbers}
 BLOCKS = {"xleak": "leak", "xdac": "dac", "xvref": "reference", "xbuf": "buffer", "xhold": "hold",
           "xctrl": "control"}
-
-
-def read_raw(path):
-    """Read the vector names and values of a one-plot ngspice raw file (binary or ASCII)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasError(f"{path}: no such raw file")
-    data = path.read_bytes()
-    names = []
-    count = points = None
-    position = 0
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise MeasError(f"{path}: no Values or Binary section")
-        line = data[position:end].decode("ascii", errors="replace").rstrip("\r")
-        position = end + 1
-        key, _, value = line.partition(":")
-        if key == "No. Variables":
-            count = int(value)
-        elif key == "No. Points":
-            points = int(value)
-        elif key == "Flags" and "complex" in value:
-            raise MeasError(f"{path}: complex data, expected a noise spectrum")
-        elif key == "Variables":
-            if count is None:
-                raise MeasError(f"{path}: variables listed before their count")
-            for _ in range(count):
-                end = data.find(b"\n", position)
-                if end < 0:
-                    raise MeasError(f"{path}: variable list cut short")
-                fields = data[position:end].decode("ascii", errors="replace").split()
-                position = end + 1
-                if len(fields) < 2:
-                    raise MeasError(f"{path}: garbled variable line {' '.join(fields)!r}")
-                names.append(fields[1])
-        elif key in ("Values", "Binary"):
-            break
-    if not names or points is None or points < 2:
-        raise MeasError(f"{path}: header lacks variables or points")
-    if key == "Binary":
-        values = np.frombuffer(data[position:], dtype="<f8")
-        if values.size != points * count:
-            raise MeasError(f"{path}: {values.size} values, expected {points * count}")
-        table = values.reshape(points, count)
-    else:
-        tokens = data[position:].split()
-        if len(tokens) != points * (count + 1):
-            raise MeasError(f"{path}: {len(tokens)} fields, expected {points * (count + 1)}")
-        try:
-            table = np.array(tokens, dtype=float).reshape(points, count + 1)
-        except ValueError:
-            raise MeasError(f"{path}: a value is not a number") from None
-        if not np.array_equal(table[:, 0], np.arange(points)):
-            raise MeasError(f"{path}: point indices out of order")
-        table = table[:, 1:]
-    if not np.all(np.isfinite(table)):
-        raise MeasError(f"{path}: non-finite value")
-    return names, table
 
 
 def device_spectra(names, table):
@@ -196,7 +139,7 @@ def search(corner, target):
     """Run the tuning curve at one corner and return the code nearest target."""
     from meas.post import tuning_curve
 
-    folder = prepare("tune", deck_body_of(ROOT / "benches" / "tune.sp"), corner, cells=True)
+    folder = prepare("tune", deck_text(ROOT / "benches" / "tune.sp"), corner, cells=True)
     simulate(folder, "tune")
     code, error = tune.nearest_code(tuning_curve(folder), target)
     print(f"code {code} is nearest {target / 1e6:g} MHz at {corner} ({error:.2f} %)", flush=True)
@@ -206,26 +149,11 @@ def search(corner, target):
 def run(corner, code, target):
     if code is None:
         code = search(corner, target)
-    folder = prepare("noise_breakdown", deck_body_of(DECK), corner, code)
+    folder = prepare("noise_breakdown", deck_text(DECK), corner, code)
     simulate(folder, "noise_breakdown")
     names, table = read_raw(folder / "noise.raw")
     total_power, groups, powers = breakdown(*device_spectra(names, table))
     print_table(f"{corner}.code{code}", total_power, groups, powers)
-
-
-def deck_body_of(path):
-    """Return a block deck without its title line, with its includes made absolute."""
-    if not path.is_file():
-        raise MeasError(f"{path}: no such deck")
-    body = []
-    for line in path.read_text().splitlines()[1:]:
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and not fields[1].startswith("/"):
-            line = f".include {ROOT / fields[1]}"
-        if line.strip().lower() == ".end":
-            continue
-        body.append(line)
-    return "\n".join(body)
 
 
 def main(argv):

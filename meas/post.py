@@ -9,7 +9,7 @@ import numpy as np
 
 from meas import acfit, margin, settle, tune
 from meas.errors import MeasError
-from meas.spicedata import read_ac, read_tran
+from meas.spicedata import read_ac, read_raw, read_tran
 
 CODES = 32
 
@@ -72,63 +72,6 @@ def post_power():
     current = settle.mean(time, supply_current(currents), 2e-6, time[-1])
     report("i_ua", current * 1e6)
     report("p_mw", supply() * current * 1e3)
-
-
-def read_raw(path):
-    """Vector names and values of a one-plot real ngspice raw file (binary or ASCII)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasError(f"{path}: no such raw file")
-    data = path.read_bytes()
-    header = {}
-    names = []
-    offset = 0
-    while True:
-        end = data.find(b"\n", offset)
-        if end < 0:
-            raise MeasError(f"{path}: no Values or Binary section")
-        line = data[offset:end].decode("latin-1")
-        offset = end + 1
-        key, _, value = line.partition(":")
-        key = key.strip()
-        if key == "Variables":
-            count = int(header["No. Variables"])
-            for _ in range(count):
-                end = data.find(b"\n", offset)
-                fields = data[offset:end].decode("latin-1").split()
-                offset = end + 1
-                if len(fields) < 3:
-                    raise MeasError(f"{path}: garbled variable line")
-                names.append(fields[1])
-        elif key in ("Values", "Binary"):
-            break
-        else:
-            header[key] = value.strip()
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise MeasError(f"{path}: no variable or point count") from None
-    if "complex" in header.get("Flags", ""):
-        raise MeasError(f"{path}: complex data, a transient was expected")
-    if len(names) != count:
-        raise MeasError(f"{path}: {len(names)} variable names for {count} variables")
-    if key == "Binary":
-        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=offset) \
-            if len(data) - offset >= 8 * count * points else None
-    else:
-        fields = data[offset:].decode("latin-1").split()
-        try:
-            numbers = [float(field) for index, field in enumerate(fields) if index % (count + 1) != 0]
-        except ValueError:
-            raise MeasError(f"{path}: not a number in the values") from None
-        values = np.array(numbers) if len(numbers) == count * points else None
-    if values is None or points < 1:
-        raise MeasError(f"{path}: fewer values than {points} points of {count} variables")
-    table = values.reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise MeasError(f"{path}: non-finite value")
-    return names, table
 
 
 def lowest_node(path, start=None):

@@ -50,3 +50,62 @@ def read_tran(path, vectors=1):
     if np.any(np.diff(time) < 0):
         raise MeasError(f"{path}: time is not increasing")
     return time, [table[:, 2 * index + 1] for index in range(vectors)]
+
+
+def read_raw(path):
+    """Vector names and values of a one-plot real ngspice raw file (binary or ASCII)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    names = []
+    count = points = None
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasError(f"{path}: no Values or Binary section")
+        line = data[position:end].decode("ascii", errors="replace").rstrip("\r")
+        position = end + 1
+        key, _, value = line.partition(":")
+        if key == "No. Variables":
+            count = int(value)
+        elif key == "No. Points":
+            points = int(value)
+        elif key == "Flags" and "complex" in value:
+            raise MeasError(f"{path}: complex data, a real plot was expected")
+        elif key == "Variables":
+            if count is None:
+                raise MeasError(f"{path}: variables listed before their count")
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                if end < 0:
+                    raise MeasError(f"{path}: variable list cut short")
+                fields = data[position:end].decode("ascii", errors="replace").split()
+                position = end + 1
+                if len(fields) < 2:
+                    raise MeasError(f"{path}: garbled variable line {' '.join(fields)!r}")
+                names.append(fields[1])
+        elif key in ("Values", "Binary"):
+            break
+    if not names or points is None or points < 2:
+        raise MeasError(f"{path}: header lacks variables or points")
+    if key == "Binary":
+        values = np.frombuffer(data[position:], dtype="<f8")
+        if values.size != points * count:
+            raise MeasError(f"{path}: {values.size} values, expected {points * count}")
+        table = values.reshape(points, count)
+    else:
+        tokens = data[position:].split()
+        if len(tokens) != points * (count + 1):
+            raise MeasError(f"{path}: {len(tokens)} fields, expected {points * (count + 1)}")
+        try:
+            table = np.array(tokens, dtype=float).reshape(points, count + 1)
+        except ValueError:
+            raise MeasError(f"{path}: a value is not a number") from None
+        if not np.array_equal(table[:, 0], np.arange(points)):
+            raise MeasError(f"{path}: point indices out of order")
+        table = table[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise MeasError(f"{path}: non-finite value")
+    return names, table

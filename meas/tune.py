@@ -46,3 +46,39 @@ def figures(f0, low=3.0e6, high=10.0e6):
         "code_3mhz": code_low,
         "code_10mhz": code_high,
     }
+
+
+def search_code(measure, target, codes=32, known=None):
+    """Code nearest `target` in ratio, found by bisection of an f0 that rises with the code.
+
+    `measure(code)` returns f0 of one code; `known` holds the f0 already measured by code and
+    is filled in, so a second target can reuse the first search's runs.
+    """
+    known = {} if known is None else known
+
+    def f0(code):
+        if code not in known:
+            value = float(measure(code))
+            if not np.isfinite(value) or value <= 0:
+                raise MeasError(f"code {code}: f0 of {value} is not a positive number")
+            known[code] = value
+        return known[code]
+
+    low, high = 0, codes - 1
+    if f0(high) <= f0(low):
+        raise MeasError(f"f0 does not rise from code {low} to code {high}")
+    if target <= f0(low):
+        return low, 100 * abs(f0(low) / target - 1)
+    if target >= f0(high):
+        return high, 100 * abs(f0(high) / target - 1)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f0(middle) < target:
+            low = middle
+        else:
+            high = middle
+    if f0(high) <= f0(low):
+        raise MeasError(f"f0 does not rise from code {low} to code {high}")
+    errors = {code: abs(f0(code) / target - 1) for code in (low, high)}
+    code = min(errors, key=errors.get)
+    return code, 100 * errors[code]

@@ -58,3 +58,20 @@ def test_unknown_corner_fails(tmp_path):
 def test_missing_config_fails(tmp_path):
     with pytest.raises(MeasError):
         crossings.crossing_corners(tmp_path / "none.toml")
+
+
+def test_missed_row_exit_is_a_result(tmp_path):
+    print("a run that misses a row still gives its figures")
+    assert crossings.checked(OUTPUT, 1, "q", "a", tmp_path) == OUTPUT
+
+
+def test_crash_exit_fails(tmp_path):
+    with pytest.raises(MeasError):
+        crossings.checked("q a code=0: ngspice: Error: singular matrix\n", 1, "q", "a", tmp_path)
+    with pytest.raises(MeasError):
+        crossings.checked(OUTPUT, 2, "q", "a", tmp_path)
+
+
+def test_reuse_without_runs_fails(tmp_path):
+    with pytest.raises(MeasError):
+        crossings.earlier("tt_wcs", "tune", tmp_path)

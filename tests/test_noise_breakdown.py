@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from meas.errors import MeasError
-from meas.noise_breakdown import breakdown, device_spectra, group_of, read_raw
+from meas.noise_breakdown import breakdown, device_spectra, group_of
+from meas.spicedata import read_raw
 
 CASES = Path(__file__).parent / "cases"
 SPAN = np.sqrt(19e6)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas.errors import MeasError
+from meas import tune
 from meas.tune import figures, nearest_code, step_max_pct
 
 
@@ -36,3 +37,36 @@ def test_bad_curve_fails():
         figures([3e6, float("nan"), 9e6])
     with pytest.raises(MeasError):
         figures([3e6])
+
+
+def test_search_matches_the_full_curve():
+    print("bisection against the full curve")
+    curve = [2.0e6 * 1.06 ** code for code in range(32)]
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return curve[code]
+
+    for target in (3e6, 10e6, 2.1e6, 1e6, 20e6):
+        assert tune.search_code(measure, target)[0] == tune.nearest_code(curve, target)[0]
+    assert len(set(calls)) < 32
+
+
+def test_search_reuses_known_codes():
+    curve = [2.0e6 * 1.06 ** code for code in range(32)]
+    known = {}
+    tune.search_code(lambda code: curve[code], 3e6, known=known)
+    first = dict(known)
+    tune.search_code(lambda code: pytest.fail("measured again") if code in first else curve[code],
+                     3e6, known=known)
+
+
+def test_search_of_falling_curve_fails():
+    with pytest.raises(MeasError):
+        tune.search_code(lambda code: 10e6 - code * 1e5, 5e6)
+
+
+def test_search_of_bad_f0_fails():
+    with pytest.raises(MeasError):
+        tune.search_code(lambda code: float("nan"), 5e6)

@@ -69,12 +69,13 @@ rejection at ten times f0 from this schematic.
 
 ## Getting started
 
-You need ngspice, the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` with its compiled OSDI models,
-Python 3.11 with venv, GNU make, and `signoff`. Two commands set everything up on a fresh machine:
+You need ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP SG13G2
+PDK in `$PDK_ROOT/ihp-sg13g2` with its compiled OSDI models, Python 3.11 with venv, GNU make, and
+`signoff`. Two commands set everything up on a fresh machine:
 
 ```
-make main    # tuning curve and BP response at typical, plots in doc/img
-make test    # measurement tests, then the sign-off of every configuration
+make main    # drawn core, then the tuning curve and BP response at typical, plots in doc/img
+make test    # tests, drawn core and its own rule check, then the sign-off of every configuration
 ```
 
 Both create the Python environment in `.venv` from `requirements.txt` (numpy, scipy, pytest,
@@ -83,17 +84,25 @@ with an empty home folder.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this machine, and judges every limit with it:
-`signoff run signoff/argo.toml` runs every bench of the configuration at the five corners (and the
-mismatch samples) and holds each figure to the limits of `signoff/argo.limits.toml`, which is an
-equal copy of the specification's locked file. Only SIGNOFF PASS is signed off. While any item
-stands in `signoff/pending` the verdict is SIGNOFF OPEN, and no release is cut. The project's own
-configuration adds one row, wake_supply_on (see Power-down and supply-on below).
+The project needs `signoff`, the sign-off tool of this machine, and judges every limit with it.
+Only SIGNOFF PASS is signed off. While any item stands in `signoff/pending` the verdict is
+SIGNOFF OPEN, and no release is cut.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/argo.toml | models | every row of the specification on the whole filter at the five corners and the mismatch samples, with argo_core as its extracted layout (C only) and the other blocks as schematics with estimated wire loads; it includes signoff/argo.limits.toml, an equal copy of the locked file, and adds the row wake_supply_on |
+| signoff/core.toml | analog | DRC, LVS and C-only extraction of argo_core, argo_dac, argo_gm and argo_leak, and row core_q on the extracted core at tt, ss_cold and ff_cold; it includes signoff/core.limits.toml |
+
+`make layout` draws the core into build/gds from layout/argo_core.py before either runs.
+`make rules` measures two of the kit's rules on that GDS with the project's own script: every
+part of an N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the spacing
+beside wide Metal1 to Metal5 and TopMetal2 lines.
 
 ## Block benches
 
 These runs sit outside CI. Each was run once, and its results are recorded in the block's
-document, which says where a later change of the block has not been rerun.
+document, which says where a later change of the block has not been rerun. The block benches
+simulate the schematic; the crossings simulate the whole filter with the extracted core.
 
 | Target | Run | Recorded in |
 |---|---|---|
@@ -101,8 +110,9 @@ document, which says where a later change of the block has not been rerun.
 | `make gm-ac` | AC of one Gm cell, excess phase at f0, output offset and output-current THD at five corners | doc/blocks/argo_gm.rst |
 | `make buf-ac` | AC of argo_buf alone into 1 pF at five corners | doc/blocks/argo_buf.rst |
 | `make dac-law` | DAC law, IBT2/IBT1 ratio, compliance and power-down at tt (other corners by `meas.blockrun`) | doc/blocks/argo_dac.rst |
+| `make noise-breakdown` | .noise of the whole filter at one corner and code (CORNER=, CODE=), each device group's share of the 1 to 20 MHz BP noise | doc/blocks/argo_gm.rst |
 | `make vref-ramp` | VMID settling after supply-on with PD high, tt and ss_cold | doc/blocks/argo_vref.rst |
-| `make crossing-iref` | tuning curve of the whole filter with a constant IREF at five corners | doc/design_review.rst |
+| `make crossings` | tune, func, start, wake and q at the ten crossings of benches/crossings.toml, constant IREF among them | doc/crossings.rst |
 
 ## Pins
 
@@ -120,27 +130,37 @@ document, which says where a later change of the block has not been rerun.
 
 The DAC current is I(code) = I0 2.36^r (1 + 0.17 k) with r = T4T3 and k = T2T1T0, from 1.0 to
 28.8 uA at 27 C. The first Gm cell also carries a fixed pedestal of 1.5 uA, so its bias runs from
-2.5 to 30.3 uA and the range-start steps stay under 10 % in f0. The second cell runs at 0.78 of
-that bias, which sets Q without changing the BP gain. The tune bench finds the code nearest
+2.5 to 30.3 uA and the range-start steps stay under 10 % in f0. The second cell runs at about
+0.53 of that bias, which sets Q on the extracted core without changing the BP gain. The tune bench finds the code nearest
 3 MHz and nearest 10 MHz at each corner, and every code between them is usable.
 
 ## Power-down and supply-on
 
-PD must be held high for at least 20 us each time, so that the held nodes and VMID settle
-between frames. After VDD has reached 2.7 V, PD must stay high for at least 400 us, because the
-6.8 Mohm divider charges the tap and the held nodes (about 21 pF) with a time constant near 36 us
-and needs 354 us to reach 5 mV of its final value at ss_cold (block bench vref_ramp, schematic).
-The supply-on bench (ramp) releases PD exactly 400 us after VDD is valid and holds the wake to
-the same 2 us as a frame wake.
+Power-down is entered in two steps. When PD rises, the buffer turns off and A, B and C are tied
+to VCM while the reference's OTA still drives it. About 1 us later (0.65 us at ff_hot, 1.7 us
+at ss_cold) the bias is removed and VCM is tied to VMID. At wake the bias returns at once, and
+A, B and C are released 0.25 to 0.52 us after PD falls. BP goes to VDD while PD is high.
+
+| Rule | Value |
+|---|---|
+| least PD-high time in a frame | 20 us |
+| least PD-high time after VDD has reached 2.7 V | 500 us |
+| tune code changes | only while PD is high |
+
+The divider charges the tap and the held nodes with a time constant near 60 us at wcs and -40 C.
+VMID is within 1 mV of its final value 296 us (tt) and 458 us (ss_cold) after VDD is valid
+(`make vref-ramp`, schematic). The supply-on bench (ramp) releases PD exactly 500 us after VDD is
+valid and holds the wake to the same 2 us as a frame wake (row wake_supply_on).
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block, with the top argo_bandpass |
-| benches/ | sign-off benches (plain ngspice decks and command benches) and the channel fixture |
+| benches/ | sign-off benches (plain ngspice decks and command benches), the channel fixture and the crossing configuration |
 | benches/blocks/ | block benches, run by make targets outside CI |
 | meas/ | measurements (numpy, scipy) used by the benches |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (argo.toml for the whole filter, core.toml for the drawn core), locked limits and the pending list |
+| layout/ | the KLayout script that draws argo_core, and the own LU.b and wide-metal spacing check |
 | doc/ | block documents, design review, design failures and plots |
