@@ -93,6 +93,17 @@ Whole filter
        kick on B are taken by the OTA follower through the hold, and at wake B stays held until BP
        has settled. vmid_entry_mv is 1.60 and vmid_wake_mv 0.78 at ss_cold, at most 1.84 and 1.70
        at every corner.
+   * - With argo_core extracted in the whole filter, Q read 1.099 and 1.106 at codes 0 and 31
+       at tt and f0 7.4 to 8.0 % lower than the schematic (2.10 against 2.26 MHz at code 0,
+       ``signoff sim`` of the q bench with the drawn core listed, tt).
+     - The core's wiring adds about 0.23 pF to A and to B and loads the Gm cells' inner nodes,
+       which adds excess phase.
+     - Three attempts at tt. Cff from 0.42 to 0.60 pF: Q 1.074, f0 5 % lower, gain 0.5 dB
+       lower, not kept. C1 to C3 7 % smaller: f0 back up by 5.9 %, Q unchanged. gm2's bias
+       lowered from 0.78 to 0.53 of gm1's with C1 to C3 21 % smaller than the schematic design
+       and Cff scaled with them: nominal Q 0.953 to 1.059 at both end codes and five corners
+       and f0 placed as before. Kept. The smaller capacitors raise the BP noise to 311 and
+       345 uV at ss_hot, so both noise rows are missed on the extracted core.
 
 Gm cell and leak (argo_gm)
 --------------------------

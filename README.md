@@ -28,44 +28,60 @@ A current DAC sets the transconductance, so the centre frequency follows the cod
 
 ## Results
 
-Every figure below comes from `signoff run signoff/argo.toml`, the sign-off run that `make test`
-ends with, on the schematic netlists with estimated wire loads (nothing is drawn yet). The verdict
-is SIGNOFF OPEN: every row that is missed stands in `signoff/pending` with its reason.
+Every figure in the first table comes from `signoff run signoff/argo.toml`, the sign-off run that
+`make test` ends with, on the whole filter with the drawn argo_core extracted (C only) and the
+other blocks as schematics with estimated wire loads. The verdict is SIGNOFF OPEN: every row that
+is missed stands in `signoff/pending` with its reason. The drawn core's own configuration,
+`signoff run signoff/core.toml`, gives SIGNOFF PASS: DRC clean, LVS matched and core_q met.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 1.55 | 0.34 | 0.38 | 1.37 | 1.73 | met |
-| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 1.50 | 1.83 | 0.29 | 1.65 | 3.39 | met |
-| tune_step, largest adjacent-code step (%) | at most 10 | 9.58 | 9.20 | 9.72 | 9.69 | 9.01 | met |
-| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.90 to 1.16 | 0.92 to 1.11 | 0.85 to 1.17 | 0.88 to 1.22 | 0.95 to 1.16 | missed, 4 of 100 |
-| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.62 | 0.78 | 0.71 | 0.87 | 0.64 | met |
-| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 1.03 | | | | | missed (stretch) |
-| noise_3mhz, 1 to 20 MHz (uV rms) | at most 300 | 286 | 302 | 237 | 262 | 334 | missed |
-| noise_10mhz, 1 to 20 MHz (uV rms) | at most 300 | 320 | 338 | 268 | 293 | 369 | missed |
-| wake, code 0 (us) | at most 2 | | | 1.07 | | | met |
-| power, code 31 (mW) | at most 1.6 | 1.44 | | | | | met |
-| pd_total, power-down current (uA) | at most 2 | | | | | 0.75 | met |
-| pd_divider, divider current (uA) | at most 1 | | | | | 0.74 | met |
-| main_typ, BP gain at f0, code 16 (dB) | -1 to 1 | -0.56 | | | | | met |
-| main_corners, the same at every corner (dB) | -1.5 to 1 | -0.56 | -0.69 | -0.76 | -0.41 | -0.36 | met |
-| stab_ref, OTA follower phase margin (deg) | at least 60 | 89.5 | 89.6 | 89.5 | 89.4 | 89.4 | met |
-| stab_buf, buffer phase margin with 1 pF (deg) | at least 45 | 59.4 | 62.7 | 62.9 | 57.2 | 56.1 | met |
-| startup, supply current within 5 %, code 0 (us) | at most 1 | 0.78 | 0.94 | 1.22 | 1.19 | 0.51 | missed |
-| model_f0, model against transistors (%) | at most 3 | | | | | | not built |
-| wake_supply_on, wake 400 us after supply-on (us) | at most 2 | | | 1.42 | | | met |
+| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 0.32 | 0.70 | 0.98 | 1.92 | 2.16 | met |
+| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 2.34 | 1.19 | 2.29 | 2.17 | 4.31 | met |
+| tune_step, largest adjacent-code step (%) | at most 10 | 9.83 | 9.42 | 9.94 | 9.95 | 9.74 | met |
+| f0 at codes 0 and 31 (MHz) | | 2.21, 12.73 | 1.98, 10.81 | 1.75, 10.23 | 2.43, 14.24 | 2.65, 15.09 | |
+| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.89 to 1.09 | 0.91 to 1.06 | 0.85 to 1.09 | 0.87 to 1.14 | 0.94 to 1.12 | missed, 1 of 100 (0.846) |
+| BP gain at f0 over the samples, code 0 (dB) | | -1.38 to 0.58 | -1.09 to 0.38 | -1.85 to 0.53 | -1.82 to 0.87 | -1.04 to 0.69 | |
+| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | | 0.71 | | | 0.47 | met at the corners read |
+| noise_3mhz, noise_10mhz (uV rms) | at most 300 | | 311, 345 | | | | missed |
 
-The mean Q of the ten samples lies between 0.99 and 1.04 at both end codes at every corner.
-The spread at code 0 (sigma 6 to 10 %) comes from the Gm cells' mismatch in moderate inversion. The tuning curve and the BP response at typical are in doc/img (from `make main`,
-schematic):
+The rows wake, power, pd_total, pd_divider, main_typ, main_corners, stab_ref, stab_buf,
+startup and wake_supply_on, THD and noise at the other corners, and the stretch row thd_250mv
+were not read from this run for this table; `make test` prints them, and
+build/signoff/argo/spec/table.md holds them after the run. Their last figures come from
+schematic runs made before C1 to C3 and gm2's bias were refitted for the extracted core:
+start-up 0.24 to 0.51 us at the five corners, wake 1.51 us at ss_cold, pd_total 0.77 uA at
+ff_hot, power 1.567 mW at code 31 at tt, and phase margins of 89.4 and 56.1 degrees
+(`signoff sim signoff/argo.toml BENCH` with the schematic core). model_f0 has no bench yet.
+LP sits within -74 to +50 mV of VCM over the 100 mismatch samples of the q bench.
+
+The wiring of the drawn core adds about 0.23 pF to nodes A and B and loads the Gm cells' inner
+nodes, so the extracted core runs about 11 % lower in f0 and 0.1 higher in Q than its schematic.
+C1 to C3, Cff and gm2's bias are set for the extracted core. The schematic alone therefore reads
+f0 high and Q low:
+
+| Figure, schematic / extracted | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Q, code 0 | 0.891 / 0.983 | 0.888 / 0.979 | 0.874 / 0.953 | 0.895 / 0.987 | 0.911 / 1.018 |
+| Q, code 31 | 0.902 / 1.020 | 0.907 / 1.013 | 0.896 / 0.997 | 0.916 / 1.044 | 0.921 / 1.059 |
+| f0, code 0 (MHz) | 2.44 / 2.21 | 2.17 / 1.98 | 1.92 / 1.75 | 2.72 / 2.43 | 2.97 / 2.65 |
+| f0, code 31 (MHz) | 14.21 / 12.73 | 11.93 / 10.81 | 11.27 / 10.23 | 16.12 / 14.24 | 17.12 / 15.09 |
+| noise, 3 / 10 MHz code (uV rms) | 278, 314 / not read | not run / 311, 345 | | | |
+| THD, 150 mV at the 10 MHz code (%) | 0.667 / not read | not run / 0.71 | | | not run / 0.47 |
+
+The Q and f0 rows are nominal (no mismatch) from `signoff sim signoff/argo.toml q --samples 0
+--at code=0,31`, with `--schematic` for the first figure. The noise and THD rows at tt come from
+`signoff sim signoff/argo.toml noise --schematic --corner tt` and the `thd` bench likewise, and
+their extracted figures from the sign-off run.
 
 ![Tuning curve at tt](doc/img/tune_tt.png)
 
 ![BP response at tt](doc/img/response_tt.png)
 
-Far above the band the BP response levels off near -18 dB instead of falling further, because
-the feed-forward capacitor that trims the Gm cells' excess phase couples A to B. The
-specification sets no stopband figure, but you should expect no more than about 18 dB of
-rejection at ten times f0 from this schematic.
+The two plots come from `make main` on an earlier netlist (before the Gm cell rework and the
+extracted-core refit) and have not been made again. Far above the band the BP response levels
+off instead of falling further, because the feed-forward capacitor couples A to B; that floor
+was near -18 dB on the earlier netlist and has not been measured since.
 
 ## Getting started
 
