@@ -85,36 +85,39 @@ class Canvas:
 
 # Vias and pads
 
-def via1(canvas, cell, x, y):
+# via layer, then the half width and half height of the metal below and above it
+VIAS = {
+    1: ("Via1", (0.105, 0.145), (0.3, 0.145)),
+    2: ("Via2", (0.3, 0.145), (0.1, 0.375)),
+    3: ("Via3", (0.145, 0.3), (0.145, 0.3)),
+    4: ("Via4", (0.145, 0.3), (0.145, 0.3)),
+}
+
+
+def via(canvas, cell, level, x, y):
+    """A via from Metal<level> to the metal above it, with both enclosures."""
     x, y = snap(x), snap(y)
     half = VIA / 2
-    canvas.box(cell, "Via1.drawing", x - half, y - half, x + half, y + half)
-    canvas.box(cell, "Metal1.drawing", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    canvas.box(cell, "Metal2.drawing", x - 0.3, y - 0.145, x + 0.3, y + 0.145)
+    name, below, above = VIAS[level]
+    canvas.box(cell, f"{name}.drawing", x - half, y - half, x + half, y + half)
+    canvas.box(cell, f"Metal{level}.drawing", x - below[0], y - below[1], x + below[0], y + below[1])
+    canvas.box(cell, f"Metal{level + 1}.drawing", x - above[0], y - above[1], x + above[0], y + above[1])
+
+
+def via1(canvas, cell, x, y):
+    via(canvas, cell, 1, x, y)
 
 
 def via2(canvas, cell, x, y):
-    x, y = snap(x), snap(y)
-    half = VIA / 2
-    canvas.box(cell, "Via2.drawing", x - half, y - half, x + half, y + half)
-    canvas.box(cell, "Metal2.drawing", x - 0.3, y - 0.145, x + 0.3, y + 0.145)
-    canvas.box(cell, "Metal3.drawing", x - 0.1, y - 0.375, x + 0.1, y + 0.375)
+    via(canvas, cell, 2, x, y)
 
 
 def via3(canvas, cell, x, y):
-    x, y = snap(x), snap(y)
-    half = VIA / 2
-    canvas.box(cell, "Via3.drawing", x - half, y - half, x + half, y + half)
-    canvas.box(cell, "Metal3.drawing", x - 0.145, y - 0.3, x + 0.145, y + 0.3)
-    canvas.box(cell, "Metal4.drawing", x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+    via(canvas, cell, 3, x, y)
 
 
 def via4(canvas, cell, x, y):
-    x, y = snap(x), snap(y)
-    half = VIA / 2
-    canvas.box(cell, "Via4.drawing", x - half, y - half, x + half, y + half)
-    canvas.box(cell, "Metal4.drawing", x - 0.145, y - 0.3, x + 0.145, y + 0.3)
-    canvas.box(cell, "Metal5.drawing", x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+    via(canvas, cell, 4, x, y)
 
 
 class Dummy:
