@@ -124,7 +124,7 @@ says schematic.
      - blocker
      - BP noise 286 / 320 uV at tt and 334 / 369 uV at ff_hot (3 / 10 MHz codes) against 300 uV. Each cell's output noise is 18 to 23 times 4kT Gm, mostly from the level-shift followers, columns and mirrors.
      - The DAC feeds a third of I+P into each cell's bias diode, whose copies run at three times its density; every copy is scaled by 1.2 and the followers by 1.8; C1 to C3 scaled with the cells. Lower gm/ID in the column sinks and top cascodes does not fit the ss_hot headroom.
-     - noise bench at every corner in the sign-off run: 311 and 345 uV at ss_hot on the extracted core, missed and listed in signoff/pending. The reworked cell gave 239 / 271 uV at tt and 279 / 312 uV at ff_hot on the schematic before C1 to C3 were cut by 21 % and gm2's bias lowered for the extracted core, and 278 / 314 uV at tt on the schematic after. The noise breakdown bench (make noise-breakdown, schematic) gives each device group's share before and after in doc/blocks/argo_gm.rst.
+     - noise bench at every corner in the sign-off run: 286 / 321 uV at tt and 311 / 345 uV at ss_hot on the extracted core, missed and listed in signoff/pending. The reworked cell gave 239 / 271 uV at tt and 279 / 312 uV at ff_hot on the schematic before C1 to C3 were cut by 21 % and gm2's bias lowered for the extracted core, and 278 / 314 uV at tt on the schematic after. The noise breakdown bench (make noise-breakdown, schematic) gives each device group's share before and after in doc/blocks/argo_gm.rst.
    * - R3-2
      - blocker
      - Q at code 0 with mismatch: 4 of 100 samples outside 0.85 to 1.15; Gm sigma at code 0 is 6.6 %.
@@ -179,7 +179,7 @@ says schematic.
      - serious
      - Headroom at ss_hot: a current source sized to the cold corner runs out of room hot.
      - Checked at ss_hot in the gm sweep; the column sinks and top input cascodes set the limit, so their gm/ID was not lowered. At code 31 XM20 keeps -43 mV, XM11 -24 mV and XM18 -13 mV at ss_hot with +-190 mV on the input, listed in signoff/pending.
-     - make gm-sweep at five corners (schematic); thd at every corner in the sign-off run: THD 0.71 % at ss_hot and 0.47 % at ff_hot on the extracted core; the other corners were not read for this table.
+     - make gm-sweep at five corners (schematic); thd at every corner in the sign-off run: THD 0.44 to 0.71 % at the five corners on the extracted core (0.77 % for the 250 mV stretch row at tt).
    * - R4-3
      - serious
      - Power-down entry with a tone running moves VMID by 11 mV when A, B, C and VCM are tied to VMID at once.

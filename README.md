@@ -42,16 +42,18 @@ is missed stands in `signoff/pending` with its reason. The drawn core's own conf
 | f0 at codes 0 and 31 (MHz) | | 2.21, 12.73 | 1.98, 10.81 | 1.75, 10.23 | 2.43, 14.24 | 2.65, 15.09 | |
 | q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.89 to 1.09 | 0.91 to 1.06 | 0.85 to 1.09 | 0.87 to 1.14 | 0.94 to 1.12 | missed, 1 of 100 (0.846) |
 | BP gain at f0 over the samples, code 0 (dB) | | -1.38 to 0.58 | -1.09 to 0.38 | -1.85 to 0.53 | -1.82 to 0.87 | -1.04 to 0.69 | |
-| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | | 0.71 | | | 0.47 | met at the corners read |
-| noise_3mhz, noise_10mhz (uV rms) | at most 300 | | 311, 345 | | | | missed |
+| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.44 | 0.71 | 0.59 | 0.58 | 0.47 | met |
+| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 0.77 | | | | | met |
+| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 286, 321 | 311, 345 | 237, not read | not read | not read | missed |
+| power, code 31 (mW) | at most 1.6 | 1.42 | | | | | met |
+| pd_total, pd_divider (uA) | at most 2, 1 | | | | | 0.79, 0.74 | met |
 
-The rows wake, power, pd_total, pd_divider, main_typ, main_corners, stab_ref, stab_buf,
-startup and wake_supply_on, THD and noise at the other corners, and the stretch row thd_250mv
-were not read from this run for this table; `make test` prints them, and
+The rows wake, main_typ, main_corners, stab_ref, stab_buf, startup and wake_supply_on, and
+noise at the corners marked, were not read from this run for this table; `make test` prints them, and
 build/signoff/argo/spec/table.md holds them after the run. Their last figures come from
 schematic runs made before C1 to C3 and gm2's bias were refitted for the extracted core:
-start-up 0.24 to 0.51 us at the five corners, wake 1.51 us at ss_cold, pd_total 0.77 uA at
-ff_hot, power 1.567 mW at code 31 at tt, and phase margins of 89.4 and 56.1 degrees
+start-up 0.24 to 0.51 us at the five corners, wake 1.51 us at ss_cold and phase margins of
+89.4 and 56.1 degrees
 (`signoff sim signoff/argo.toml BENCH` with the schematic core). model_f0 has no bench yet.
 LP sits within -74 to +50 mV of VCM over the 100 mismatch samples of the q bench.
 
@@ -66,8 +68,8 @@ f0 high and Q low:
 | Q, code 31 | 0.902 / 1.020 | 0.907 / 1.013 | 0.896 / 0.997 | 0.916 / 1.044 | 0.921 / 1.059 |
 | f0, code 0 (MHz) | 2.44 / 2.21 | 2.17 / 1.98 | 1.92 / 1.75 | 2.72 / 2.43 | 2.97 / 2.65 |
 | f0, code 31 (MHz) | 14.21 / 12.73 | 11.93 / 10.81 | 11.27 / 10.23 | 16.12 / 14.24 | 17.12 / 15.09 |
-| noise, 3 / 10 MHz code (uV rms) | 278, 314 / not read | not run / 311, 345 | | | |
-| THD, 150 mV at the 10 MHz code (%) | 0.667 / not read | not run / 0.71 | | | not run / 0.47 |
+| noise, 3 / 10 MHz code (uV rms) | 278, 314 / 286, 321 | not run / 311, 345 | | | |
+| THD, 150 mV at the 10 MHz code (%) | 0.667 / 0.443 | not run / 0.71 | | | not run / 0.47 |
 
 The Q and f0 rows are nominal (no mismatch) from `signoff sim signoff/argo.toml q --samples 0
 --at code=0,31`, with `--schematic` for the first figure. The noise and THD rows at tt come from
