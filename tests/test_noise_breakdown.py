@@ -12,7 +12,7 @@ SPAN = np.sqrt(19e6)
 
 
 def test_known_groups_and_total():
-    total, groups, powers = breakdown(*device_spectra(*read_raw(CASES / "noise_known.raw")))
+    total, groups, powers = breakdown(*device_spectra(*read_raw(CASES / "noise_known_raw.txt")))
     assert np.sqrt(total) == pytest.approx(np.sqrt(30e-9 ** 2 + 20e-9 ** 2 + 10e-9 ** 2) * SPAN, rel=1e-6)
     assert np.sqrt(groups["gm1 column sinks"]) == pytest.approx(30e-9 * SPAN, rel=1e-6)
     assert np.sqrt(groups["buffer"]) == pytest.approx(20e-9 * SPAN, rel=1e-6)
@@ -21,7 +21,7 @@ def test_known_groups_and_total():
 
 
 def test_binary_raw_reads_the_same(tmp_path):
-    names, table = read_raw(CASES / "noise_known.raw")
+    names, table = read_raw(CASES / "noise_known_raw.txt")
     lines = ["Title: case", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
@@ -34,10 +34,10 @@ def test_binary_raw_reads_the_same(tmp_path):
 
 def test_parts_that_miss_the_total_fail():
     with pytest.raises(MeasError):
-        breakdown(*device_spectra(*read_raw(CASES / "noise_total_mismatch.raw")))
+        breakdown(*device_spectra(*read_raw(CASES / "noise_total_mismatch_raw.txt")))
 
 
-@pytest.mark.parametrize("name", ["noise_garbled.raw", "no_such.raw"])
+@pytest.mark.parametrize("name", ["noise_garbled_raw.txt", "no_such.raw"])
 def test_bad_raw_fails(name):
     with pytest.raises(MeasError):
         read_raw(CASES / name)
