@@ -37,7 +37,7 @@ First review
      - serious
      - Node C is an open integrator, so the summed output offsets drive LP to a rail, and the hold dumps C3's charge onto the divider tap at PD entry.
      - argo_leak from C to VCM, biased from a tenth of the tuned bias with a tail of four times that, cascoded Gm cell outputs with equal mirror vds, a 12 pF tap capacitor, a 20 us least power-down, and A, B and C held to VCM until a delayed release after PD falls.
-     - q bench prints LP DC in every mismatch sample, and the wake bench runs a tone, 20 us of power-down and the wake at ss_cold, both in the sign-off run: LP within -74 to +50 mV of VCM over the 100 samples (extracted), inside the plan's +-60 mV only on the upper side; the wake figure is not read from the sign-off run for this table; the last schematic figure, before the extracted-core refit, was 1.51 us at ss_cold.
+     - q bench prints LP DC in every mismatch sample, and the wake bench runs a tone, 20 us of power-down and the wake at ss_cold, both in the sign-off run: LP within -74 to +50 mV of VCM over the 100 samples (extracted), inside the plan's +-60 mV only on the upper side; wake 0.96 us at ss_cold.
    * - DR-5
      - serious
      - With IREF opened in power-down, an ideal bench source has no DC path and drives the pin past a rail.
@@ -47,7 +47,7 @@ First review
      - serious
      - The OTA's release charge on a 1.7 to 2 Mohm tap is still mostly there after 2 us.
      - Tap capacitor of 10 pF, OTA power-down state chosen for a small release charge and a compensating PMOS on VMID.
-     - wake bench prints vmid_entry_mv and vmid_wake_mv in the sign-off run: the sign-off figures were not read for this table; the schematic runs of the power-down rework gave 1.55 to 1.84 mV at entry and 0.63 to 1.70 mV at wake over the five corners, and the 3.3 V slow crossings 5.5 mV at entry (doc/crossings.rst), listed in signoff/pending.
+     - wake bench prints vmid_entry_mv and vmid_wake_mv in the sign-off run: 3.9 mV at entry and 2.2 mV at wake at ss_cold on the extracted core, and 5.5 mV at entry at the 3.3 V slow crossings (doc/crossings.rst), both listed in signoff/pending.
    * - DR-7
      - serious
      - In moderate inversion at code 0 the Gm mismatch makes 3 sigma of Q about 9 %.
@@ -77,7 +77,7 @@ First review
      - minor
      - f0 at code 0 at ss_cold is 1.5 to 1.7 MHz, so filter settling takes about 0.8 us.
      - Wake budget of 1.0 us bias and 0.5 us settling from held nodes.
-     - wake and start benches at ss_cold in the sign-off run, with the final DC taken after VMID has settled: start-up and wake on the extracted core were not read from the sign-off run for this table; the last schematic figures, before the extracted-core refit, were 0.24 to 0.51 us start-up at the five corners and 1.51 us wake at ss_cold.
+     - wake and start benches at ss_cold in the sign-off run, with the final DC taken after VMID has settled: start-up 0.34 to 0.70 us at four corners (tt not read) and wake 0.96 us at ss_cold, extracted core.
 
 Second review
 -------------
@@ -124,7 +124,7 @@ says schematic.
      - blocker
      - BP noise 286 / 320 uV at tt and 334 / 369 uV at ff_hot (3 / 10 MHz codes) against 300 uV. Each cell's output noise is 18 to 23 times 4kT Gm, mostly from the level-shift followers, columns and mirrors.
      - The DAC feeds a third of I+P into each cell's bias diode, whose copies run at three times its density; every copy is scaled by 1.2 and the followers by 1.8; C1 to C3 scaled with the cells. Lower gm/ID in the column sinks and top cascodes does not fit the ss_hot headroom.
-     - noise bench at every corner in the sign-off run: 286 / 321 uV at tt and 311 / 345 uV at ss_hot on the extracted core, missed and listed in signoff/pending. The reworked cell gave 239 / 271 uV at tt and 279 / 312 uV at ff_hot on the schematic before C1 to C3 were cut by 21 % and gm2's bias lowered for the extracted core, and 278 / 314 uV at tt on the schematic after. The noise breakdown bench (make noise-breakdown, schematic) gives each device group's share before and after in doc/blocks/argo_gm.rst.
+     - noise bench at every corner in the sign-off run: 286 / 321 uV at tt, 311 / 345 uV at ss_hot and 333 / 372 uV at ff_hot on the extracted core, missed and listed in signoff/pending. The reworked cell gave 239 / 271 uV at tt and 279 / 312 uV at ff_hot on the schematic before C1 to C3 were cut by 21 % and gm2's bias lowered for the extracted core, and 278 / 314 uV at tt on the schematic after. The noise breakdown bench (make noise-breakdown, schematic) gives each device group's share before and after in doc/blocks/argo_gm.rst.
    * - R3-2
      - blocker
      - Q at code 0 with mismatch: 4 of 100 samples outside 0.85 to 1.15; Gm sigma at code 0 is 6.6 %.
@@ -134,22 +134,22 @@ says schematic.
      - serious
      - Start-up 1.22 us at ss_cold and 1.19 us at ff_cold: the bias lines slew from the rails one after another, the hold releases late and its delay capacitor draws a supply bump.
      - MOS capacitors step IBT, bias_n, casc_p and casc_n of each Gm cell to their working level on the wake edge; the DAC's base gate is held at VDD in power-down; the release delay draws nothing from VDD and releases A, B and C 0.25 to 0.52 us after PD falls.
-     - start bench at every corner in the sign-off run: not read from the sign-off run for this table; the last schematic figure, before the extracted-core refit, was 0.24 to 0.51 us at the five corners, against 1.22 and 1.19 us before.
+     - start bench at every corner in the sign-off run: 0.34 to 0.70 us at ss_hot, ss_cold, ff_cold and ff_hot on the extracted core (tt not read for this table), against 1.22 and 1.19 us before.
    * - R3-4
      - serious
      - The wake and ramp benches judged against a final value that had not settled (1.07 us read, 1.39 us against the settled DC).
      - Both benches take the final DC from a settled operating run at the same code, which must move less than 0.5 mV per us.
-     - wake (row wake) and ramp (row wake_supply_on) in the sign-off run: not read from the sign-off run for this table; the last schematic figure, before the extracted-core refit, was 1.51 us for wake at ss_cold.
+     - wake (row wake) and ramp (row wake_supply_on) in the sign-off run: wake 0.96 us at ss_cold on the extracted core; wake_supply_on not read for this table.
    * - R3-5
      - serious
      - BP is driven to VDD in power-down and moves VMID by 5.8 mV at ss_cold through the buffer input and the hold.
      - The buffer is turned off at the start of the sequenced entry while A, B and C are tied to VCM and the OTA still drives it, so the OTA takes the kick. BP itself still goes to VDD in power-down: a level near its working point needs a divider tap that dumps about 5 mV on VMID, or more current than the power-down limit leaves. It is listed in signoff/pending.
-     - wake bench prints vmid_entry_mv and vmid_wake_mv: schematic runs of the power-down rework gave 1.55 to 1.84 mV at entry and 0.63 to 1.70 mV at wake over the five corners; not read from the sign-off run for this table.
+     - wake bench prints vmid_entry_mv and vmid_wake_mv: 3.9 mV at entry and 2.2 mV at wake at ss_cold on the extracted core, against the 2 mV budget, listed in signoff/pending; the schematic runs of the power-down rework gave 1.55 to 1.84 mV and 0.63 to 1.70 mV over the five corners.
    * - R3-6
      - minor
      - Nodes float in power-down, one 146 mV below VSS at ss_cold.
      - Minimum ties on every such node of the Gm cells, the DAC, the reference and the decoder.
-     - pd and wake benches print the lowest node voltage in power-down: the schematic wake run at ss_cold gave the lowest node at -86 mV (ibf1_shield), against -281 mV before the ties; not read from the sign-off run for this table.
+     - pd and wake benches print the lowest node voltage in power-down: the wake run at ss_cold gives the lowest node in power-down at -50 mV on the extracted core, against -281 mV before the ties.
    * - R3-7
      - minor
      - The noise bench read one data file for both codes, and the pd bench started in power-down.

@@ -44,17 +44,18 @@ is missed stands in `signoff/pending` with its reason. The drawn core's own conf
 | BP gain at f0 over the samples, code 0 (dB) | | -1.38 to 0.58 | -1.09 to 0.38 | -1.85 to 0.53 | -1.82 to 0.87 | -1.04 to 0.69 | |
 | thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.44 | 0.71 | 0.59 | 0.58 | 0.47 | met |
 | thd_250mv, stretch, 250 mV peak (%) | at most 1 | 0.77 | | | | | met |
-| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 286, 321 | 311, 345 | 237, not read | not read | not read | missed |
+| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 286, 321 | 311, 345 | 237, 269 | 253, not read | 333, 372 | missed |
+| startup, code 0 (us) | at most 1 | not read | 0.46 | 0.70 | 0.62 | 0.34 | met at the corners read |
+| wake, code 0 (us) | at most 2 | | | 0.96 | | | met |
+| main_corners, BP gain at f0, code 16 (dB) | -1.5 to 1 | not read | -0.11 | -0.29 | -0.04 | 0.15 | met at the corners read |
+| stab_ref, stab_buf (deg) | at least 60, 45 | 89.5, 59.5 | 89.5, 62.6 | 89.5, 62.9 | 89.3, 57.3 | 89.4, 56.1 | met |
 | power, code 31 (mW) | at most 1.6 | 1.42 | | | | | met |
 | pd_total, pd_divider (uA) | at most 2, 1 | | | | | 0.79, 0.74 | met |
 
-The rows wake, main_typ, main_corners, stab_ref, stab_buf, startup and wake_supply_on, and
-noise at the corners marked, were not read from this run for this table; `make test` prints them, and
-build/signoff/argo/spec/table.md holds them after the run. Their last figures come from
-schematic runs made before C1 to C3 and gm2's bias were refitted for the extracted core:
-start-up 0.24 to 0.51 us at the five corners, wake 1.51 us at ss_cold and phase margins of
-89.4 and 56.1 degrees
-(`signoff sim signoff/argo.toml BENCH` with the schematic core). model_f0 has no bench yet.
+The cells marked "not read", main_typ and wake_supply_on were not read from this run for this
+table; `make test` prints them, and build/signoff/argo/spec/table.md holds them after the run.
+model_f0 has no bench yet. The wake bench at ss_cold moves VMID by 3.9 mV at entry and 2.2 mV
+at wake, against the plan's 2 mV.
 LP sits within -74 to +50 mV of VCM over the 100 mismatch samples of the q bench.
 
 The wiring of the drawn core adds about 0.23 pF to nodes A and B and loads the Gm cells' inner
