@@ -104,6 +104,13 @@ Whole filter
        and Cff scaled with them: nominal Q 0.953 to 1.059 at both end codes and five corners
        and f0 placed as before. Kept. The smaller capacitors raise the BP noise to 311 and
        345 uV at ss_hot, so both noise rows are missed on the extracted core.
+   * - The sign-off run with the extracted core stopped at tt code 0 in the func and start decks
+       with "Transient op failed" at rshunt=1e11 (.ci/run on a clean clone).
+     - The operating point of the whole circuit reaches NaN through the reference's rhigh
+       devices; 1e11 ohm shunts were enough for the q and tune decks but not for these.
+     - Shunts of 1e10 ohm: func at tt -0.06 dB and start at tt 0.52 us (``signoff sim`` of
+       both benches at tt). They move VMID by about 5 mV in power-down, which the wake row
+       carries.
 
 Gm cell and leak (argo_gm)
 --------------------------
