@@ -77,7 +77,7 @@ First review
      - minor
      - f0 at code 0 at ss_cold is 1.5 to 1.7 MHz, so filter settling takes about 0.8 us.
      - Wake budget of 1.0 us bias and 0.5 us settling from held nodes.
-     - wake and start benches at ss_cold in the sign-off run, with the final DC taken after VMID has settled: start-up 0.34 to 0.70 us at four corners (tt not read) and wake 0.96 us at ss_cold, extracted core.
+     - wake and start benches at ss_cold in the sign-off run, with the final DC taken after VMID has settled: start-up 0.34 to 0.70 us at the five corners and wake 0.96 us at ss_cold, extracted core (tt start-up 0.52 us from signoff sim with the 1e10 ohm shunts, the rest with 1e11 ohm).
 
 Second review
 -------------
@@ -134,7 +134,7 @@ says schematic.
      - serious
      - Start-up 1.22 us at ss_cold and 1.19 us at ff_cold: the bias lines slew from the rails one after another, the hold releases late and its delay capacitor draws a supply bump.
      - MOS capacitors step IBT, bias_n, casc_p and casc_n of each Gm cell to their working level on the wake edge; the DAC's base gate is held at VDD in power-down; the release delay draws nothing from VDD and releases A, B and C 0.25 to 0.52 us after PD falls.
-     - start bench at every corner in the sign-off run: 0.34 to 0.70 us at ss_hot, ss_cold, ff_cold and ff_hot on the extracted core (tt not read for this table), against 1.22 and 1.19 us before.
+     - start bench at every corner in the sign-off run: 0.34 to 0.70 us at the five corners on the extracted core (tt 0.52 us from signoff sim with the 1e10 ohm shunts), against 1.22 and 1.19 us before.
    * - R3-4
      - serious
      - The wake and ramp benches judged against a final value that had not settled (1.07 us read, 1.39 us against the settled DC).

@@ -45,15 +45,18 @@ is missed stands in `signoff/pending` with its reason. The drawn core's own conf
 | thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.44 | 0.71 | 0.59 | 0.58 | 0.47 | met |
 | thd_250mv, stretch, 250 mV peak (%) | at most 1 | 0.77 | | | | | met |
 | noise_3mhz, noise_10mhz (uV rms) | at most 300 | 286, 321 | 311, 345 | 237, 269 | 253, not read | 333, 372 | missed |
-| startup, code 0 (us) | at most 1 | not read | 0.46 | 0.70 | 0.62 | 0.34 | met at the corners read |
+| startup, code 0 (us) | at most 1 | 0.52 | 0.46 | 0.70 | 0.62 | 0.34 | met |
 | wake, code 0 (us) | at most 2 | | | 0.96 | | | met |
-| main_corners, BP gain at f0, code 16 (dB) | -1.5 to 1 | not read | -0.11 | -0.29 | -0.04 | 0.15 | met at the corners read |
+| main_typ, main_corners, BP gain at f0, code 16 (dB) | -1 to 1, -1.5 to 1 | -0.06 | -0.11 | -0.29 | -0.04 | 0.15 | met |
 | stab_ref, stab_buf (deg) | at least 60, 45 | 89.5, 59.5 | 89.5, 62.6 | 89.5, 62.9 | 89.3, 57.3 | 89.4, 56.1 | met |
 | power, code 31 (mW) | at most 1.6 | 1.42 | | | | | met |
 | pd_total, pd_divider (uA) | at most 2, 1 | | | | | 0.79, 0.74 | met |
 
-The cells marked "not read", main_typ and wake_supply_on were not read from this run for this
-table; `make test` prints them, and build/signoff/argo/spec/table.md holds them after the run.
+The table comes from the sign-off run of .ci/run on a clean clone with node shunts of 1e11 ohm,
+where the func and start decks found no operating point at tt. The configuration now uses 1e10
+ohm, and the tt figures of startup and main_typ come from `signoff sim signoff/argo.toml start`
+and `func` at tt with it; the rest of the table has not been run again with 1e10 ohm. The cells
+marked "not read" and wake_supply_on were not read from the run for this table; `make test` prints them, and build/signoff/argo/spec/table.md holds them after the run.
 model_f0 has no bench yet. The wake bench at ss_cold moves VMID by 3.9 mV at entry and 2.2 mV
 at wake, against the plan's 2 mV.
 LP sits within -74 to +50 mV of VCM over the 100 mismatch samples of the q bench.
