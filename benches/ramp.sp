@@ -19,6 +19,9 @@ Vsig vs 0 {vdd/2}
 * Tighter truncation-error control: with the default the step control stalled (timestep too small)
 * where the delayed bias removal of power-down entry starts, at ss_cold and ff_hot.
 .options trtol=1
+* Weaker node shunts than the configuration's, because 1e10 ohm on every node drags VMID by
+* about 5 mV in power-down and BP then misses its settled DC within the run.
+.options rshunt=1e11
 .tran 5n {tsu+8u} 0 100n uic
 
 .control

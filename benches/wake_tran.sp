@@ -14,6 +14,9 @@ Bsig vs 0 v = {vdd/2} + (v(mode) < 0.5 && time < 5u ? 0.1*sin(2*pi*{ftone}*time)
 * Tighter truncation-error control: with the default the step control stalled (timestep too small)
 * where the delayed bias removal of power-down entry starts, at ss_cold and ff_hot.
 .options trtol=1
+* Weaker node shunts than the configuration's, because 1e10 ohm on every node drags VMID by
+* about 5 mV in power-down and BP then misses its settled DC within the run.
+.options rshunt=1e11
 
 .control
 * every node at the end of the power-down

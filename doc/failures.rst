@@ -109,8 +109,10 @@ Whole filter
      - The operating point of the whole circuit reaches NaN through the reference's rhigh
        devices; 1e11 ohm shunts were enough for the q and tune decks but not for these.
      - Shunts of 1e10 ohm: func at tt -0.06 dB and start at tt 0.52 us (``signoff sim`` of
-       both benches at tt). They move VMID by about 5 mV in power-down, which the wake row
-       carries.
+       both benches at tt). With them the wake deck at ss_cold ended before BP settled, because
+       VMID moved about 5 mV in power-down, so the wake and ramp decks set 1e11 ohm for
+       themselves: wake 0.96 us at ss_cold (``signoff sim signoff/argo.toml wake --corner
+       ss_cold``, extracted core).
 
 Gm cell and leak (argo_gm)
 --------------------------
