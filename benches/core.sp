@@ -62,7 +62,6 @@ Xbuf vdd 0 b bp ibb pdb pdh argo_buf
 Cbp bp 0 1p
 
 .control
-op
 ac dec 200 0.3e6 60e6
 wrdata q.dat v(b)
 .endc

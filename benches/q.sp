@@ -8,10 +8,13 @@ Vpd pds 0 0
 Vsig vs 0 dc {vdd/2} ac 1
 
 .control
-op
-let lp_offset = 1000*(v(lp)-v(xdut.vcm))
-echo "lp_dc_mv = $&lp_offset"
+* read LP's DC from the AC run's own operating point, which keepopinfo keeps as plot op1,
+* because a separate op costs as much as the whole AC sweep
+option keepopinfo
 ac dec 200 0.3e6 60e6
 wrdata q.dat v(bp)
+setplot op1
+let lp_offset = 1000*(v(lp)-v(xdut.vcm))
+echo "lp_dc_mv = $&lp_offset"
 .endc
 .end
