@@ -1,6 +1,7 @@
 """Noise bench: .noise on the codes nearest 3 and 10 MHz"""
 
 from meas.bench import Bench, main, report
+from meas.errors import MeasError
 from meas.noise import integrate_rms
 from meas.spicedata import read_table
 
@@ -12,7 +13,13 @@ def body():
         code, f0 = bench.nearest(target, known)
         print(f"{label}: code {code}, f0 {f0 / 1e6:.4f} MHz", flush=True)
         bench.simulate(f"noise_{label}", "noise_ac.sp", {"code": code})
-        table = read_table(bench.folder / "noise.dat", 2)
+        # keep each code's spectrum under its own name for the datasheet
+        written = bench.folder / "noise.dat"
+        if not written.is_file():
+            raise MeasError(f"{written}: the noise run wrote no spectrum")
+        spectrum = bench.folder / f"noise_{label}.dat"
+        written.replace(spectrum)
+        table = read_table(spectrum, 2)
         report(f"code_{label}", code)
         report(f"vn_{label}_uv", 1e6 * integrate_rms(table[:, 0], table[:, 1], 1e6, 20e6))
 
