@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 SIGNOFF := signoff
-CONFIGS := signoff/argo.toml signoff/core.toml
+CORE_JOBS ?= 2
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 JOBS ?= 4
 
@@ -33,8 +33,15 @@ test: pytest layout rules signoff
 pytest: venv
 	$(BIN)/python -m pytest -q tests
 
+# The core configuration runs beside the whole filter on two cores of its own, because the
+# filter's run leaves cores idle while its longest benches finish.
 signoff: venv layout
-	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; \
+	echo "signoff run signoff/core.toml (beside argo.toml, -j $(CORE_JOBS))"; \
+	$(SIGNOFF) run signoff/core.toml -j $(CORE_JOBS) > build/logs/signoff-core.log 2>&1 & core=$$!; \
+	echo "signoff run signoff/argo.toml"; $(SIGNOFF) run signoff/argo.toml || status=1; \
+	wait $$core || status=1; \
+	echo "signoff run signoff/core.toml"; cat build/logs/signoff-core.log; \
 	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
 
 # block benches, results recorded in doc/blocks
@@ -81,3 +88,17 @@ rules: layout
 
 clean:
 	rm -rf build
+
+# datasheet tables and plots from the sign-off runs and the model records
+.PHONY: datasheet
+SIGNOFF_RUN ?= build/signoff/argo
+CORE_RUN ?= build/signoff/core
+MODEL_RECORDS ?= build/model/records
+
+datasheet: venv
+	$(BIN)/python -m meas.datasheet --run $(SIGNOFF_RUN) --core-run $(CORE_RUN) --model $(MODEL_RECORDS)
+
+# Verilog-A model: tuning at every corner, BP, HP and LP response and THD at tt, into build/model/records
+.PHONY: model-records
+model-records: venv layout
+	$(BIN)/python -m meas.model_records

@@ -569,3 +569,42 @@ Bias start-up (argo_gm, argo_dac)
        gm and DAC netlists with the new release show the same 5.5 mV drift, so it is not caused by
        the new devices. A drift of that size over the divider's 1.7 Mohm means roughly 3 nA drawn from the tap, which
        fits the shunts (estimate, not measured). The configuration's shunts are now 1e11 ohm.
+
+Verilog-A model
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First model bench at tt: the model read f0 1.3 % high at code 0 (2.245 against
+       2.217 MHz) and Q 1.003 against 0.987, model.f0_err_pct 1.29 (`signoff sim
+       signoff/argo.toml model --corner tt`, extracted core). The row was met.
+     - The drawn core couples A to C by about 26 fF, which the model left out. Solving the
+       fixture with the measured admittance matrix and that element set to zero moved f0 by
+       0.8 % and Q by 0.5 %.
+     - A capacitor cac from A to C in the model, read from the reciprocal A-C elements.
+       model.f0_err_pct fell to 0.48 % at tt and reads 0.34 to 1.13 % over the five corners.
+   * - The first model bench took 4 minutes per corner, 106 s of it in the forced deck at
+       code 31, where every AC and DC analysis fell back on gmin stepping.
+     - The forced deck started from the core fixture's operating point through .nodeset, but
+       the reference's output behind the series VCM source is a node that the fixture does
+       not have, so it started at 0 V.
+     - A nodeset on that node and on the forced side of every pin. The forced deck takes
+       about 11 s per code and the bench about 2 minutes per corner.
+   * - The model's Q reads 0.8 to 2.1 % above the transistors' at codes 0, 16 and 31 at every
+       corner (model.q_err_pct 14.10 at ff_hot against 11.8 from the transistors' Q at code
+       31, `signoff sim signoff/argo.toml model -j 2 --out build/model/five`). Not mended;
+       model_q is met.
+     - Above f0 the cells' transconductances fall faster in magnitude than one lag with
+       their phase allows: the model's gm1 and gm2 terms read 1.2 to 1.5 % high at 2.7 f0 at
+       code 16 while they match within 0.2 % at f0, and one lag per cell cannot follow. Tried
+       offline on the tt admittances of that run: a narrower band (f0/1.3 to 1.3 f0) moved Q by
+       -0.04 %; fitting cff, tau1 and tau2 to the fixture response solved from the measured
+       matrix moved it by under 0.1 %; a least-squares fit of every parameter to the matrix
+       raised it by 1.0 %; a response fit that also freed the Gm terms, ga and the node
+       capacitances matched Q but drove ga to -40 to -80 times its value, so it was not used.
+     - None. The difference is stated in doc/model.rst.

@@ -29,21 +29,23 @@ short bench or at a layout check.
        in layout/argo_core.py, so that plate floats instead of joining node B.
      - lvs:argo_core in signoff/core.toml
      - `signoff run signoff/core.toml -j 2` on a copy of the project with the entries
-   * - (model fault)
-     -
-     -
-     -
+   * - tests/faults/c2_unit_size.patch
+     - The unit capacitor of C2 is typed as 15.25 um square instead of 17.25 um on all four
+       units, so C2 holds about 1.4 pF instead of 1.79 pF.
+     - spec:core_q in signoff/core.toml
+     - the sign-off run of signoff/core.toml (faults check)
 
-Both entries in signoff/core.toml use ``build = "make layout"``. The layout script reads every
+Every entry in signoff/core.toml uses ``build = "make layout"``. The layout script reads every
 device size from ip/\*.spice, so the Gm-cell fault is drawn into the layout too, and core_q
 judges the extracted core with the slip in it.
 
 Figures
 -------
 
-Every figure below comes from `signoff run signoff/core.toml -j 2` on a copy of the project
-(rsync of the checkout without build and .venv, then `make layout`), with the patch applied
-for the right-hand column. core_q is read on the extracted core, with argo_vref and argo_buf as
+The gm_ion_fingers and cff_via_open figures below come from `signoff run signoff/core.toml -j 2`
+on a copy of the project (rsync of the checkout without build and .venv, then `make layout`),
+with the patch applied for the right-hand column, and the c2_unit_size figures from the
+commands named in their rows, on such a copy. core_q is read on the extracted core, with argo_vref and argo_buf as
 schematics in the core bench. Mismatch was not simulated.
 
 .. list-table::
@@ -61,16 +63,32 @@ schematics in the core bench. Mismatch was not simulated.
      - lvs, argo_core
      - 279 devices and 25 ports match
      - 142 nets in the layout against 141 in the schematic, port B lacks one cap_cmim bottom plate
+   * - c2_unit_size
+     - core_q, code 31 at ff_cold
+     - 1.099, met
+     - 1.312, missed (`signoff sim signoff/core.toml core --corner ff_cold --at code=31` in
+       the patched copy after `make layout`)
+   * - c2_unit_size
+     - the model bench at tt, signoff/argo.toml (model figures)
+     - C at B 1.919 pF, model.q_err_pct 8.57 %, model.f0_err_pct 0.48 %
+     - C at B 1.528 pF, model.q_err_pct 28.86 % (row model_q missed), model.f0_err_pct 0.49 %
+
+The model is characterised on the same extracted core, so c2_unit_size moves the model's fitted
+capacitance at B, its Q and its f0 together with the transistors', and model_f0, which compares
+the two, stays met. The model row model_q catches it too, but the fault is judged by core_q
+because a fault reruns its row at every corner on one core: about a minute for core_q against
+about ten for the model bench.
 
 With gm_ion_fingers, Q rises by about 26 % and f0 falls by about 14 % at both end codes and
 all three corners (f0 at code 0 goes from 2.21 to 1.90 MHz at tt). The faulted copy still
 passes DRC and LVS, because the layout script draws the three-finger devices. With
 cff_via_open the layout stays DRC clean, and only LVS of argo_core fails.
 
-In the run with the entries the faults check reports both faults caught (2 of 2) and the
-configuration ends in SIGNOFF PASS. The lock check had nothing to compare in the copy, which
+In that run, with the first two entries, the faults check reported both faults caught (2 of 2)
+and the configuration ended in SIGNOFF PASS. The lock check had nothing to compare in the copy, which
 lies outside the checkout's parent folder. The faults check alone took about three minutes,
-most of it for the six core_q simulations on one core.
+most of it for the six core_q simulations on one core, before the core deck dropped its
+separate operating point.
 
 To repeat a fault by hand, copy the project, apply the patch and rebuild the layout::
 
