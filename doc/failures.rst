@@ -361,6 +361,28 @@ Reference and hold switches (argo_vref)
        tried for the timing, and its charge has the wrong sign (wake +3.8 mV at ss_cold).
      - XMD's gate fed from VMID through 0.8 Mohm of rhigh. vmid_wake_mv 0.63 to 1.70 and
        vmid_entry_mv 1.55 to 1.84 at the five corners.
+   * - Wake missed at the 3.3 V crossings: 3.11 us at ss_3v3_cold (``signoff sim
+       benches/crossings.toml wake --corner ss_3v3_cold --at code=0 --samples 0 -j 1``, extracted
+       core, the four other blocks as schematic) and 2.22 us at ss_3v3_hot (``make crossings``).
+       VMID stepped 5.51 mV down at entry and was still 4.93 mV low when PD fell. At ss_cold the
+       same bench gave 0.96 us with a 3.89 mV entry step. The 1.60 mV in the block table had been
+       taken with the schematic core.
+     - When the bias is removed, the Gm cells' inputs, the leak and the OTA pair release charge onto
+       VCM just as the VCM clamp joins it to VMID. In a working deck with the clamp held open
+       (build/wake/probe, ss corners, -40 C), VMID alone moved +0.47 mV at 3.3 V and +0.03 mV at
+       2.7 V, while VCM fell 9.3 mV and 6.6 mV, about 110 and 80 fC on its 12 pF. Joined, the two
+       nodes settled 5.4 and 4.0 mV low, and BP then followed VMID's slow tail through the
+       power-down. XMDC's channel charge also grows with VDD but covers only a small part of this.
+     - XCPV in argo_hold, a cap_cmim from PD (PDI) to VCM, which returns a charge that grows with VDD
+       as PD rises. At wake its charge stays on VCM, because PD falls while the clamp opens.
+       Attempt 1, 36 fF (4.6 um x 4.6 um), kept: wake 0.93 us at ss_3v3_cold (entry 1.63 mV),
+       0.78 us at ss_3v3_hot (entry 1.58 mV), 0.91 us at ss_cold (entry 1.09 mV against 3.89 mV,
+       wake step 2.15 mV against 2.19 mV), 0.91 us at ff_cold (entry 1.16 mV against 5.15 mV) and
+       0.71 us at ff_hot (entry 1.21 mV against 3.30 mV). Attempt 2, 44 fF (5.1 um x 5.1 um), not
+       kept: VMID ended the power-down closer to its settled value (-0.31 mV at ss_cold, -0.87 mV
+       at ss_3v3_cold, wake 0.90 and 0.92 us), but stepped 2.12 mV up at ff_hot, over the 2 mV
+       allowed for an entry charge. Commands as above with ``--corner CORNER``, ss_cold, ff_cold
+       and ff_hot from signoff/argo.toml.
 
 Output buffer (argo_buf)
 ------------------------

@@ -16,4 +16,11 @@ XPC C PDHB VCM VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 XNV VCM PD VMID VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XNA
 XPV VCM PDB VMID VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XPA
 
+* entry charge compensation on VCM
+* When the bias is removed, the Gm cells, the leak and the OTA pair release about 80 fC at 2.7 V
+* and 110 fC at 3.3 V onto VCM, which the switch above shares with VMID. PD rises by VDD at that
+* moment, so a capacitor from PD returns a charge that grows with VDD as well. At wake PD takes it
+* back after the switch has opened, while the OTA drives VCM.
+XCPV VCM PD cap_cmim w=4.6u l=4.6u  ; 36 fF on cap_wcs, 44 fF overshot VMID by 2.1 mV at ff_hot
+
 .ends argo_hold

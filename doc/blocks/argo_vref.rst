@@ -99,6 +99,88 @@ drives it, and not on VMID. The VMID steps in the first table below were taken w
 on PD and PDB, before the hold was sequenced. The wake bench figures that follow it are from the
 sequenced power-down.
 
+When the bias is removed, the Gm cells' inputs, the leak and the OTA pair release charge onto VCM
+just as the VCM clamp joins it to VMID. With the extracted core this charge is about 80 fC at
+2.7 V and 110 fC at 3.3 V, and it pulled the joined node 3.9 mV low at ss_cold and 5.5 mV low at
+3.3 V and -40 C. BP then settled with VMID's slow tail, and wake took 3.1 us at 3.3 V. XCPV, a
+36 fF MIM capacitor from the PD pin (PDI) to VCM, returns a charge of the same sign as PD rises by
+VDD, so the compensation grows with the supply the way the release does. At wake PD falls while the
+clamp opens, and because the clamp's time constant is near 70 ns against a 2 ns edge, nearly all of
+that charge stays on VCM, where the OTA absorbs it, and the wake step of VMID is unchanged with
+XCPV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 16 14
+
+   * - Corner
+     - XCPV
+     - vmid_entry_mv
+     - vmid_wake_mv
+     - vmid_pd_end_mv
+     - t_wake_us
+   * - ss_cold
+     - none
+     - 3.89
+     - 2.19
+     - -3.63
+     - 0.96
+   * - ss_cold
+     - 36 fF
+     - 1.09
+     - 2.15
+     - -0.93
+     - 0.91
+   * - ff_cold
+     - none
+     - 5.15
+     - 3.15
+     - -3.60
+     - 0.94
+   * - ff_cold
+     - 36 fF
+     - 1.16
+     - 3.10
+     - -1.15
+     - 0.91
+   * - ff_hot
+     - none
+     - 3.30
+     - 2.73
+     - -2.25
+     - 0.75
+   * - ff_hot
+     - 36 fF
+     - 1.21
+     - 2.68
+     - -0.24
+     - 0.71
+   * - ss_3v3_cold
+     - none
+     - 5.51
+     - 2.62
+     - -4.93
+     - 3.11
+   * - ss_3v3_cold
+     - 36 fF
+     - 1.63
+     - 2.58
+     - -1.62
+     - 0.93
+   * - ss_3v3_hot
+     - 36 fF
+     - 1.58
+     - 2.29
+     - -1.58
+     - 0.78
+
+These come from ``signoff sim signoff/argo.toml wake --corner CORNER --at code=0 --samples 0 -j 1``
+for ss_cold, ff_cold and ff_hot and from ``signoff sim benches/crossings.toml wake --corner CORNER --at
+code=0 --samples 0 -j 1`` for the 3.3 V crossings (extracted core, the four other blocks as
+schematic, code 0). Without XCPV, ``make crossings`` gave 2.22 us at ss_3v3_hot. With 44 fF the
+ends of the power-down came nearer to the settled VMID (-0.31 mV at ss_cold, -0.87 mV at
+ss_3v3_cold), but VMID then stepped 2.1 mV up at ff_hot, where the release is smallest.
+
 Results
 -------
 
