@@ -120,15 +120,19 @@ def earlier(corner, bench, out):
     return checked(text, 1 if parse_verdicts(text) else 0, bench, corner, folder)
 
 
-def collect(corners, out, jobs, reuse=False):
-    """Run every crossing bench, or read its last run, and return figures and missed rows."""
+def collect(corners, out, jobs, reuse=False, benches=None):
+    """Run the crossing benches, reading the last run of the others, and return figures and missed rows."""
+    rerun = {bench for bench, _ in RUNS} if benches is None else set(benches)
     tasks = [(corner, bench, at) for corner in corners for bench, at in RUNS]
     results, failures = {}, []
 
     def work(task):
         corner, bench, at = task
         try:
-            text = earlier(corner, bench, out) if reuse else simulate(corner, bench, at, out)
+            if reuse or bench not in rerun:
+                text = earlier(corner, bench, out)
+            else:
+                text = simulate(corner, bench, at, out)
             return task, parse_summary(text, bench), parse_verdicts(text), None
         except MeasError as error:
             return task, None, [], str(error)
@@ -178,13 +182,17 @@ def table(results, corners):
     return "\n".join(lines) + "\n"
 
 
-def run(corners, out, jobs, output, reuse=False):
+def run(corners, out, jobs, output, reuse=False, benches=None):
+    names = [bench for bench, _ in RUNS]
+    unknown = [bench for bench in benches or () if bench not in names]
+    if unknown:
+        raise MeasError(f"unknown crossing bench {', '.join(unknown)}; known: {', '.join(names)}")
     known = crossing_corners()
     unknown = [name for name in corners if name not in known]
     if unknown:
         raise MeasError(f"unknown crossing {', '.join(unknown)}; known: {', '.join(known)}")
     corners = corners or known
-    results, failures = collect(corners, Path(out), jobs, reuse)
+    results, failures = collect(corners, Path(out), jobs, reuse, benches)
     Path(output).write_text(table(results, corners))
     print(f"wrote {output}", flush=True)
     if failures:
@@ -198,8 +206,9 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--table", default=str(ROOT / "doc" / "crossings_table.rst"))
     parser.add_argument("--reuse", action="store_true", help="read the last runs' logs, run nothing")
+    parser.add_argument("--benches", nargs="+", help="benches to run again, the others read from their last run")
     args = parser.parse_args(argv)
-    return guarded(run, args.corners, args.out, args.jobs, args.table, args.reuse)
+    return guarded(run, args.corners, args.out, args.jobs, args.table, args.reuse, args.benches)
 
 
 if __name__ == "__main__":

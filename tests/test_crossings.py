@@ -75,3 +75,15 @@ def test_crash_exit_fails(tmp_path):
 def test_reuse_without_runs_fails(tmp_path):
     with pytest.raises(MeasError):
         crossings.earlier("tt_wcs", "tune", tmp_path)
+
+
+def test_unknown_bench_fails(tmp_path):
+    with pytest.raises(MeasError):
+        crossings.run([], tmp_path, 1, tmp_path / "table.rst", benches=["noise"])
+
+
+def test_benches_not_rerun_come_from_their_last_run(tmp_path):
+    print("a bench left out of --benches is read from its log, and a missing log fails")
+    results, failures = crossings.collect(["tt_wcs"], tmp_path, 1, benches=[])
+    assert set(results["tt_wcs"]["failed"]) == {"tune", "func", "start", "wake", "q"}
+    assert len(failures) == 5
