@@ -17,6 +17,7 @@ from PIL import Image, PngImagePlugin
 from meas import acfit
 from meas.errors import MeasError
 from meas.noise import integrate_rms
+from meas.plot import tuning_axis
 from meas.post import settled_reference
 from meas.spicedata import read_ac, read_table, read_tran
 
@@ -669,16 +670,8 @@ def plot_tuning(sources, curves, path, footer):
         colour = COLOURS.get(corner)
         axis.semilogy(range(CODES), curves[corner] / 1e6, "o-", color=colour, markersize=3, label=f"{corner}, {sources.tag}")
         axis.semilogy(range(CODES), sources.model_tuning[corner][:, 1], "--", color=colour, linewidth=1, label=f"{corner}, model")
-    for centre in (3.0, 10.0):
-        axis.axhspan(centre * 0.955, centre * 1.045, color="tab:green", alpha=0.15)
-    ticks = [2, 3, 4, 5, 6, 8, 10, 12, 15]
-    axis.set_yticks(ticks)
-    axis.set_yticklabels([str(tick) for tick in ticks])
-    axis.minorticks_off()
-    axis.set_xlabel("tune code")
-    axis.set_ylabel("BP centre frequency (MHz)")
+    tuning_axis(axis)
     axis.set_title("Tuning curve at five corners (shaded: 3 and 10 MHz within 4.5 %)")
-    axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     finish(figure, path, footer)
 

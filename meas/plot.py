@@ -14,6 +14,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CODES = 32
+F0_TICKS = (2, 3, 4, 5, 6, 8, 10, 12, 15)
+
+
+def tuning_axis(axis):
+    """Label a log f0 axis over the codes and shade 3 and 10 MHz within 4.5 %."""
+    for centre in (3.0, 10.0):
+        axis.axhspan(centre * 0.955, centre * 1.045, color="tab:green", alpha=0.15)
+    axis.set_yticks(F0_TICKS)
+    axis.set_yticklabels([str(tick) for tick in F0_TICKS])
+    axis.minorticks_off()
+    axis.set_xlabel("tune code")
+    axis.set_ylabel("BP centre frequency (MHz)")
+    axis.grid(True, which="both", alpha=0.3)
 
 
 def main(argv):
@@ -32,16 +45,8 @@ def main(argv):
     # draw the tuning curve against the two windows
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
     axis.semilogy(range(CODES), f0 / 1e6, "o-", markersize=3)
-    for centre in (3.0, 10.0):
-        axis.axhspan(centre * 0.955, centre * 1.045, color="tab:green", alpha=0.2)
-    ticks = [2, 3, 4, 5, 6, 8, 10, 12, 15]
-    axis.set_yticks(ticks)
-    axis.set_yticklabels([str(tick) for tick in ticks])
-    axis.minorticks_off()
-    axis.set_xlabel("tune code")
-    axis.set_ylabel("BP centre frequency (MHz)")
-    axis.set_title("Tuning curve, schematic, tt")
-    axis.grid(True, which="both", alpha=0.3)
+    tuning_axis(axis)
+    axis.set_title("Tuning curve, extracted core, tt")
     figure.tight_layout()
     figure.savefig(target / "tune_tt.png")
     print(f"wrote {target / 'tune_tt.png'}")
@@ -54,7 +59,7 @@ def main(argv):
     axis.set_ylim(-30, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("BP gain (dB)")
-    axis.set_title("BP response at the BP pin, schematic, tt")
+    axis.set_title("BP response at the BP pin, extracted core, tt")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

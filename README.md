@@ -91,7 +91,7 @@ was near -18 dB on the earlier netlist and has not been measured since.
 
 ## Getting started
 
-You need ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP SG13G2
+You need ngspice, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP SG13G2
 PDK in `$PDK_ROOT/ihp-sg13g2` with its compiled OSDI models, Python 3.11 with venv, GNU make, and
 `signoff`. Two commands set everything up on a fresh machine:
 
@@ -113,7 +113,25 @@ SIGNOFF OPEN, and no release is cut.
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/argo.toml | models | every row of the specification on the whole filter at the five corners and the mismatch samples, with argo_core as its extracted layout (C only) and the other blocks as schematics with estimated wire loads; it includes signoff/argo.limits.toml, an equal copy of the locked file, and adds the row wake_supply_on |
-| signoff/core.toml | analog | DRC, LVS and C-only extraction of argo_core, argo_dac, argo_gm and argo_leak, and row core_q on the extracted core at tt, ss_cold and ff_cold; it includes signoff/core.limits.toml |
+| signoff/core.toml | analog | DRC, LVS and C-only extraction of argo_core, argo_dac, argo_gm and argo_leak, and row core_q on the extracted core at tt, ss_cold and ff_cold; it includes signoff/core.limits.toml and lists the planted faults |
+
+`make test` runs signoff/core.toml on two cores beside signoff/argo.toml, because the filter's
+run leaves cores idle while its longest benches finish, and prints the core run's log after the
+filter's.
+
+The model bench in signoff/argo.toml characterises the extracted core at codes 0, 16 and 31 at
+each corner, compiles model/argo_core.va with OpenVAF into its run folder and compares the
+model's f0 with the transistors' (row model_f0). It also holds the model's Q over all 32 codes
+within 15 % of 1 (row model_q, the project's own). doc/model.rst describes the model and its
+figures.
+
+Three planted faults, each a patch in tests/faults that the sign-off applies to a copy of the
+project, must be caught by signoff/core.toml: a Gm-cell output mirror with one finger too few
+(core_q), C2's unit capacitor mistyped (core_q, and it moves the model's figures) and a via left
+out of Cff's connection in the layout script (LVS). doc/faults.rst lists them with the runs that
+caught them. The macro contains no logic, because the decoder is static HV CMOS at transistor
+level and the kit's standard cells are LV devices. The logic fault, the Icarus testbench and the
+OpenROAD flow therefore do not apply.
 
 `make layout` draws the core into build/gds from layout/argo_core.py before either runs.
 `make rules` measures two of the kit's rules on that GDS with the project's own script: every
@@ -124,7 +142,8 @@ beside wide Metal1 to Metal5 and TopMetal2 lines.
 
 These runs sit outside CI. Each was run once, and its results are recorded in the block's
 document, which says where a later change of the block has not been rerun. The block benches
-simulate the schematic; the crossings simulate the whole filter with the extracted core.
+simulate the schematic; the crossings simulate the whole filter with the extracted core, and the
+model records come from the model characterised on the extracted core.
 
 | Target | Run | Recorded in |
 |---|---|---|
@@ -135,6 +154,8 @@ simulate the schematic; the crossings simulate the whole filter with the extract
 | `make noise-breakdown` | .noise of the whole filter at one corner and code (CORNER=, CODE=), each device group's share of the 1 to 20 MHz BP noise | doc/blocks/argo_gm.rst |
 | `make vref-ramp` | VMID settling after supply-on with PD high, tt and ss_cold | doc/blocks/argo_vref.rst |
 | `make crossings` | tune, func, start, wake and q at the ten crossings of benches/crossings.toml, constant IREF among them | doc/crossings.rst |
+| `make model-records` | the Verilog-A model's tuning curve and Q over all 32 codes at the five corners, BP, HP and LP responses and THD against level at tt | build/model/records, doc/model.rst |
+| `make datasheet` | the datasheet's tables and plots from the sign-off runs in build/signoff and the model records | doc/datasheet.rst |
 
 ## Pins
 
@@ -185,4 +206,6 @@ valid and holds the wake to the same 2 us as a frame wake (row wake_supply_on).
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | sign-off configurations (argo.toml for the whole filter, core.toml for the drawn core), locked limits and the pending list |
 | layout/ | the KLayout script that draws argo_core, and the own LU.b and wide-metal spacing check |
+| model/ | the Verilog-A model of argo_core |
+| tests/faults/ | the planted faults, as patches |
 | doc/ | block documents, design review, design failures and plots |
