@@ -88,10 +88,18 @@ run.
 The rows that ``signoff sim`` reported as missed are named in the last column against the
 specification's limits.
 
-Only ss_3v3_cold and ss_3v3_hot have been run on the design as it stands. The tune run at
-ss_3v3_hot was stopped before it ended, so its three tune columns read "failed", and the other
-eight crossings have not been run. Both 3.3 V slow crossings miss the wake limit (3.12 and
-2.23 us against 2 us), because VMID moves 5.5 mV at the power-down entry at 3.3 V against
-1.6 mV at 2.7 V. That case is not mended and stands in signoff/pending.
+Every crossing has been run on the design as it stands. The tune and q columns come from
+``make crossings`` before XCPV was added to argo_hold, and the func, start and wake columns from
+``python -m meas.crossings --benches func start wake`` after it. XCPV is 36 fF from the static PD
+line to VCM, so it leaves the AC benches unchanged. Before XCPV the wake row missed at every
+3.3 V crossing with wcs passives: 3.11 us at ss_3v3_cold, 2.22 us at ss_3v3_hot and 5.70 us at
+ff_cold_wcs, because the bias removal at power-down entry dumped charge onto VCM that pulled
+VMID 5.3 to 5.8 mV low (doc/failures.rst). With XCPV VMID moves 1.2 to 1.7 mV at entry at
+every crossing, and wake reads 0.54 to 0.94 us.
+
+The largest tuning step stays within its limit at every crossing, but reads 9.996 % at
+ff_2v7_cold, next to the 10 % limit. Both constant-IREF crossings still have a code within
+4.5 % of 3 MHz and one within 4.5 % of 10 MHz, although f0 at code 31 falls to 9.80 MHz at
+ss_hot_const_iref, 2.0 % below 10 MHz.
 
 .. include:: crossings_table.rst
