@@ -210,6 +210,20 @@ Gm cell and leak (argo_gm)
   degree of phase at 10 MHz at code 0 and the margin of the top mirror inputs at ss_cold, code
   24 (-23 mV). The mirrors, not the bias chain, now set the spread. Not kept. sigma(Gm1+/Gm1-)
   stays at 5.4 % and the Gm sigma at 6.0 % (6.1 and 6.6 % before the rework), against 2 and 4 %.
+- Attempt 3 on q_ends, on the extracted core: every top and bottom mirror device and every
+  output mirror device (XM19, XM21, XM23, XM25, XM27, XM29, XM31, XM33) at twice its length and
+  the same width, so twice the gate area, with the drawn core rebuilt from the changed netlist.
+  Over the ten samples at code 0 the Q sigma fell from 0.079 to 0.058 at ss_cold and from 0.093
+  to 0.065 at ff_cold, and the BP gain span at ss_cold from 2.4 to 1.4 dB. The longer mirrors
+  add lag, so the nominal Q at tt rose from 0.983 to 1.051 at code 0 and from 1.020 to 1.158 at
+  code 31, and f0 at code 31 fell 2 % to 12.48 MHz. The samples read 0.971 to 1.150 at ss_cold
+  and 1.024 to 1.227 at ff_cold, so the row still missed (``signoff sim signoff/argo.toml q
+  --corner ss_cold --at code=0`` and likewise at ff_cold, and ``--samples 0 --at code=0,31`` at
+  tt, on a copy of the project). Not kept. The change would need Cff refitted against the added
+  lag, and then every row, the crossings, the faults' patches and the model rerun on the new
+  drawn core, which was not done. As an estimate from these sigmas, centred again the spread
+  it leaves (about 5.5 % sigma at code 0) would fit the window over ten samples but not at
+  three sigma.
 - With the cells scaled and Cff scaled with them to 0.46 pF, the code nearest 10 MHz at ff_hot
   read 4.504 % off (codes 24 and 25 at 9.55 and 10.45 MHz, on either side of 10 MHz), against
   4.5 % (``signoff sim signoff/argo.toml tune --corner ff_hot``). The followers at 1.5 times the

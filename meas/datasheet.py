@@ -378,8 +378,13 @@ class Sources(SignoffRun):
         return "; ".join(labels)
 
 
+def figure_source(row, tag):
+    """What a row's figure comes from: the model bench compares the model with the extracted core."""
+    return f"model against {tag}" if row["figure"].startswith("model.") else tag
+
+
 def result_lines(sources):
-    """Lines of the results table: (label, limit, cells by corner, state)."""
+    """Lines of the results table: (label, limit, cells by corner, state, source)."""
     lines, notes = [], []
     items = sources.report["items"]
     for row in sources.config["rows"]:
@@ -416,7 +421,7 @@ def result_lines(sources):
                 cells[corner] = span([entry["value"] for entry in found])
             unit = row.get("unit", "")
             label = name + (f", {condition.replace('=', ' ')}" if condition else "") + (f" ({unit})" if unit else "")
-            lines.append((label, limit_text(row), cells, state))
+            lines.append((label, limit_text(row), cells, state, figure_source(row, sources.tag)))
         if status == "error":
             text = items.get(name, {}).get("text", "").split("; see ")[0].split(" (see ")[0]
             notes.append(f"{name}: {text}")
@@ -556,14 +561,15 @@ def list_table(head, body, widths=None):
 
 def results_text(sources):
     lines, notes = result_lines(sources)
-    head = ["Row", "Limit"] + sources.corners + ["State"]
-    body = [[label, limit] + [cells.get(corner, "") for corner in sources.corners] + [state]
-            for label, limit, cells, state in lines]
+    head = ["Row", "Limit"] + sources.corners + ["State", "Source"]
+    body = [[label, limit] + [cells.get(corner, "") for corner in sources.corners] + [state, source]
+            for label, limit, cells, state, source in lines]
     report = sources.report
     text = header(run_source(sources))
     text += (f"Every figure in this table comes from ``{sources.command}`` (signoff {report['version']}, "
-             f"report of {report['date']}, verdict {report['verdict']}) and is marked {sources.tag}: "
-             f"{sources.netlists}. A range gives the least and greatest value over the mismatch samples. "
+             f"report of {report['date']}, verdict {report['verdict']}), with {sources.netlists}. "
+             f"The rows of the model bench compare the Verilog-A model, characterised on the extracted core at "
+             f"the same corner, with that core. A range gives the least and greatest value over the mismatch samples. "
              f"The state is the one that signoff gave the row.\n\n")
     text += list_table(head, body)
     if notes:
@@ -598,9 +604,9 @@ def core_text(core):
              f"{core.report['date']}, verdict {core.report['verdict']}), which checks the drawn cells and "
              f"simulates the drawn core alone, extracted (C only), with the buffer's input as its load.\n\n")
     text += list_table(head, body) + "\n"
-    text += list_table(["Row", "Limit"] + core.corners + ["State"],
-                       [[label, limit] + [cells.get(corner, "") for corner in core.corners] + [state]
-                        for label, limit, cells, state in lines])
+    text += list_table(["Row", "Limit"] + core.corners + ["State", "Source"],
+                       [[label, limit] + [cells.get(corner, "") for corner in core.corners] + [state, source]
+                        for label, limit, cells, state, source in lines])
     if notes:
         text += "\nRows that gave no value in this run:\n\n" + "".join(f"- {escaped(note)}\n" for note in notes)
     return text

@@ -401,3 +401,9 @@ def test_missing_gain_fails(setup, capsys):
     tmp_path, arguments = setup
     (tmp_path / "run" / "spec" / "q" / "ss_cold_code_31_sample_3" / "post.log").write_text("q = 1.0\n")
     fails(arguments, tmp_path, capsys, "no figure gain_db")
+
+
+def test_model_rows_are_marked_model():
+    print("a row of the model bench is marked as the model against the core")
+    assert datasheet.figure_source({"figure": "model.f0_err_pct"}, "extracted core") == "model against extracted core"
+    assert datasheet.figure_source({"figure": "tune.step_max_pct"}, "extracted core") == "extracted core"

@@ -28,38 +28,47 @@ A current DAC sets the transconductance, so the centre frequency follows the cod
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/argo.toml`, the sign-off run that
-`make test` ends with, on the whole filter with the drawn argo_core extracted (C only) and the
-other blocks as schematics with estimated wire loads. The verdict is SIGNOFF OPEN: every row that
-is missed stands in `signoff/pending` with its reason. The drawn core's own configuration,
-`signoff run signoff/core.toml`, gives SIGNOFF PASS: DRC clean, LVS matched and core_q met.
+Every figure in the first table comes from `signoff run signoff/argo.toml` in the run of
+`.ci/run` on a clean clone of commit fc86d85 (25.7 minutes on 8 cores), on the whole filter with
+the drawn argo_core extracted (C only) and the other blocks as schematics with estimated wire
+loads. The model rows compare the Verilog-A model, characterised on the extracted core at the
+same corner, with the extracted core. The verdict is SIGNOFF OPEN: q_ends, noise_3mhz and
+noise_10mhz are missed and stand in `signoff/pending` with their reasons. In the same run
+`signoff run signoff/core.toml` gave SIGNOFF PASS: DRC clean, LVS matched, core_q 0.955 to 1.099
+at codes 0 and 31 at tt, ss_cold and ff_cold, and all three planted faults caught.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 0.32 | 0.70 | 0.98 | 1.92 | 2.16 | met |
-| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 2.34 | 1.19 | 2.29 | 2.17 | 4.31 | met |
-| tune_step, largest adjacent-code step (%) | at most 10 | 9.83 | 9.42 | 9.94 | 9.95 | 9.74 | met |
-| f0 at codes 0 and 31 (MHz) | | 2.21, 12.73 | 1.98, 10.81 | 1.75, 10.23 | 2.43, 14.24 | 2.65, 15.09 | |
-| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.89 to 1.09 | 0.91 to 1.06 | 0.85 to 1.09 | 0.87 to 1.14 | 0.94 to 1.12 | missed, 1 of 100 (0.846) |
-| BP gain at f0 over the samples, code 0 (dB) | | -1.38 to 0.58 | -1.09 to 0.38 | -1.85 to 0.53 | -1.82 to 0.87 | -1.04 to 0.69 | |
-| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.44 | 0.71 | 0.59 | 0.58 | 0.47 | met |
+| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 0.23 | 0.74 | 0.79 | 1.83 | 1.84 | met |
+| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 2.15 | 1.50 | 1.92 | 2.33 | 4.21 | met |
+| tune_step, largest adjacent-code step (%) | at most 10 | 9.82 | 9.41 | 9.92 | 9.94 | 9.73 | met |
+| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.893 to 1.095 | 0.911 to 1.063 | 0.846 to 1.087 | 0.866 to 1.146 | 0.937 to 1.121 | missed, 1 of 100 (0.846) |
+| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.45 | 0.77 | 0.61 | 0.58 | 0.47 | met |
 | thd_250mv, stretch, 250 mV peak (%) | at most 1 | 0.77 | | | | | met |
-| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 286, 321 | 311, 345 | 237, 269 | 253, not read | 333, 372 | missed |
-| startup, code 0 (us) | at most 1 | 0.52 | 0.46 | 0.70 | 0.62 | 0.34 | met |
-| wake, code 0 (us) | at most 2 | | | 0.96 | | | met |
-| main_typ, main_corners, BP gain at f0, code 16 (dB) | -1 to 1, -1.5 to 1 | -0.06 | -0.11 | -0.29 | -0.04 | 0.15 | met |
-| stab_ref, stab_buf (deg) | at least 60, 45 | 89.5, 59.5 | 89.5, 62.6 | 89.5, 62.9 | 89.3, 57.3 | 89.4, 56.1 | met |
+| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 286, 321 | 311, 345 | 237, 269 | 251, 286 | 333, 372 | missed |
+| startup, code 0 (us) | at most 1 | 0.52 | 0.46 | 0.70 | 0.62 | 0.28 | met |
+| wake, code 0 (us) | at most 2 | | | 0.91 | | | met |
+| wake_supply_on, code 0 (us) | at most 2 | | | 0.94 | | | met |
+| main_typ, main_corners, BP gain at f0, code 16 (dB) | -1 to 1, -1.5 to 1 | -0.06 | -0.12 | -0.29 | -0.04 | 0.15 | met |
+| stab_ref, stab_buf (deg) | at least 60, 45 | 89.5, 59.5 | 89.6, 62.7 | 89.5, 62.9 | 89.4, 57.3 | 89.4, 56.1 | met |
 | power, code 31 (mW) | at most 1.6 | 1.42 | | | | | met |
-| pd_total, pd_divider (uA) | at most 2, 1 | | | | | 0.79, 0.74 | met |
+| pd_total, pd_divider (uA) | at most 2, 1 | | | | | 1.16, 0.76 | met |
+| model_f0, model against transistors at codes 0, 16, 31 (%) | at most 3 | 0.48 | 0.38 | 1.13 | 0.64 | 0.34 | met |
+| model_q, the model's largest \|Q - 1\| over 32 codes (%) | at most 15 | 8.6 | 6.8 | 4.8 | 11.8 | 14.1 | met |
 
-The table comes from the sign-off run of .ci/run on a clean clone with node shunts of 1e11 ohm,
-where the func and start decks found no operating point at tt. The configuration now uses 1e10
-ohm, and the tt figures of startup and main_typ come from `signoff sim signoff/argo.toml start`
-and `func` at tt with it; the rest of the table has not been run again with 1e10 ohm. The cells
-marked "not read" and wake_supply_on were not read from the run for this table; `make test` prints them, and build/signoff/argo/spec/table.md holds them after the run.
-model_f0 has no bench yet. The wake bench at ss_cold moves VMID by 3.9 mV at entry and 2.2 mV
-at wake, against the plan's 2 mV.
-LP sits within -74 to +50 mV of VCM over the 100 mismatch samples of the q bench.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions,
+power-down rules and every result per corner, with f0 at codes 0, 16 and 31, the BP gain spread
+over the mismatch samples, the stopband floor and the plots. `make datasheet` generates its
+tables and plots from the sign-off runs in build/signoff/argo and build/signoff/core and the
+model records in build/model/records; the tables now in the repository come from the run above.
+
+The node shunts of 1e10 ohm that the configuration needs for its operating points draw current
+from the supply in every run. In power-down, where the filter itself draws little, they account
+for about 0.4 uA of pd_total (0.79 uA in an earlier run with 1e11 ohm shunts), so the true
+power-down current is lower than the row shows. The wake bench moves VMID by 1.09 mV at
+power-down entry and 2.15 mV at wake at ss_cold (`signoff sim signoff/argo.toml wake --corner
+ss_cold`), against the plan's 2 mV. LP sits within -74 to +51 mV of VCM over the 100 mismatch
+samples of the q bench in the same run.
 
 The wiring of the drawn core adds about 0.23 pF to nodes A and B and loads the Gm cells' inner
 nodes, so the extracted core runs about 11 % lower in f0 and 0.1 higher in Q than its schematic.
@@ -72,13 +81,14 @@ f0 high and Q low:
 | Q, code 31 | 0.902 / 1.020 | 0.907 / 1.013 | 0.896 / 0.997 | 0.916 / 1.044 | 0.921 / 1.059 |
 | f0, code 0 (MHz) | 2.44 / 2.21 | 2.17 / 1.98 | 1.92 / 1.75 | 2.72 / 2.43 | 2.97 / 2.65 |
 | f0, code 31 (MHz) | 14.21 / 12.73 | 11.93 / 10.81 | 11.27 / 10.23 | 16.12 / 14.24 | 17.12 / 15.09 |
-| noise, 3 / 10 MHz code (uV rms) | 278, 314 / 286, 321 | not run / 311, 345 | | | |
-| THD, 150 mV at the 10 MHz code (%) | 0.667 / 0.443 | not run / 0.71 | | | not run / 0.47 |
+| noise, 3 / 10 MHz code (uV rms) | 278, 314 / 286, 321 | not run / 311, 345 | not run / 237, 269 | not run / 251, 286 | not run / 333, 372 |
+| THD, 150 mV at the 10 MHz code (%) | 0.667 / 0.447 | not run / 0.77 | not run / 0.61 | not run / 0.58 | not run / 0.47 |
 
 The Q and f0 rows are nominal (no mismatch) from `signoff sim signoff/argo.toml q --samples 0
 --at code=0,31`, with `--schematic` for the first figure. The noise and THD rows at tt come from
 `signoff sim signoff/argo.toml noise --schematic --corner tt` and the `thd` bench likewise, and
-their extracted figures from the sign-off run.
+their extracted figures from the sign-off run above. The schematic figures were taken before
+XCPV was added to argo_hold.
 
 ![Tuning curve at tt](doc/img/tune_tt.png)
 
