@@ -128,13 +128,13 @@ says schematic.
    * - R3-2
      - blocker
      - Q at code 0 with mismatch: 4 of 100 samples outside 0.85 to 1.15; Gm sigma at code 0 is 6.6 %.
-     - Not reached. Larger mirrors (2.56 times the area) brought the copy-ratio sigma to 3.2 % and the Gm sigma to 5.0 % but added 1.7 degrees of lag that Cff could not take back; a larger bias chain gave 5.7 %. Neither was kept. The Gm sigma at code 0 is 6.0 %.
+     - Not reached. Larger mirrors (2.56 times the area) brought the copy-ratio sigma to 3.2 % and the Gm sigma to 5.0 % but added 1.7 degrees of lag that Cff could not take back; a larger bias chain gave 5.7 %; mirrors at twice the length on the drawn core cut the Q sigma at code 0 by about 28 % but raised the nominal Q by 7 to 14 % and were not refitted. None was kept. The Gm sigma at code 0 is 6.0 %.
      - q_ends in the sign-off run: 1 of 100 values outside 0.85 to 1.15 (0.846 at ss_cold code 0), listed in signoff/pending. make gm-sweep (schematic, 10 samples at tt) prints the Gm sigma and sigma(Gm1+/Gm1-).
    * - R3-3
      - serious
      - Start-up 1.22 us at ss_cold and 1.19 us at ff_cold: the bias lines slew from the rails one after another, the hold releases late and its delay capacitor draws a supply bump.
      - MOS capacitors step IBT, bias_n, casc_p and casc_n of each Gm cell to their working level on the wake edge; the DAC's base gate is held at VDD in power-down; the release delay draws nothing from VDD and releases A, B and C 0.25 to 0.52 us after PD falls.
-     - start bench at every corner in the sign-off run: 0.34 to 0.70 us at the five corners on the extracted core (tt 0.52 us from signoff sim with the 1e10 ohm shunts), against 1.22 and 1.19 us before.
+     - start bench at every corner in the sign-off run: 0.28 to 0.70 us at the five corners on the extracted core, against 1.22 and 1.19 us before, and 0.39 to 0.70 us at the ten crossings (make crossings).
    * - R3-4
      - serious
      - The wake and ramp benches judged against a final value that had not settled (1.07 us read, 1.39 us against the settled DC).
@@ -144,7 +144,7 @@ says schematic.
      - serious
      - BP is driven to VDD in power-down and moves VMID by 5.8 mV at ss_cold through the buffer input and the hold.
      - The buffer is turned off at the start of the sequenced entry while A, B and C are tied to VCM and the OTA still drives it, so the OTA takes the kick. BP itself still goes to VDD in power-down: a level near its working point needs a divider tap that dumps about 5 mV on VMID, or more current than the power-down limit leaves. It is listed in signoff/pending.
-     - wake bench prints vmid_entry_mv and vmid_wake_mv: 3.9 mV at entry and 2.2 mV at wake at ss_cold on the extracted core, against the 2 mV budget, listed in signoff/pending; the schematic runs of the power-down rework gave 1.55 to 1.84 mV and 0.63 to 1.70 mV over the five corners.
+     - wake bench prints vmid_entry_mv and vmid_wake_mv. On the extracted core the bias removal dumped charge on VCM (3.9 mV at entry at ss_cold, 5.5 to 5.8 mV at the 3.3 V crossings, where wake then missed). XCPV in argo_hold returns that charge: 1.09 mV at entry and 2.15 mV at wake at ss_cold (signoff sim signoff/argo.toml wake), 1.15 to 1.68 mV at entry and 1.85 to 2.61 mV at wake at the crossings (make crossings). The wake step stays above the 2 mV budget and is listed in signoff/pending.
    * - R3-6
      - minor
      - Nodes float in power-down, one 146 mV below VSS at ss_cold.
@@ -199,9 +199,9 @@ says schematic.
      - minor
      - 400 us of PD after supply-on leaves VMID 1.8 mV off.
      - The least PD-high time after supply-on is 500 us; make vref-ramp puts VMID within 1 mV at 458 us at ss_cold (schematic).
-     - ramp bench (row wake_supply_on): least PD-high time after supply-on set to 500 us; the schematic ramp run at ss_cold gave VMID 0.80 mV off at release and a wake of 1.27 us; not read from the sign-off run for this table.
+     - ramp bench (row wake_supply_on): least PD-high time after supply-on set to 500 us; 0.94 us at ss_cold in the sign-off run on the extracted core.
    * - R4-7
      - minor
      - A 9.7 % step can leave the nearest code 4.7 % from 10 MHz.
-     - Not reached: the largest step is 9.95 % (ff_cold), above the 9.2 % budget, while the codes nearest 3 and 10 MHz lie within 4.31 % (tune_10mhz at ff_hot), inside 4.5 %; listed in signoff/pending as a budget.
+     - Not reached: the largest step is 9.94 % (ff_cold) in the sign-off run and 9.996 % at the ff_2v7_cold crossing, above the 9.2 % budget, while the codes nearest 3 and 10 MHz lie within 4.21 % (tune_10mhz at ff_hot), inside 4.5 %; listed in signoff/pending as a budget.
      - tune at every corner in the sign-off run.

@@ -94,10 +94,10 @@ XCPV was added to argo_hold.
 
 ![BP response at tt](doc/img/response_tt.png)
 
-The two plots come from `make main` on an earlier netlist (before the Gm cell rework and the
-extracted-core refit) and have not been made again. Far above the band the BP response levels
-off instead of falling further, because the feed-forward capacitor couples A to B; that floor
-was near -18 dB on the earlier netlist and has not been measured since.
+The two plots come from `make main` (`signoff sim signoff/argo.toml tune --corner tt`, whole
+filter with the extracted core, at the final design). Far above the band the BP response levels
+off near -20 dB instead of falling further, because the feed-forward capacitor couples A to B;
+the datasheet gives that floor at each corner.
 
 ## Getting started
 
@@ -191,7 +191,10 @@ The DAC current is I(code) = I0 2.36^r (1 + 0.17 k) with r = T4T3 and k = T2T1T0
 
 Power-down is entered in two steps. When PD rises, the buffer turns off and A, B and C are tied
 to VCM while the reference's OTA still drives it. About 1 us later (0.65 us at ff_hot, 1.7 us
-at ss_cold) the bias is removed and VCM is tied to VMID. At wake the bias returns at once, and
+at ss_cold) the bias is removed and VCM is tied to VMID. The bias removal dumps about 80 fC at
+2.7 V and 110 fC at 3.3 V onto VCM, and a 36 fF capacitor from PD to VCM in argo_hold (XCPV)
+returns a charge that grows with VDD in the same way, so VMID moves 1.1 to 1.7 mV at entry over
+the corners and crossings run. At wake the bias returns at once, and
 A, B and C are released 0.25 to 0.52 us after PD falls. BP goes to VDD while PD is high.
 
 | Rule | Value |
