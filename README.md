@@ -96,7 +96,7 @@ XCPV was added to argo_hold.
 
 The two plots come from `make main` (`signoff sim signoff/argo.toml tune --corner tt`, whole
 filter with the extracted core, at the final design). Far above the band the BP response levels
-off near -20 dB instead of falling further, because the feed-forward capacitor couples A to B;
+off at -17 to -20 dB instead of falling further, because the feed-forward capacitor couples A to B;
 the datasheet gives that floor at each corner.
 
 ## Getting started
