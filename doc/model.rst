@@ -133,8 +133,8 @@ comes from argo_vref through a series source, B keeps the buffer and its 1 pF lo
 AC runs (0.1 to 300 MHz, AC 1 on VIN, A, B, C and VCM in turn) give the 5 x 5 admittance
 matrix, solved from the measured pin voltages. meas/model_fit.py reads the parameters from it
 over f0/2 to 2 f0, where f0 is the transistors' centre frequency at that code from the same
-run. That f0 sets only the band over which the admittances are averaged; the model's own f0 then
-comes from its AC run. The parameters are read in this order:
+run. That f0 sets only the band over which the admittances are averaged, and the model's own f0
+then comes from its AC run. The parameters are read in this order:
 
 1. c1, cbc and cac from the reciprocal couplings, which no cell drives.
 2. gm2p and tau2 from the C row of the B column, then gm2m and cff from the A row of the B
