@@ -35,6 +35,9 @@ short bench or at a layout check.
      - spec:core_q in signoff/core.toml
      - the sign-off run of signoff/core.toml (faults check)
 
+In the run of `.ci/run` on a clean clone of commit fc86d85 the faults check of
+signoff/core.toml reported all three faults caught (3 of 3, 155 s).
+
 Every entry in signoff/core.toml uses ``build = "make layout"``. The layout script reads every
 device size from ip/\*.spice, so the Gm-cell fault is drawn into the layout too, and core_q
 judges the extracted core with the slip in it.

@@ -122,7 +122,7 @@ SIGNOFF OPEN, and no release is cut.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/argo.toml | models | every row of the specification on the whole filter at the five corners and the mismatch samples, with argo_core as its extracted layout (C only) and the other blocks as schematics with estimated wire loads; it includes signoff/argo.limits.toml, an equal copy of the locked file, and adds the row wake_supply_on |
+| signoff/argo.toml | models | every row of the specification on the whole filter at the five corners and the mismatch samples, with argo_core as its extracted layout (C only) and the other blocks as schematics with estimated wire loads; it includes signoff/argo.limits.toml, an equal copy of the locked file, and adds the rows wake_supply_on and model_q |
 | signoff/core.toml | analog | DRC, LVS and C-only extraction of argo_core, argo_dac, argo_gm and argo_leak, and row core_q on the extracted core at tt, ss_cold and ff_cold; it includes signoff/core.limits.toml and lists the planted faults |
 
 `make test` runs signoff/core.toml on two cores beside signoff/argo.toml, because the filter's
