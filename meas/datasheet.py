@@ -17,7 +17,7 @@ from PIL import Image, PngImagePlugin
 from meas import acfit
 from meas.errors import MeasError
 from meas.noise import integrate_rms
-from meas.plot import tuning_axis
+from meas.plot import response_axis, tuning_axis
 from meas.post import settled_reference
 from meas.spicedata import read_ac, read_table, read_tran
 
@@ -690,12 +690,7 @@ def plot_response(sources, responses, path, footer):
         axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(response)), color=colour, label=f"code {code}, {sources.tag}")
         axis.semilogx(table[:, 0] / 1e6, table[:, MODEL_RESPONSE.index(f"bp_db_{code}")], "--", color=colour,
                       linewidth=1, label=f"code {code}, model")
-    axis.set_ylim(-30, 5)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("BP gain (dB)")
-    axis.set_title("BP response at the BP pin, tt")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    response_axis(axis, "BP response at the BP pin, tt")
     finish(figure, path, footer)
 
 

@@ -121,6 +121,8 @@ def plot(out, images):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    from meas.plot import tuning_axis
+
     images.mkdir(parents=True, exist_ok=True)
 
     # draw the tuning curves
@@ -128,9 +130,8 @@ def plot(out, images):
     for path in sorted(out.glob("tuning_*.csv")):
         table = np.loadtxt(path, delimiter=",", comments="#", skiprows=2)
         axis.semilogy(table[:, 0], table[:, 1], "o-", markersize=2, label=path.stem[len("tuning_"):])
-    axis.set_xlabel("code")
-    axis.set_ylabel("f0 (MHz)")
-    axis.grid(True, which="both", alpha=0.3)
+    tuning_axis(axis)
+    axis.set_title("Tuning curve of the Verilog-A model, five corners")
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(images / "model_tuning.png")

@@ -29,6 +29,16 @@ def tuning_axis(axis):
     axis.grid(True, which="both", alpha=0.3)
 
 
+def response_axis(axis, title):
+    """Label a BP gain axis over frequency in MHz."""
+    axis.set_ylim(-30, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("BP gain (dB)")
+    axis.set_title(title)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m meas.plot TUNE_RUN_FOLDER OUTPUT_FOLDER", file=sys.stderr)
@@ -56,12 +66,7 @@ def main(argv):
     for code in (0, 8, 16, 24, 31):
         freq, response = curves[code]
         axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(response)), label=f"code {code}")
-    axis.set_ylim(-30, 5)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("BP gain (dB)")
-    axis.set_title("BP response at the BP pin, extracted core, tt")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    response_axis(axis, "BP response at the BP pin, extracted core, tt")
     figure.tight_layout()
     figure.savefig(target / "response_tt.png")
     print(f"wrote {target / 'response_tt.png'}")
