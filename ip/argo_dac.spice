@@ -37,20 +37,24 @@ XIBR ibr_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=3
 * IBB, 20 units for 10 uA
 XIBBC ibb_shield cascode ibb_mid VSS sg13_hv_nmos w=20u l=1u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
 XIBB ibb_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-* IBF1, one unit for 0.5 uA, a third of the pedestal
+* IBF1 and IBF2, equal units of 1u/16u, four for gm1's 0.5 uA and three for gm2's
+* The units run at a quarter of the reference density, so one unit is a quarter of IBF1 and
+* the pedestal ratio of 0.75 stays set by the count, not by a finger width.
 XIBF1C ibf1_shield cascode ibf1_mid VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIBF1 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* IBF2, gm2's share of the pedestal as one finger of 0.515u, two thirds of the 0.777u
-* that gave 0.78 of IBF1 in simulation, because current per micron depends on finger width
-* in the kit's model.
-XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=0.515u l=1u as=0.1751p ad=0.1751p ps=1.71u pd=1.71u
-XIBF2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=0.515u l=4u as=0.1751p ad=0.1751p ps=1.71u pd=1.71u
-* IBL pedestal share, 0.3 unit as a stack of four 1.2u/4u devices
-XIBLPC ibl_shield cascode iblp_mid VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIBLP iblp_mid ref_gate iblp_low1 VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XIBLP1 iblp_low1 ref_gate iblp_low2 VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XIBLP2 iblp_low2 ref_gate iblp_low3 VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XIBLP3 iblp_low3 ref_gate VSS VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XIBF1_0 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF1_1 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF1_2 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF1_3 ibf1_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF2C ibf2_shield cascode ibf2_mid VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF2_0 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF2_1 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIBF2_2 ibf2_mid ref_gate VSS VSS sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* IBL pedestal share, 0.44 unit as a stack of four 1.76u/4u devices, in step with gm2's share
+XIBLPC ibl_shield cascode iblp_mid VSS sg13_hv_nmos w=0.44u l=1u as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
+XIBLP iblp_mid ref_gate iblp_low1 VSS sg13_hv_nmos w=1.76u l=4u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
+XIBLP1 iblp_low1 ref_gate iblp_low2 VSS sg13_hv_nmos w=1.76u l=4u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
+XIBLP2 iblp_low2 ref_gate iblp_low3 VSS sg13_hv_nmos w=1.76u l=4u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
+XIBLP3 iblp_low3 ref_gate VSS VSS sg13_hv_nmos w=1.76u l=4u as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
 
 * PMOS cascode bias
 * two units, 1 uA, so the line settles fast after power-down
@@ -127,46 +131,44 @@ XT1S2C ibt1_shield lsb2 t1s2_mid VSS sg13_hv_nmos w=8.98u l=1u ng=4 as=2.3797p a
 XT1S2 t1s2_mid base_gate VSS VSS sg13_hv_nmos w=8.98u l=2u ng=4 as=2.3797p ad=1.7062p ps=15.59u pd=10.5u
 
 * IBT2
-* Each leg is two thirds as wide as the 0.78 legs first trimmed against IBT1, which
-* sets gm2 low enough for Q near 1.0 on the extracted core, where the Gm cells' wiring
-* raised Q by about 0.1. Narrow fingers carry more current per micron, so the ratio is
-* read from the DAC law bench rather than from the widths.
-* base, 5 fingers of 1.365u
-XT2BC ibt2_shield cascode t2b_mid VSS sg13_hv_nmos w=6.825u l=1u ng=5 as=1.5015p ad=1.5015p ps=10.39u pd=10.39u
-XT2B t2b_mid base_gate VSS VSS sg13_hv_nmos w=6.825u l=2u ng=5 as=1.5015p ad=1.5015p ps=10.39u pd=10.39u
-* steps 0 and 1, 1 and 2 fingers of 1.15u
-XT2S0C ibt2_shield lsb0 t2s0_mid VSS sg13_hv_nmos w=1.15u l=1u as=0.391p ad=0.391p ps=2.98u pd=2.98u
-XT2S0 t2s0_mid base_gate VSS VSS sg13_hv_nmos w=1.15u l=2u as=0.391p ad=0.391p ps=2.98u pd=2.98u
-XT2S1C ibt2_shield lsb1 t2s1_mid VSS sg13_hv_nmos w=2.3u l=1u ng=2 as=0.782p ad=0.437p ps=5.96u pd=3.06u
-XT2S1 t2s1_mid base_gate VSS VSS sg13_hv_nmos w=2.3u l=2u ng=2 as=0.782p ad=0.437p ps=5.96u pd=3.06u
-* step 2, 3 fingers of 1.55u
-XT2S2C ibt2_shield lsb2 t2s2_mid VSS sg13_hv_nmos w=4.65u l=1u ng=3 as=1.116p ad=1.116p ps=7.64u pd=7.64u
-XT2S2 t2s2_mid base_gate VSS VSS sg13_hv_nmos w=4.65u l=2u ng=3 as=1.116p ad=1.116p ps=7.64u pd=7.64u
+* Legs trimmed to 0.78 of IBT1 in simulation. Narrow fingers carry more current per micron,
+* so the ratio is read from the DAC law bench rather than from the widths.
+* base, 5 fingers of 2.05u
+XT2BC ibt2_shield cascode t2b_mid VSS sg13_hv_nmos w=10.25u l=1u ng=5 as=1.476p ad=1.476p ps=13.74u pd=13.74u
+XT2B t2b_mid base_gate VSS VSS sg13_hv_nmos w=10.25u l=2u ng=5 as=1.476p ad=1.476p ps=13.74u pd=13.74u
+* steps 0 and 1, 1 and 2 fingers of 1.73u
+XT2S0C ibt2_shield lsb0 t2s0_mid VSS sg13_hv_nmos w=1.73u l=1u as=0.5882p ad=0.5882p ps=4.14u pd=4.14u
+XT2S0 t2s0_mid base_gate VSS VSS sg13_hv_nmos w=1.73u l=2u as=0.5882p ad=0.5882p ps=4.14u pd=4.14u
+XT2S1C ibt2_shield lsb1 t2s1_mid VSS sg13_hv_nmos w=3.46u l=1u ng=2 as=1.176p ad=0.3287p ps=8.28u pd=3.84u
+XT2S1 t2s1_mid base_gate VSS VSS sg13_hv_nmos w=3.46u l=2u ng=2 as=1.176p ad=0.3287p ps=8.28u pd=3.84u
+* step 2, 3 fingers of 2.33u
+XT2S2C ibt2_shield lsb2 t2s2_mid VSS sg13_hv_nmos w=6.96u l=1u ng=3 as=1.23p ad=1.23p ps=10.34u pd=10.34u
+XT2S2 t2s2_mid base_gate VSS VSS sg13_hv_nmos w=6.96u l=2u ng=3 as=1.23p ad=1.23p ps=10.34u pd=10.34u
 
 * IBL tuned share
-* A tenth of I as stacks of four 2u devices at 1.2 of the IBT width, since the IBT legs
-* carry a third of I. The widths are three times those trimmed by 1 to 10 % in simulation
-* for a 6-unit base, because the stacks do not track a single 2u device exactly.
-XLBC ibl_shield cascode lb_mid VSS sg13_hv_nmos w=7.92u l=1u as=2.6928p ad=2.6928p ps=16.52u pd=16.52u
-XLB lb_mid base_gate lb_low1 VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
-XLB1 lb_low1 base_gate lb_low2 VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
-XLB2 lb_low2 base_gate lb_low3 VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
-XLB3 lb_low3 base_gate VSS VSS sg13_hv_nmos w=15.45u l=2u ng=2 as=5.253p ad=2.9355p ps=32.26u pd=16.21u
-XLS0C ibl_shield lsb0 ls0_mid VSS sg13_hv_nmos w=1.35u l=1u as=0.459p ad=0.459p ps=3.38u pd=3.38u
-XLS0 ls0_mid base_gate ls0_low1 VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
-XLS01 ls0_low1 base_gate ls0_low2 VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
-XLS02 ls0_low2 base_gate ls0_low3 VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
-XLS03 ls0_low3 base_gate VSS VSS sg13_hv_nmos w=2.43u l=2u as=0.8262p ad=0.8262p ps=5.54u pd=5.54u
-XLS1C ibl_shield lsb1 ls1_mid VSS sg13_hv_nmos w=2.7u l=1u as=0.918p ad=0.918p ps=6.08u pd=6.08u
-XLS1 ls1_mid base_gate ls1_low1 VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
-XLS11 ls1_low1 base_gate ls1_low2 VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
-XLS12 ls1_low2 base_gate ls1_low3 VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
-XLS13 ls1_low3 base_gate VSS VSS sg13_hv_nmos w=5.28u l=2u as=1.7952p ad=1.7952p ps=11.24u pd=11.24u
-XLS2C ibl_shield lsb2 ls2_mid VSS sg13_hv_nmos w=5.385u l=1u as=1.8309p ad=1.8309p ps=11.45u pd=11.45u
-XLS2 ls2_mid base_gate ls2_low1 VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
-XLS21 ls2_low1 base_gate ls2_low2 VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
-XLS22 ls2_low2 base_gate ls2_low3 VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
-XLS23 ls2_low3 base_gate VSS VSS sg13_hv_nmos w=10.665u l=2u ng=2 as=3.6261p ad=2.0263p ps=22.69u pd=11.425u
+* 0.147 of I as stacks of four 2u devices, since the IBT legs carry a third of I. The leak
+* follows gm2's Gm, so its legs are 1.47 times those first trimmed for 0.1 of I, in step with
+* gm2's move from 0.53 to 0.78 of gm1.
+XLBC ibl_shield cascode lb_mid VSS sg13_hv_nmos w=11.64u l=1u as=3.958p ad=3.958p ps=23.96u pd=23.96u
+XLB lb_mid base_gate lb_low1 VSS sg13_hv_nmos w=22.71u l=2u ng=3 as=4.012p ad=4.012p ps=31.34u pd=31.34u
+XLB1 lb_low1 base_gate lb_low2 VSS sg13_hv_nmos w=22.71u l=2u ng=3 as=4.012p ad=4.012p ps=31.34u pd=31.34u
+XLB2 lb_low2 base_gate lb_low3 VSS sg13_hv_nmos w=22.71u l=2u ng=3 as=4.012p ad=4.012p ps=31.34u pd=31.34u
+XLB3 lb_low3 base_gate VSS VSS sg13_hv_nmos w=22.71u l=2u ng=3 as=4.012p ad=4.012p ps=31.34u pd=31.34u
+XLS0C ibl_shield lsb0 ls0_mid VSS sg13_hv_nmos w=1.98u l=1u as=0.6732p ad=0.6732p ps=4.64u pd=4.64u
+XLS0 ls0_mid base_gate ls0_low1 VSS sg13_hv_nmos w=3.57u l=2u as=1.214p ad=1.214p ps=7.82u pd=7.82u
+XLS01 ls0_low1 base_gate ls0_low2 VSS sg13_hv_nmos w=3.57u l=2u as=1.214p ad=1.214p ps=7.82u pd=7.82u
+XLS02 ls0_low2 base_gate ls0_low3 VSS sg13_hv_nmos w=3.57u l=2u as=1.214p ad=1.214p ps=7.82u pd=7.82u
+XLS03 ls0_low3 base_gate VSS VSS sg13_hv_nmos w=3.57u l=2u as=1.214p ad=1.214p ps=7.82u pd=7.82u
+XLS1C ibl_shield lsb1 ls1_mid VSS sg13_hv_nmos w=3.97u l=1u as=1.35p ad=1.35p ps=8.62u pd=8.62u
+XLS1 ls1_mid base_gate ls1_low1 VSS sg13_hv_nmos w=7.76u l=2u as=2.638p ad=2.638p ps=16.2u pd=16.2u
+XLS11 ls1_low1 base_gate ls1_low2 VSS sg13_hv_nmos w=7.76u l=2u as=2.638p ad=2.638p ps=16.2u pd=16.2u
+XLS12 ls1_low2 base_gate ls1_low3 VSS sg13_hv_nmos w=7.76u l=2u as=2.638p ad=2.638p ps=16.2u pd=16.2u
+XLS13 ls1_low3 base_gate VSS VSS sg13_hv_nmos w=7.76u l=2u as=2.638p ad=2.638p ps=16.2u pd=16.2u
+XLS2C ibl_shield lsb2 ls2_mid VSS sg13_hv_nmos w=7.92u l=1u as=2.693p ad=2.693p ps=16.52u pd=16.52u
+XLS2 ls2_mid base_gate ls2_low1 VSS sg13_hv_nmos w=15.68u l=2u ng=2 as=5.331p ad=1.49p ps=32.72u pd=16.06u
+XLS21 ls2_low1 base_gate ls2_low2 VSS sg13_hv_nmos w=15.68u l=2u ng=2 as=5.331p ad=1.49p ps=32.72u pd=16.06u
+XLS22 ls2_low2 base_gate ls2_low3 VSS sg13_hv_nmos w=15.68u l=2u ng=2 as=5.331p ad=1.49p ps=32.72u pd=16.06u
+XLS23 ls2_low3 base_gate VSS VSS sg13_hv_nmos w=15.68u l=2u ng=2 as=5.331p ad=1.49p ps=32.72u pd=16.06u
 
 * Output shields
 * The gate sits on PDB so each cascode sees at most about 2 V. Without the shields,

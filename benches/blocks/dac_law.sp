@@ -96,8 +96,9 @@ let s_v5 = 0
 let s_v6 = 0
 let s_v7 = 0
 let s_v8 = 0
-* IBT2 and IBF2 against IBT1 and IBF1, the share that sets gm2's bias
-let ratio2 = 0.53
+* IBT2 and IBF2 against IBT1 and IBF1, the shares that set gm2's bias
+let ratio2 = 0.78
+let fratio2 = 0.75
 let worst_law = 0
 let worst_ratio = 0
 let worst_fratio = 0
@@ -165,7 +166,7 @@ while s_code < 32
   if abs(s_rerr) > abs(worst_ratio)
     let worst_ratio = s_rerr
   end
-  let s_rerr = (s_fratio/ratio2 - 1)*100
+  let s_rerr = (s_fratio/fratio2 - 1)*100
   if abs(s_rerr) > abs(worst_fratio)
     let worst_fratio = s_rerr
   end
@@ -212,7 +213,7 @@ end
 * Check both ratios at every compliance level
 let s_n = 0
 while s_n < 96
-  let s_rerr = max(abs(a_ibt2[s_n]/a_ibt1[s_n]/ratio2 - 1), abs(a_ibf2[s_n]/a_ibf1[s_n]/ratio2 - 1))
+  let s_rerr = max(abs(a_ibt2[s_n]/a_ibt1[s_n]/ratio2 - 1), abs(a_ibf2[s_n]/a_ibf1[s_n]/fratio2 - 1))
   let worst_ratio_all = max(worst_ratio_all, s_rerr*100)
   let s_n = s_n + 1
 end
@@ -223,8 +224,8 @@ let s_v1 = worst_low*100
 let s_v2 = worst_high*100
 let s_v3 = (a_ibf1[0]/(share*0.15*a_iref[0]) - 1)*100
 let s_v4 = (a_ibr[0]/a_iref[0] - 1)*100
-let s_v5 = (a_ibl[0]/((a_ibt1[0] + a_ibf1[0])/(10*share)) - 1)*100
-let s_v6 = (a_ibl[31]/((a_ibt1[31] + a_ibf1[31])/(10*share)) - 1)*100
+let s_v5 = (a_ibl[0]/((a_ibt1[0] + a_ibf1[0])*0.147/share) - 1)*100
+let s_v6 = (a_ibl[31]/((a_ibt1[31] + a_ibf1[31])*0.147/share) - 1)*100
 let s_v7 = a_idd[0]*1e6
 let s_v8 = a_idd[31]*1e6
 echo "dac.iref_ua = $&s_v0"
