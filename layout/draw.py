@@ -175,3 +175,16 @@ def tap(canvas, cell, x, y, width, height, pmos):
     variant = canvas.pcell("ntap1" if pmos else "ptap1", {"w": f"{snap(width):.3f}u", "l": f"{snap(height):.3f}u"})
     canvas.place(cell, variant, x, y)
     return (x + 0.08, y + 0.08, x + width - 0.08, y + height - 0.08)
+
+
+class Drawn:
+    """A drawn block: its cell, its ports and its n-wells.
+
+    `pins` maps each port to (metal, x, y), the centre of its labelled pad. `wells` lists
+    (net, x, y), a point inside each n-well with the schematic net that its ties sit on.
+    """
+
+    def __init__(self, cell, pins=None, wells=None):
+        self.cell = cell
+        self.pins = pins or {}
+        self.wells = wells or []
