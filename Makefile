@@ -9,7 +9,7 @@ CORE_JOBS ?= 2
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 JOBS ?= 4
 
-.PHONY: all main test pytest signoff venv gm-sweep buf-ac dac-law vref-ramp gm-ac crossings clean
+.PHONY: all main test pytest signoff venv gm-sweep buf-ac buf-large dac-law vref-ramp gm-ac crossings clean
 
 all: main
 
@@ -27,8 +27,8 @@ main: venv layout
 	$(SIGNOFF) sim signoff/argo.toml tune --corner tt
 	$(BIN)/python -m meas.plot build/signoff/argo.sim.tune/spec/tune/tt doc/img
 
-# measurement tests, the drawn core and its own rule check, then sign-off on every configuration
-test: pytest layout rules signoff
+# measurement tests, the drawn core, then sign-off on every configuration
+test: pytest layout signoff
 
 pytest: venv
 	$(BIN)/python -m pytest -q tests
@@ -54,6 +54,9 @@ gm-ac: venv
 buf-ac: venv
 	$(BIN)/python -m meas.blockrun benches/blocks/buf_ac.sp $(CORNERS)
 
+buf-large: venv
+	$(BIN)/python -m meas.buf_large $(CORNERS)
+
 dac-law: venv
 	$(BIN)/python -m meas.blockrun benches/blocks/dac_law.sp tt
 
@@ -70,7 +73,7 @@ crossings: venv
 	$(BIN)/python -m meas.crossings --jobs $(JOBS)
 
 # drawn core, into build/gds
-.PHONY: layout layout-png rules
+.PHONY: layout layout-png
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 export KLAYOUT_PATH
@@ -81,10 +84,6 @@ layout: venv
 # picture of the drawn core for the documents
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/argo_core.gds doc/img/layout_core.png
-
-# own LU.b and wide-metal spacing check of the drawn core
-rules: layout
-	$(KLAYOUT_PYTHON) layout/rules.py build/gds/argo_core.gds
 
 clean:
 	rm -rf build

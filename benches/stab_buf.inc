@@ -3,7 +3,7 @@
 * supply, enable and bias sink
 Vstab_buf_sup stab_buf_vdd 0 {vdd}
 Vstab_buf_pdb stab_buf_pdb 0 {vdd}
-Bstab_buf_ibb stab_buf_ibb 0 i=10u*(temper+273.15)/300.15
+Bstab_buf_ibb stab_buf_ibb 0 i=5u*(temper+273.15)/300.15
 
 * buffer at mid-rail into the ADC load
 Vstab_buf_in stab_buf_in 0 {vdd/2}

@@ -34,9 +34,9 @@ XOFFBASE base_gate PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.6
 * IBR, 20 units for 10 uA
 XIBRC ibr_shield cascode ibr_mid VSS sg13_hv_nmos w=20u l=1u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
 XIBR ibr_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-* IBB, 20 units for 10 uA
-XIBBC ibb_shield cascode ibb_mid VSS sg13_hv_nmos w=20u l=1u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-XIBB ibb_mid ref_gate VSS VSS sg13_hv_nmos w=20u l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
+* IBB, 10 units for 5 uA
+XIBBC ibb_shield cascode ibb_mid VSS sg13_hv_nmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+XIBB ibb_mid ref_gate VSS VSS sg13_hv_nmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 * IBF1 and IBF2, equal units of 1u/16u, four for gm1's 0.5 uA and three for gm2's
 * The units run at a quarter of the reference density, so one unit is a quarter of IBF1 and
 * the pedestal ratio of 0.75 stays set by the count, not by a finger width.

@@ -41,7 +41,8 @@ XM13 inn_dn inn_dn col_n col_n sg13_hv_pmos w=10.8u l=0.5u ng=2 as=3.672p ad=2.0
 XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=57.6u l=1.5u ng=6 as=13.824p ad=10.944p ps=79.68u pd=59.88u
 
 * floating pairs, 0.75 (I+P) each at zero input
-* W/L is 1.25 times the column devices, which sets the pair current through the loop
+* The NMOS are 1.25 and the PMOS 1.222 times as wide as the column devices, which sets the
+* pair current through the loop
 XM15 top_a inp_up src_a VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM16 bottom_a inn_dn src_a src_a sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
 XM17 top_b inn_up src_b VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u

@@ -6,7 +6,7 @@ argo_buf small-signal gain and bandwidth into 1 pF
 * supply and bias
 vsup vdd 0 {vdd}
 vpdb pdb 0 {vdd}
-bbias ibb 0 i=10u*(temper+273.15)/300.15
+bbias ibb 0 i=5u*(temper+273.15)/300.15
 
 * input at mid-rail and ADC load
 vin in 0 {vdd/2} ac 1
