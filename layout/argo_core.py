@@ -285,6 +285,7 @@ class Block:
         self.strap_span = {}
         self.track_y = {}
         self.span = {}
+        self.wells = []
 
     def check(self, circuit):
         """Every device drawn once, each transistor with all its fingers."""
@@ -309,8 +310,10 @@ class Block:
             raise KitError(f"{self.name}: {' '.join(sorted(extra))} not in the netlist")
 
     def close_well(self, cell, well, y0):
-        self.canvas.box(cell, "NWell.drawing", well["left"], y0 - 0.7, well["edge"] + 0.62,
-                        y0 + well["height"] + 0.75)
+        left, bottom, right, top = well["left"], y0 - 0.7, well["edge"] + 0.62, y0 + well["height"] + 0.75
+        self.canvas.box(cell, "NWell.drawing", left, bottom, right, top)
+        if cell == self.cell:
+            self.wells.append((well["body"], (left + right) / 2, (bottom + top) / 2))
 
     def place_items(self, cell, row, items, x, y0):
         """Place a run of parts left to right from x; return terminals, end, height and item ends."""
@@ -824,8 +827,13 @@ def main():
     save(canvas, leak, OUT / "argo_leak.gds")
 
     top = canvas.layout.create_cell("argo_core")
-    assemble(canvas, top, core, dac_drawn, gm_drawn, leak_drawn, caps, cap_straps)
+    wells = assemble(canvas, top, core, dac_drawn, gm_drawn, leak_drawn, caps, cap_straps)
     save(canvas, top, OUT / "argo_core.gds")
+
+    # record each n-well's net beside the GDS for the well netlist
+    path = OUT / "argo_core.wells"
+    path.write_text("".join(f"{net} {x:.3f} {y:.3f}\n" for net, x, y in wells))
+    print(f"wrote {path} ({len(wells)} wells)", flush=True)
 
 
 # Core floorplan: the DAC and the capacitor array below, gm1, gm2 and the leak above, one bus channel between
@@ -848,7 +856,8 @@ def assemble(canvas, top, core, dac, gm, leak, caps, cap_straps):
     # line up the upper row above the channel
     row = []
     x = 0.0
-    for block, instance in ((gm, "Xgm1"), (gm, "Xgm2"), (leak, "Xleak")):
+    upper_blocks = ((gm, "Xgm1"), (gm, "Xgm2"), (leak, "Xleak"))
+    for block, instance in upper_blocks:
         if instance not in core.devices:
             raise KitError(f"argo_core has no {instance}")
         nets = dict(zip(block.ports, core.devices[instance].nodes))
@@ -937,6 +946,21 @@ def assemble(canvas, top, core, dac, gm, leak, caps, cap_straps):
     missing = ports - labelled
     if missing:
         raise KitError(f"argo_core: ports without a label: {' '.join(sorted(missing))}")
+
+    # name each well's body net as the flat extraction does
+    wells = []
+    blocks = [(block, instance, nets, origin_x, origin_y)
+              for (block, nets, origin_x, origin_y), (_, instance) in zip(placed, upper_blocks)]
+    blocks.append((dac, "Xdac", dac_nets, dac_x, 0.0))
+    for block, instance, nets, origin_x, origin_y in blocks:
+        for body, x, y in block.wells:
+            net = nets.get(body)
+            if net is None:
+                net = f"{instance}_{body}".lower()
+            elif net not in ports:
+                net = net.lower()
+            wells.append((net, origin_x + x, origin_y + y))
+    return wells
 
 
 def save(canvas, cell, path):
