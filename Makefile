@@ -23,7 +23,7 @@ $(BIN)/python: requirements.txt
 venv: $(BIN)/python
 
 # tuning curve and BP response at typical
-main: venv layout
+main: venv wells
 	$(SIGNOFF) sim signoff/argo.toml tune --corner tt
 	$(BIN)/python -m meas.plot build/signoff/argo.sim.tune/spec/tune/tt doc/img
 
@@ -35,7 +35,7 @@ pytest: venv
 
 # The core configuration runs beside the whole filter on two cores of its own, because the
 # filter's run leaves cores idle while its longest benches finish.
-signoff: venv layout
+signoff: venv wells
 	@mkdir -p build/logs; status=0; \
 	echo "signoff run signoff/core.toml (beside argo.toml, -j $(CORE_JOBS))"; \
 	$(SIGNOFF) run signoff/core.toml -j $(CORE_JOBS) > build/logs/signoff-core.log 2>&1 & core=$$!; \
@@ -70,13 +70,20 @@ crossings: venv
 	$(BIN)/python -m meas.crossings --jobs $(JOBS)
 
 # drawn core, into build/gds
-.PHONY: layout layout-png rules
+.PHONY: layout layout-png rules wells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 export KLAYOUT_PATH
 
 layout: venv
 	klayout -zz -r layout/argo_core.py
+
+# Magic's netlist of the drawn core with its n-well junctions added, into build/wells. The old
+# netlists go first, so that a layout that no longer extracts leaves none behind.
+wells: layout
+	rm -f build/extracted/argo_core.spice build/wells/argo_core.spice
+	$(SIGNOFF) extract layout/magic.toml argo_core
+	$(BIN)/python layout/wells.py
 
 # picture of the drawn core for the documents
 layout-png: layout
@@ -100,5 +107,5 @@ datasheet: venv
 
 # Verilog-A model: tuning at every corner, BP, HP and LP response and THD at tt, into build/model/records
 .PHONY: model-records
-model-records: venv layout
+model-records: venv wells
 	$(BIN)/python -m meas.model_records
