@@ -38,9 +38,11 @@ short bench or at a layout check.
 In the run of `.ci/run` on a clean clone of commit fc86d85 the faults check of
 signoff/core.toml reported all three faults caught (3 of 3, 155 s).
 
-Every entry in signoff/core.toml uses ``build = "make layout"``. The layout script reads every
-device size from ip/\*.spice, so the Gm-cell fault is drawn into the layout too, and core_q
-judges the extracted core with the slip in it.
+The two core_q entries in signoff/core.toml use ``build = "make wells"``, which redraws the
+layout and rebuilds its netlist with the n-well junctions. The layout script reads every device
+size from ip/\*.spice, so the Gm-cell fault is drawn into the layout too, and core_q judges the
+extracted core with the slip in it. cff_via_open uses ``build = "make layout"``, because Magic's
+extraction stops at the open net that LVS then reports, so no netlist can be made of that layout.
 
 Figures
 -------
@@ -98,11 +100,11 @@ To repeat a fault by hand, copy the project, apply the patch and rebuild the lay
     rsync -a --exclude build --exclude .venv ./ /tmp/faults/copy
     cd /tmp/faults/copy
     patch -p1 < tests/faults/gm_ion_fingers.patch
-    make layout
+    make wells
     signoff run signoff/core.toml -j 2 --out build/faults/run
 
-`make layout` sets up the copy's own venv first. For cff_via_open you can restrict the run
-with ``--only drc,lvs``. Never apply a fault in the checkout itself.
+`make wells` sets up the copy's own venv first. For cff_via_open run `make layout` instead
+and restrict the run with ``--only drc,lvs``. Never apply a fault in the checkout itself.
 
 The macro contains no logic: the decoder is static HV CMOS drawn at transistor level, and the
 kit's standard cells are LV devices. A logic fault, an Icarus testbench and the OpenROAD flow

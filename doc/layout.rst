@@ -138,7 +138,7 @@ Verification
 
 DRC, LVS and extraction come from::
 
-    make layout
+    make wells
     signoff run signoff/core.toml
 
 which judges argo_core and, on their own, argo_dac, argo_gm and argo_leak, against the
@@ -163,9 +163,9 @@ loads, because the extraction brings the real ones.
    * - core_q, extracted
      - met, 1.038 to 1.129
 
-To judge a layout built in another folder, set the folder of the configuration::
+To judge a layout built in another folder, set the folders of the configuration::
 
-    signoff run signoff/core.toml -D gds=build/mine/gds -j 2 --out build/mine/run
+    signoff run signoff/core.toml -D gds=build/mine/gds -D wells=build/mine/wells -j 2 --out build/mine/run
 
 Q of the BP response at node B comes from benches/core.sp, which drives the core through
 200 ohm, loads B with an argo_buf and its 1 pF, takes VCM from an argo_vref, sets the decoded
@@ -209,6 +209,45 @@ changed Gm cell with::
 which prints the capacitance between each inner net and its mirror image, each one's
 capacitance to the supplies, and the sum of all capacitors between the two halves (63 fF at
 present). Give `--prefix xgm1_` to read the flat argo_core netlist instead.
+
+Well junctions
+--------------
+
+Magic's extraction for this kit gives no n-well junction capacitance, and the PSP model has no
+well diode, so the PMOS wells tied to the Gm cells' inner nodes would be simulated nowhere.
+`make wells` therefore extracts argo_core with Magic through layout/magic.toml, a configuration
+that does not name the ``extracted`` key (an extraction of a cell that names it returns the
+named file), and layout/wells.py adds one capacitor from each drawn n-well to VSS. The layout
+script writes build/gds/argo_core.wells beside the GDS, one line per well with its flat net
+name and a point inside it (``xgm1_inp_up 12.310 336.525``). The script merges NWell.drawing of
+the flattened core, finds each well's line and stops with an error where a well has no line, a
+line lies in no well, one well holds two nets or a net is not in Magic's netlist.
+
+Each capacitor holds the zero-bias junction of the kit's ddnwpsub model (diodes.lib, isolbox):
+70.13 aF/um2 of area, 471.3 aF/um of edge and 5.61 fF for the corners. The sign-off's match of
+an extracted netlist takes only kit devices, resistors and capacitors, so the kit's diode itself
+can't be used. The capacitors overstate each junction at its working reverse bias, by about 1.6
+times at 2 V. The core has 45 wells, 1172 fF in all, 217 fF per Gm cell on its ten source-tied
+inner nodes (20 to 24 fF each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, Magic only / with wells
+     - tt
+     - ss_cold
+     - ff_cold
+   * - core_q, code 0
+     - 0.986 / 1.016
+     - 0.955 / 0.976
+     - 0.990 / 1.014
+   * - core_q, code 31
+     - 1.070 / 1.115
+     - 1.036 / 1.071
+     - 1.099 / 1.148
+
+The figures come from `signoff sim signoff/core.toml core --corner CORNER`, with ``-D
+wells=build/extracted`` for Magic's netlist alone.
 
 Own rule check
 --------------

@@ -111,7 +111,7 @@ make test    # tests, drawn core and its own rule check, then the sign-off of ev
 ```
 
 Both create the Python environment in `.venv` from `requirements.txt` (numpy, scipy, pytest,
-matplotlib) on first use. CI runs `.ci/run`, which installs what is missing and calls `make test`
+matplotlib, klayout) on first use. CI runs `.ci/run`, which installs what is missing and calls `make test`
 with an empty home folder.
 
 ## Sign-off
@@ -144,6 +144,10 @@ level and the kit's standard cells are LV devices. The logic fault, the Icarus t
 OpenROAD flow therefore do not apply.
 
 `make layout` draws the core into build/gds from layout/argo_core.py before either runs.
+`make wells` then extracts it with Magic (layout/magic.toml) and adds each n-well's junction
+capacitance to VSS from its drawn area and perimeter (layout/wells.py), because Magic's
+extraction for this kit gives none. Both configurations simulate that netlist,
+build/wells/argo_core.spice, through the sign-off's `extracted` key.
 `make rules` measures two of the kit's rules on that GDS with the project's own script: every
 part of an N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the spacing
 beside wide Metal1 to Metal5 and TopMetal2 lines.
@@ -218,7 +222,7 @@ valid and holds the wake to the same 2 us as a frame wake (row wake_supply_on).
 | meas/ | measurements (numpy, scipy) used by the benches |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | sign-off configurations (argo.toml for the whole filter, core.toml for the drawn core), locked limits and the pending list |
-| layout/ | the KLayout script that draws argo_core, and the own LU.b and wide-metal spacing check |
+| layout/ | the KLayout script that draws argo_core, the script that adds its n-well junctions to Magic's netlist, and the own LU.b and wide-metal spacing check |
 | model/ | the Verilog-A model of argo_core |
 | tests/faults/ | the planted faults, as patches |
 | doc/ | block documents, design review, design failures and plots |
