@@ -16,8 +16,10 @@ ROOT = HERE.parent
 OUT = Path(os.environ.get("ARGO_GDS_DIR", ROOT / "build/gds"))
 
 # wiring (um)
-LEVEL = 0.52
-TRACK = 0.29
+LEVEL = 0.42
+TRACK = 0.2
+END = 0.15
+STRAP_WIDTH = 0.29
 PAD = 0.29
 DROP = 0.16
 STRAP_PITCH = 0.6
@@ -29,7 +31,7 @@ RAIL = 2.0
 EDGE = 1.2
 M1_SPACE = 0.18
 NWELL = 0.7
-MIN_TRACK = 0.3
+MIN_TRACK = 0.45
 
 # finger splits: each finger of these devices is drawn as this many
 FOLD = {"XSWN": 4, "XSWP": 2, "XLBC": 3, "XLB": 2, "XLB1": 2, "XLB2": 2, "XLB3": 2,
@@ -505,14 +507,14 @@ def wire(canvas, cell, channels, left, right, width, height):
             a, b = spans[(id(channel), net)]
             if b - a < MIN_TRACK:
                 a, b = (a + b - MIN_TRACK) / 2, (a + b + MIN_TRACK) / 2
-            canvas.box(cell, "Metal2", a - TRACK / 2, level.y - TRACK / 2, b + TRACK / 2, level.y + TRACK / 2)
+            canvas.box(cell, "Metal2", a - END, level.y - TRACK / 2, b + END, level.y + TRACK / 2)
             if net in placed:
                 x = placed[net]
                 canvas.box(cell, "Via2", x - draw.VIA / 2, level.y - draw.VIA / 2, x + draw.VIA / 2,
                            level.y + draw.VIA / 2)
     pins = {}
     for net, x, low, high in straps:
-        canvas.box(cell, "Metal3", x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
+        canvas.box(cell, "Metal3", x - STRAP_WIDTH / 2, low - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2, high + STRAP_WIDTH / 2)
         if net in ports:
             y = high if ports[net] == "top" else low
             canvas.box(cell, "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
@@ -532,7 +534,7 @@ def track_clash(channel, net, x, spans):
         if other == net:
             continue
         c, d = spans[(id(channel), other)]
-        if a < d + TRACK + MIN_TRACK + Mn_SPACE and c < b + TRACK + MIN_TRACK + Mn_SPACE:
+        if a < d + 2 * END + MIN_TRACK + Mn_SPACE and c < b + 2 * END + MIN_TRACK + Mn_SPACE:
             return True
     return False
 
@@ -560,7 +562,9 @@ def supplies(canvas, cell, left, right, width, height, pins):
             canvas.box(cell, "NWell", x0 - NWELL, y0 - NWELL, x1 + NWELL, y1 + NWELL)
             wells.append((region.rail, x0 + RING / 2, y0 + RING / 2))
 
-        # join the rail's tracks to the ring
+        # join the rail's tracks to the ring and to the side rail
+        side = x1 - RING / 2 if pmos else x0 + RING / 2
+        joints = []
         for channel in region.channels:
             level = channel.by_net.get(region.rail)
             if level is None:
@@ -569,12 +573,16 @@ def supplies(canvas, cell, left, right, width, height, pins):
                        level.y + TRACK / 2)
             for x in (x0 + RING / 2, x1 - RING / 2):
                 draw.via(canvas, cell, 1, x, level.y, columns=2)
+            draw.via(canvas, cell, 2, side, level.y, columns=2)
+            joints.append(level.y)
 
-        # drop the ring onto its rail
-        x = x1 - RING / 2 if pmos else x0 + RING / 2
+        # drop the ring onto its rail between the joints
+        x = side
         count = max(2, int((y1 - y0 - 2 * RING) // 6))
         for k in range(count):
             y = y0 + RING + 1.0 + k * (y1 - y0 - 2 * RING - 2.0) / max(count - 1, 1)
+            if any(abs(y - joint) < 1.0 for joint in joints):
+                continue
             draw.via(canvas, cell, 1, x, y, columns=2, rows=2)
             draw.via(canvas, cell, 2, x, y, columns=2, rows=2)
 
