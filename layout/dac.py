@@ -386,7 +386,11 @@ def draw_dac(canvas):
     # size the channels and stack the regions
     y = EDGE
     channels = []
-    for region in REGIONS:
+    for k, region in enumerate(REGIONS):
+        # neighbours of one kind share a tie bar
+        region.shared = k > 0 and REGIONS[k - 1].pmos == region.pmos
+        if region.shared:
+            y -= 1.5 + RING
         region.box = [left, y, right, None]
         y += RING + 0.3
         for k, channel in enumerate(region.channels):
@@ -548,7 +552,8 @@ def supplies(canvas, cell, left, right, width, height, pins):
     for region in REGIONS:
         x0, y0, x1, y1 = region.box
         pmos = region.pmos
-        draw.tap(canvas, cell, x0, y0, x1 - x0, RING, pmos)
+        if not region.shared:
+            draw.tap(canvas, cell, x0, y0, x1 - x0, RING, pmos)
         draw.tap(canvas, cell, x0, y1 - RING, x1 - x0, RING, pmos)
         # keep the side bars clear of the others' contacts
         draw.tap(canvas, cell, x0, y0 + RING + 0.4, RING, y1 - y0 - 2 * RING - 0.8, pmos)
