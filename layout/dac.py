@@ -1,6 +1,5 @@
 # Argo DAC layout
 
-import math
 import os
 import statistics
 import sys
@@ -32,6 +31,8 @@ EDGE = 1.2
 M1_SPACE = 0.18
 NWELL = 0.7
 MIN_TRACK = 0.45
+RAIL_TRACK = 0.38
+M2_SPACE = 0.21
 
 # finger splits: each finger of these devices is drawn as this many
 FOLD = {"XSWN": 4, "XSWP": 2, "XLBC": 3, "XLB": 2, "XLB1": 2, "XLB2": 2, "XLB3": 2,
@@ -48,10 +49,10 @@ class Level:
 
 
 class Channel:
+    """Tracks top to bottom; the nets named on one track never meet."""
+
     def __init__(self, *levels):
-        self.given = [Level(text.split()) for text in levels]
-        self.levels = []
-        self.terminals = []
+        self.levels = [Level(text.split()) for text in levels]
         self.y = None
 
 
@@ -79,14 +80,14 @@ class Region:
 REGIONS = [
     Region(
         "pmos", "pmos",
-        Channel("range0 pgate", "cascode base_gate", "range1 fold_in", "range2", "range3", "lsb0", "lsb1", "lsb2", "IREF", "VDD", "PDI", "pcascode", "fold_out"),
+        Channel("VDD", "range0 pgate", "cascode base_gate", "range1 fold_in", "range2", "range3", "lsb0", "lsb1", "lsb2", "IREF", "PDI", "pcascode", "fold_out"),
         Row("XS0P XS1P~ XS2P XS3P~ XL0P XL1P~ XL2P XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE "
             "D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
         Channel("R0B L2B pgate", "R1B", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB", "pcascode"),
     ),
     Region(
         "switches", "nmos",
-        Channel("cascode ibr_mid pbias_mid r3_mid iblp_low1 iblp_low3", "range0 ref_gate ref_mid ibb_mid ibf1_mid iblp_low2", "VSS", "range1", "range2", "range3", "lsb0", "lsb1", "lsb2", "IREF", "PDI", "ibr_shield", "ibb_shield", "r0_mid", "r1_mid", "r2_mid", "ibf2_mid", "iblp_mid"),
+        Channel("VSS", "cascode ibr_mid pbias_mid r3_mid iblp_low1 iblp_low3", "range0 ref_gate ref_mid ibb_mid ibf1_mid iblp_low2", "range1", "range2", "range3", "lsb0", "lsb1", "lsb2", "IREF", "PDI", "ibr_shield", "ibb_shield", "r0_mid", "r1_mid", "r2_mid", "ibf2_mid", "iblp_mid"),
         Row("XS0N~ XS0D~ XS1D XS1N XS2N~ XS2D~ XS3D XS3N XL0N~ XL0D~ XL1D XL1N XL2N~ XL2D~ XOFFCAS XSWN "
             "XPDIN~ XOFFREF XRCAS XTREF XTIBR XTIBB XTSHR XTSHB XTPBIAS XTR0 XTR1 XTR2 XTR3 XTIBF1 XTIBF2 "
             "XTIBLP XTIBLP1 XTIBLP2 XTIBLP3"),
@@ -104,7 +105,7 @@ REGIONS = [
         Row("D XIBR:3 XR3:3 XIBB:2 XR2:1 XREF:4 XR2:1~ XIBB:1~ XR3:3 XIBR:3~ D"),
         Channel("ref_mid ibb_mid ibf1_mid ibf2_shield", "ibr_mid pbias_mid ibl_shield", "ibr_shield", "ibb_shield", "pcascode", "ibf1_shield", "ibf2_mid", "iblp_mid", "ref_gate"),
         Row("XREFC XIBRC XIBBC XPBIASC XIBF1C XIBF2C XIBLPC"),
-        Channel("r0_mid", "pgate iblp_low2", "r1_mid", "r2_mid", "r3_mid iblp_low3", "iblp_low1", "iblp_mid", "VSS", "cascode"),
+        Channel("VSS", "r0_mid", "pgate iblp_low2", "r1_mid", "r2_mid", "r3_mid iblp_low3", "iblp_low1", "iblp_mid", "cascode"),
         Row("XR0C XR1C XR2C XR3C XIBLP XIBLP1 XIBLP2 XIBLP3"),
         Channel("range0 range1 ref_gate", "range2", "range3"),
     ),
@@ -284,14 +285,8 @@ def row_nets(row):
     return list(dict.fromkeys(down)), list(dict.fromkeys(up))
 
 
-def settle_channel(channel, rail, down, up):
-    """The given levels, or the nets from above first, then those shared, then the gates below."""
-    if channel.given:
-        channel.levels = channel.given
-    else:
-        order = ([net for net in down if net not in up] + [net for net in down if net in up]
-                 + [net for net in up if net not in down])
-        channel.levels = [Level([net]) for net in order]
+def check_channel(channel, rail, down, up):
+    """Match the table's tracks with the nets of the rows on either side; return the channel's height."""
     named = [net for level in channel.levels for net in level.nets]
     if len(named) != len(set(named)):
         raise KitError(f"argo_dac: a net has two levels in one channel: {named}")
@@ -301,9 +296,8 @@ def settle_channel(channel, rail, down, up):
     unused = set(named) - set(down) - set(up)
     if unused:
         raise KitError(f"argo_dac: level of {' '.join(sorted(unused))} has no terminal")
-    for level in channel.levels:
-        if rail in level.nets and len(level.nets) > 1:
-            raise KitError(f"argo_dac: the rail shares a level with {level.nets}")
+    if rail in named and channel.levels[0].nets != [rail]:
+        raise KitError(f"argo_dac: the {rail} track must be the top one of its channel, alone")
     channel.by_net = {net: level for level in channel.levels for net in level.nets}
     return 0.8 + max(len(channel.levels) - 1, 0) * LEVEL
 
@@ -393,7 +387,7 @@ def draw_dac(canvas):
         for k, channel in enumerate(region.channels):
             down = row_nets(region.rows[k])[0] if k < len(region.rows) else []
             up = row_nets(region.rows[k - 1])[1] if k > 0 else []
-            size = settle_channel(channel, region.rail, down, up)
+            size = check_channel(channel, region.rail, down, up)
             channel.y, channel.region, channel.drops, channel.stubs = y, region, [], []
             for j, level in enumerate(reversed(channel.levels)):
                 level.y = snap(y + 0.4 + j * LEVEL)
@@ -535,12 +529,9 @@ def track_clash(channel, net, x, spans):
         if other == net:
             continue
         c, d = spans[(id(channel), other)]
-        if a < d + 2 * END + MIN_TRACK + Mn_SPACE and c < b + 2 * END + MIN_TRACK + Mn_SPACE:
+        if a < d + 2 * END + MIN_TRACK + M2_SPACE and c < b + 2 * END + MIN_TRACK + M2_SPACE:
             return True
     return False
-
-
-Mn_SPACE = 0.21
 
 
 def supplies(canvas, cell, left, right, width, height, pins):
@@ -571,8 +562,9 @@ def supplies(canvas, cell, left, right, width, height, pins):
             level = channel.by_net.get(region.rail)
             if level is None:
                 continue
+            # the rail track is the channel's top one, so it widens upwards, under 0.39 for Mn.e
             canvas.box(cell, "Metal2", x0 + RING / 2 - 0.35, level.y - TRACK / 2, x1 - RING / 2 + 0.35,
-                       level.y + TRACK / 2)
+                       level.y - TRACK / 2 + RAIL_TRACK)
             for x in (x0 + RING / 2, x1 - RING / 2):
                 draw.via(canvas, cell, 1, x, level.y, columns=2)
             draw.via(canvas, cell, 2, side, level.y, columns=2)
