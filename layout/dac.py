@@ -118,8 +118,8 @@ REGIONS = [
     Region(
         "base", "nmos",
         Channel("VSS", "t1s2_mid", "t2s2_mid", "t1b_mid", "t2b_mid", "base_mid", "t1s0_mid t2s0_mid", "t1s1_mid", "t2s1_mid"),
-        Row("D XT1S2:2 XT2S2:2 XT1B:3 XT2B:2 XBASE:9 XT1S0 XT2S0 XBASE:9 XT2B:3 XT1B:3 XT2S2:1 XT1S2:2 "
-            "XT1S1 XT2S1 D"),
+        Row("D XT1S1:1 XT2S1:1 XT1S2:2 XT2S2:2 XT1B:3 XT2B:2 XBASE:9 XT1S0 XT2S0 XBASE:9 XT2B:3 XT1B:3 "
+            "XT2S2:1 XT1S2:2 XT2S1:1 XT1S1:1 D"),
         Channel("VSS", "lb_low1 ls0_low1 ls1_low1 ls1_low3 ls2_low1 ls2_low3 lb_low3", "lb_mid", "lb_low2", "ls0_mid", "ls0_low2 ls1_low2 ls2_mid ls2_low2", "ls0_low3", "ls1_mid", "base_gate"),
         Row("D XLB:6 XLB1:6 XLS0 XLS01 XLS02 XLS03 XLS1 XLS11 XLS12 XLS13 XLS2 XLS21 XLS22 XLS23 "
             "XLB2:6 XLB3:6 D"),
