@@ -76,24 +76,32 @@ class Region:
 
 
 # Placement table, bottom to top. A token is DEVICE[:FINGERS][~]; '~' puts the source on the right.
-# D is a dummy of one finger, shaped like the nearest part of its row.
+# D is a dummy of one finger, shaped like the nearest part of its row. A channel lists its tracks
+# from the top; nets that share a track must keep apart, and a net that leaves the channel
+# through a strap is best given a track of its own.
 REGIONS = [
     Region(
         "pmos", "pmos",
-        Channel("VDD", "range0 pgate", "cascode base_gate", "range1 fold_in", "range2", "range3", "lsb0", "lsb1", "lsb2", "IREF", "PDI", "pcascode", "fold_out"),
+        Channel("VDD", "range0 pgate", "cascode base_gate", "range1 fold_in", "range2", "range3",
+                "lsb0", "lsb1", "lsb2", "IREF", "PDI", "pcascode", "fold_out"),
         Row("XS0P XS1P~ XS2P XS3P~ XL0P XL1P~ XL2P XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE "
             "D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
         Channel("R0B L2B pgate", "R1B", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB", "pcascode"),
     ),
     Region(
         "switches", "nmos",
-        Channel("VSS", "cascode ibr_mid pbias_mid r3_mid iblp_low1 iblp_low3", "range0 ref_gate ref_mid ibb_mid ibf1_mid iblp_low2", "range1", "range2", "range3", "lsb0", "lsb1", "lsb2", "IREF", "PDI", "ibr_shield", "ibb_shield", "r0_mid", "r1_mid", "r2_mid", "ibf2_mid", "iblp_mid"),
+        Channel("VSS", "cascode ibr_mid pbias_mid r3_mid iblp_low1 iblp_low3",
+                "range0 ref_gate ref_mid ibb_mid ibf1_mid iblp_low2", "range1", "range2", "range3",
+                "lsb0", "lsb1", "lsb2", "IREF", "PDI", "ibr_shield", "ibb_shield", "r0_mid", "r1_mid",
+                "r2_mid", "ibf2_mid", "iblp_mid"),
         Row("XS0N~ XS0D~ XS1D XS1N XS2N~ XS2D~ XS3D XS3N XL0N~ XL0D~ XL1D XL1N XL2N~ XL2D~ XOFFCAS XSWN "
             "XPDIN~ XOFFREF XRCAS XTREF XTIBR XTIBB XTSHR XTSHB XTPBIAS XTR0 XTR1 XTR2 XTR3 XTIBF1 XTIBF2 "
             "XTIBLP XTIBLP1 XTIBLP2 XTIBLP3"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "R0 R3 L1", "R0B L0 L2", "R1B L2B", "R1", "R2", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB"),
+        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "R0 R3 L1", "R0B L0 L2",
+                "R1B L2B", "R1", "R2", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB"),
         Row("D XIBR:3 XR3:3 XIBB:1 XR2:1 XREF:4 XR2:1~ XIBB:2~ XR3:3 XIBR:3~ D"),
-        Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid", "r0_mid", "pbias_mid", "ref_gate"),
+        Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid", "r0_mid",
+                "pbias_mid", "ref_gate"),
         Row("D XIBB:1 XR3:4 XIBR:2 XR2:2 XREF:3 XR1:2 XR0 XPBIAS XREF:3 XR2:1 XIBR:2~ XR3:3 XIBB:1~ D"),
         Channel("ref_gate"),
     ),
@@ -103,9 +111,11 @@ REGIONS = [
         Row("D XIBB:1 XR3:3 XIBR:2 XR2:1 XREF:3 XR1:3 XREF:3 XR2:2 XIBR:2~ XR3:4 XIBB:1~ D"),
         Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "ref_gate"),
         Row("D XIBR:3 XR3:3 XIBB:2 XR2:1 XREF:4 XR2:1~ XIBB:1~ XR3:3 XIBR:3~ D"),
-        Channel("ref_mid ibb_mid ibf1_mid ibf2_shield", "ibr_mid pbias_mid ibl_shield", "ibr_shield", "ibb_shield", "pcascode", "ibf1_shield", "ibf2_mid", "iblp_mid", "ref_gate"),
+        Channel("ref_mid ibb_mid ibf1_mid ibf2_shield", "ibr_mid pbias_mid ibl_shield", "ibr_shield",
+                "ibb_shield", "pcascode", "ibf1_shield", "ibf2_mid", "iblp_mid", "ref_gate"),
         Row("XREFC XIBRC XIBBC XPBIASC XIBF1C XIBF2C XIBLPC"),
-        Channel("VSS", "r0_mid", "pgate iblp_low2", "r1_mid", "r2_mid", "r3_mid iblp_low3", "iblp_low1", "iblp_mid", "cascode"),
+        Channel("VSS", "r0_mid", "pgate iblp_low2", "r1_mid", "r2_mid", "r3_mid iblp_low3", "iblp_low1",
+                "iblp_mid", "cascode"),
         Row("XR0C XR1C XR2C XR3C XIBLP XIBLP1 XIBLP2 XIBLP3"),
         Channel("range0 range1 ref_gate", "range2", "range3"),
     ),
@@ -117,13 +127,19 @@ REGIONS = [
     ),
     Region(
         "base", "nmos",
-        Channel("VSS", "t1s2_mid", "t2s2_mid", "t1b_mid", "t2b_mid", "base_mid", "t1s0_mid t2s0_mid", "t1s1_mid", "t2s1_mid"),
+        Channel("VSS", "t1s2_mid", "t2s2_mid", "t1b_mid", "t2b_mid", "base_mid", "t1s0_mid t2s0_mid",
+                "t1s1_mid", "t2s1_mid"),
         Row("D XT1S1:1 XT2S1:1 XT1S2:2 XT2S2:2 XT1B:3 XT2B:2 XBASE:9 XT1S0 XT2S0 XBASE:9 XT2B:3 XT1B:3 "
             "XT2S2:1 XT1S2:2 XT2S1:1 XT1S1:1 D"),
-        Channel("VSS", "lb_low1 ls0_low1 ls1_low1 ls1_low3 ls2_low1 ls2_low3 lb_low3", "lb_mid", "lb_low2", "ls0_mid", "ls0_low2 ls1_low2 ls2_mid ls2_low2", "ls0_low3", "ls1_mid", "base_gate"),
+        Channel("VSS", "lb_low1 ls0_low1 ls1_low1 ls1_low3 ls2_low1 ls2_low3 lb_low3", "lb_mid",
+                "lb_low2", "ls0_mid", "ls0_low2 ls1_low2 ls2_mid ls2_low2", "ls0_low3", "ls1_mid",
+                "base_gate"),
         Row("D XLB:6 XLB1:6 XLS0 XLS01 XLS02 XLS03 XLS1 XLS11 XLS12 XLS13 XLS2 XLS21 XLS22 XLS23 "
             "XLB2:6 XLB3:6 D"),
-        Channel("base_mid t2b_mid t1s2_mid t2s2_mid ibl_shield IBR IBB", "t1b_mid t1s0_mid t2s0_mid ls2_mid IBT2 ibf2_shield IBL", "ibt1_shield ibf1_shield IBF2", "ibt2_shield IBF1", "t1s1_mid", "t2s1_mid", "lb_mid", "ls0_mid", "ls1_mid", "IBT1", "ibr_shield", "ibb_shield", "base_gate"),
+        Channel("base_mid t2b_mid t1s2_mid t2s2_mid ibl_shield IBR IBB",
+                "t1b_mid t1s0_mid t2s0_mid ls2_mid IBT2 ibf2_shield IBL",
+                "ibt1_shield ibf1_shield IBF2", "ibt2_shield IBF1", "t1s1_mid", "t2s1_mid", "lb_mid",
+                "ls0_mid", "ls1_mid", "IBT1", "ibr_shield", "ibb_shield", "base_gate"),
         Row("XBASEC XT1BC XT2BC XT1S0C XT1S1C XT1S2C XT2S0C XT2S1C XT2S2C XLBC XLS0C XLS1C XLS2C "
             "XSHT1 XSHT2 XSHF1 XSHF2 XSHL XSHR XSHB"),
         Channel("cascode", "lsb0", "lsb1", "lsb2", "PDB"),
@@ -377,9 +393,9 @@ def draw_dac(canvas):
     # size the channels and stack the regions
     y = EDGE
     channels = []
-    for k, region in enumerate(REGIONS):
+    for index, region in enumerate(REGIONS):
         # neighbours of one kind share a tie bar
-        region.shared = k > 0 and REGIONS[k - 1].pmos == region.pmos
+        region.shared = index > 0 and REGIONS[index - 1].pmos == region.pmos
         if region.shared:
             y -= 1.5 + RING
         region.box = [left, y, right, None]
@@ -509,7 +525,8 @@ def wire(canvas, cell, channels, left, right, width, height):
                            level.y + draw.VIA / 2)
     pins = {}
     for net, x, low, high in straps:
-        canvas.box(cell, "Metal3", x - STRAP_WIDTH / 2, low - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2, high + STRAP_WIDTH / 2)
+        half = STRAP_WIDTH / 2
+        canvas.box(cell, "Metal3", x - half, low - half, x + half, high + half)
         if net in ports:
             y = high if ports[net] == "top" else low
             canvas.box(cell, "Metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
