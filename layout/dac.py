@@ -34,7 +34,7 @@ MIN_TRACK = 0.45
 RAIL_TRACK = 0.38
 M2_SPACE = 0.21
 
-# finger splits: each finger of these devices is drawn as this many
+# fingers drawn for each finger of these devices
 FOLD = {"XSWN": 4, "XSWP": 2, "XLBC": 3, "XLB": 2, "XLB1": 2, "XLB2": 2, "XLB3": 2,
         "XLS1": 2, "XLS11": 2, "XLS12": 2, "XLS13": 2, "XLS2": 2, "XLS21": 2, "XLS22": 2, "XLS23": 2,
         "XLS1C": 1, "XLS2C": 2}
@@ -49,7 +49,7 @@ class Level:
 
 
 class Channel:
-    """Tracks top to bottom; the nets named on one track never meet."""
+    """Tracks from the top, each shared only by nets that never meet."""
 
     def __init__(self, *levels):
         self.levels = [Level(text.split()) for text in levels]
@@ -57,9 +57,8 @@ class Channel:
 
 
 class Row:
-    def __init__(self, text, at=None):
+    def __init__(self, text):
         self.text = text
-        self.at = at
         self.items = []
 
 
@@ -77,7 +76,7 @@ class Region:
 
 # Placement table, bottom to top. A token is DEVICE[:FINGERS][~]; '~' puts the source on the right.
 # D is a dummy of one finger, shaped like the nearest part of its row. A channel lists its tracks
-# from the top; nets that share a track must keep apart, and a net that leaves the channel
+# from the top. Nets that share a track must keep apart, and a net that leaves the channel
 # through a strap is best given a track of its own.
 REGIONS = [
     Region(
@@ -412,7 +411,7 @@ def draw_dac(canvas):
             if k < len(region.rows):
                 row = region.rows[k]
                 row.y = snap(y + 0.35)
-                row.x0 = snap(left + RING + MARGIN + ((inner - row.width) / 2 if row.at is None else row.at))
+                row.x0 = snap(left + RING + MARGIN + (inner - row.width) / 2)
                 y = row.y + row.height + 0.25
         region.box[3] = snap(y + 0.3 + RING)
         y = region.box[3] + 1.5
@@ -579,7 +578,8 @@ def supplies(canvas, cell, left, right, width, height, pins):
             level = channel.by_net.get(region.rail)
             if level is None:
                 continue
-            # the rail track is the channel's top one, so it widens upwards, under 0.39 for Mn.e
+            # Widen the rail track upwards only, where no other track lies, and keep it under
+            # 0.39 um so that Mn.e does not apply.
             canvas.box(cell, "Metal2", x0 + RING / 2 - 0.35, level.y - TRACK / 2, x1 - RING / 2 + 0.35,
                        level.y - TRACK / 2 + RAIL_TRACK)
             for x in (x0 + RING / 2, x1 - RING / 2):
@@ -597,7 +597,7 @@ def supplies(canvas, cell, left, right, width, height, pins):
             draw.via(canvas, cell, 1, x, y, columns=2, rows=2)
             draw.via(canvas, cell, 2, x, y, columns=2, rows=2)
 
-    # rails on Metal3 along both sides
+    # run the rails on Metal3 along both sides
     bottom = REGIONS[0].box[1]
     top = REGIONS[-1].box[3]
     canvas.box(cell, "Metal3", 0.0, bottom, RAIL, top)
