@@ -584,7 +584,7 @@ def supplies(canvas, cell, left, right, width, height, pins):
                        level.y - TRACK / 2 + RAIL_TRACK)
             for x in (x0 + RING / 2, x1 - RING / 2):
                 draw.via(canvas, cell, 1, x, level.y, columns=2)
-            draw.via(canvas, cell, 2, side, level.y, columns=2)
+            draw.via(canvas, cell, 2, side, level.y, columns=4)
             joints.append(level.y)
 
         # drop the ring onto its rail between the joints
