@@ -1,0 +1,493 @@
+# Hand layout of argo_gm and argo_leak
+
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+from draw import Canvas, Drawn, Transistor, snap, tap, via  # noqa: E402
+from kit import KitError, read_subcircuits  # noqa: E402
+
+ROOT = HERE.parent
+OUT = Path(os.environ.get("ARGO_GDS_DIR", ROOT / "build/gds"))
+
+# tracks (um)
+PITCH = 0.53
+TRACK = 0.29
+FIRST = 0.35         # lowest track over a row, from its active bottom
+HEAD = 0.36          # gate contact centre beyond the active
+COLUMN = 0.3
+COLUMN_PITCH = 0.6
+
+# devices and wells (um)
+GAP = 0.3            # active gap between fingers that share nothing
+GROUP_GAP = 0.7     # pSD.b between groups
+TAP_GAP = 0.45       # ntap active to P+ active
+WELL_OVER = 0.62     # NWell around any active, thick-oxide rules
+WELL_GAP = 1.9       # NW.b1, and NBL.d from a tap's buried layer
+WELL_ROW_GAP = 3.2   # active to active across a well boundary
+ROW_GAP = 1.0
+CLEAR = 0.5          # track to track between rows
+
+# rails and rings (um)
+RING = 1.0
+STRAP = 1.2
+RAIL = 2.0
+SIDE = 4.76          # row origin to the cell's side edge
+VDD_STRAP = (-2.3, -1.1)
+VSS_STRAP = (-3.75, -2.55)
+RING_X = -4.14
+PIN = 0.6
+
+
+class Row:
+    """Fingers in groups, the tracks over them and the tracks on the gate side.
+
+    A group is a string of tokens, optionally led by 'net:' for a PMOS group in its own
+    n-well; 'tap' places the well's tie and 'd' a dummy sized like its neighbour.
+    """
+
+    def __init__(self, name, groups, inside, gates, outer="", up=True):
+        self.name = name
+        self.groups = groups
+        self.inside = slots(inside)
+        self.gates = slots(gates)
+        self.outer = slots(outer)
+        self.up = up
+        self.wells = any(":" in group.split()[0] for group in groups)
+
+
+def slots(text):
+    found = []
+    for token in text.split():
+        net, _, span = token.partition(":")
+        found.append((net, int(span or 1)))
+    return found
+
+
+class Finger:
+    def __init__(self, name, pmos, width, length, gate, source, drain):
+        self.name = name
+        self.pmos = pmos
+        self.width = width
+        self.length = length
+        self.gate = gate
+        self.nets = (source, drain)
+        self.left, self.right = source, drain
+
+
+class Block:
+    def __init__(self, canvas, name, netlist, split=None):
+        self.canvas = canvas
+        self.name = name
+        self.circuit = read_subcircuits(ROOT / "ip" / netlist)[name]
+        self.cell = canvas.layout.create_cell(name)
+        self.split = split or {}
+        self.drawn = {}
+        self.tracks = []       # [net, y, width, xs, row]
+        self.wells = []
+        self.width = 0.0
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.canvas.box(self.cell, layer, x1, y1, x2, y2)
+
+    # fingers of one group, turned to share diffusions
+    def fingers(self, row, tokens, well, pmos):
+        rail = "VDD" if pmos else "VSS"
+        fingers = []
+        for token in tokens:
+            if token in ("d", "tap"):
+                fingers.append(token)
+                continue
+            device = self.circuit.devices.get(token)
+            if device is None:
+                raise KitError(f"{self.name} row {row.name}: {token} is not in the netlist")
+            drain, gate, source, body = device.nodes
+            if device.model.endswith("pmos") != pmos:
+                raise KitError(f"{self.name} row {row.name}: {token} is of the other type")
+            if body != (well or rail):
+                raise KitError(f"{self.name} row {row.name}: {token} has its body on {body}")
+            split = self.split.get(token, 1)
+            width = snap(device.um("w") / device.ng / split)
+            fingers.append(Finger(token, pmos, width, device.um("l"), gate, source, drain))
+            self.drawn[token] = self.drawn.get(token, 0) + 1
+
+        # dummies like their neighbours
+        for k, finger in enumerate(fingers):
+            if finger == "d":
+                like = next(f for f in fingers[k + 1:] + fingers[:k][::-1] if isinstance(f, Finger))
+                fingers[k] = Finger("d", pmos, like.width, like.length, rail, rail, rail)
+
+        # share a strip with the finger before, or else with the one after
+        for k, finger in enumerate(fingers):
+            if not isinstance(finger, Finger):
+                continue
+            before = fingers[k - 1] if k else None
+            after = fingers[k + 1] if k + 1 < len(fingers) else None
+            if shares(before, finger) and before.right in finger.nets:
+                if finger.left != before.right:
+                    finger.left, finger.right = finger.right, finger.left
+            elif shares(finger, after):
+                common = [net for net in finger.nets if net in after.nets]
+                if common and finger.right != common[0]:
+                    finger.left, finger.right = finger.right, finger.left
+        return fingers
+
+    def place(self, row, y0):
+        """Draw a row with its active bottom at y0; return its terminals."""
+        canvas = self.canvas
+        pmos = row.name.startswith("P")
+        terminals = []
+        x = 0.0
+        for number, group in enumerate(row.groups):
+            tokens = group.split()
+            well = tokens[0][:-1] if tokens[0].endswith(":") else None
+            if well:
+                tokens = tokens[1:]
+            fingers = self.fingers(row, tokens, well, pmos)
+            height = max(f.width for f in fingers if isinstance(f, Finger))
+            if number:
+                x += 2 * WELL_OVER + WELL_GAP if row.wells else GROUP_GAP
+            start = x
+            previous = None
+            for k, finger in enumerate(fingers):
+                if finger == "tap":
+                    x += TAP_GAP if previous else 0.0
+                    box = tap(canvas, self.cell, x, y0, 1.0, height, True)
+                    terminals.append(("tap", well, (box[0] + box[2]) / 2, box[1], box[3], box))
+                    x += 1.0
+                    previous = finger
+                    continue
+                shared = shares(previous, finger) and previous.right == finger.left
+                if isinstance(previous, Finger) or previous == "tap":
+                    x += -0.3 if shared else (GAP if previous != "tap" else TAP_GAP)
+                device = Transistor(canvas, self.cell, "pmos" if pmos else "nmos",
+                                    finger.width, finger.length, 1, x, y0)
+                self.finger(row, finger, device, shared, k == 0, terminals)
+                x = device.active[2]
+                previous = finger
+            if well:
+                self.box("NWell", start - WELL_OVER, y0 - WELL_OVER, x + WELL_OVER, y0 + height + WELL_OVER)
+                self.wells.append((well, snap((start + x) / 2), snap(y0 + height / 2)))
+        self.width = max(self.width, x)
+        return terminals
+
+    def finger(self, row, finger, device, shared, first, terminals):
+        (left_x, bottom, top), (right_x, _, _) = device.diffusions
+        for net, x, first in ((finger.left, left_x, True), (finger.right, right_x, False)):
+            if not (first and shared):
+                terminals.append(("strip", net, x, bottom, top, None))
+        gate = device.gates[0]
+        gate_x = snap((gate[0] + gate[1]) / 2)
+        pad_y = top + HEAD if row.up else bottom - HEAD
+        self.box("GatPoly", gate[0], pad_y + 0.15 if row.up else pad_y - 0.15,
+                 gate[1], top if row.up else bottom)
+        self.box("Cont", gate_x - 0.08, pad_y - 0.08, gate_x + 0.08, pad_y + 0.08)
+        self.box("Metal1", gate_x - 0.105, pad_y - 0.225, gate_x + 0.105, pad_y + 0.225)
+        if finger.name == "d":
+            # tie the dummy's gate to its outer strip
+            outer = left_x if first and not shared else right_x
+            edge = top if row.up else bottom
+            self.box("Metal1", min(outer, gate_x) - 0.08, pad_y - 0.145, max(outer, gate_x) + 0.08, pad_y + 0.145)
+            self.box("Metal1", outer - 0.08, edge, outer + 0.08, pad_y)
+            return
+        terminals.append(("gate", finger.gate, gate_x, pad_y, pad_y, None))
+
+    def height(self, row):
+        widths = []
+        for group in row.groups:
+            for token in group.split():
+                if token in self.circuit.devices:
+                    device = self.circuit.devices[token]
+                    widths.append(snap(device.um("w") / device.ng / self.split.get(token, 1)))
+        if not widths:
+            raise KitError(f"{self.name} row {row.name} is empty")
+        return max(widths)
+
+    def connect(self, row, y0, height, terminals):
+        """Join every terminal of a row to a track of its net."""
+        ys = {}
+        position = FIRST
+        for net, span in row.inside:
+            ys.setdefault(net, []).append((y0 + position + (span - 1) * PITCH / 2, span, "inside"))
+            position += span * PITCH
+        step = 1 if row.up else -1
+        base = y0 + height + HEAD if row.up else y0 - HEAD
+        for k, (net, span) in enumerate(row.gates):
+            ys.setdefault(net, []).append((base + step * k * PITCH, span, "gate"))
+        base = y0 - HEAD if row.up else y0 + height + HEAD
+        for k, (net, span) in enumerate(row.outer):
+            ys.setdefault(net, []).append((base - step * k * PITCH, span, "outer"))
+        tracks = {}
+        for net, entries in ys.items():
+            for y, span, _ in entries:
+                tracks[(net, y)] = [net, y, span * PITCH - PITCH + TRACK, [], row.name]
+
+        for kind, net, x, low, high, box in terminals:
+            choices = [(y, span) for y, span, where in ys.get(net, [])
+                       if reachable(kind, where, y, low, high, row.up)]
+            if not choices:
+                raise KitError(f"{self.name} row {row.name}: no track for {net} at x={x:.2f}")
+            y, span = min(choices, key=lambda c: distance(c[0], low, high))
+            tracks[(net, y)][3].append(x)
+            vias = 2 if span > 1 else 1
+            if kind == "tap":
+                via(self.canvas, self.cell, 1, x, y, 1, vias)
+                continue
+            half = 0.08 if kind == "strip" else 0.105
+            self.box("Metal1", x - half, min(y, low), x + half, max(y, high))
+            via(self.canvas, self.cell, 1, x, y, 1, vias)
+
+        # bridge close vias on one track, which would leave a Metal1 notch
+        for track in tracks.values():
+            xs = sorted(track[3])
+            for a, b in zip(xs, xs[1:]):
+                if b - a < 0.6:
+                    self.box("Metal1", a, track[1] - 0.145, b, track[1] + 0.145)
+        self.tracks += list(tracks.values())
+
+    def check(self):
+        for name, device in self.circuit.devices.items():
+            wanted = device.ng * self.split.get(name, 1)
+            if self.drawn.get(name, 0) != wanted:
+                raise KitError(f"{self.name}: {name} has {self.drawn.get(name, 0)} fingers drawn for {wanted}")
+
+
+def shares(first, second):
+    return isinstance(first, Finger) and isinstance(second, Finger) and first.width == second.width
+
+
+def reachable(kind, where, y, low, high, up):
+    if kind == "gate":
+        return where == "gate" and (y >= low if up else y <= low)
+    if kind == "tap":
+        return low + 0.2 <= y <= high - 0.2
+    if where == "gate":
+        return up and y >= low + 0.2 or not up and y <= high - 0.2
+    if where == "outer":
+        return True
+    return (y >= low + 0.2) if up else (y <= high - 0.2)
+
+
+def distance(y, low, high):
+    return 0.0 if low + 0.2 <= y <= high - 0.2 else min(abs(y - low), abs(y - high))
+
+
+
+def extent(row, height):
+    """How far a row's tracks and gate heads reach below and above its active."""
+    gates = len(row.gates) * PITCH + HEAD if row.gates else 0.6
+    outer = len(row.outer) * PITCH + HEAD if row.outer else 0.0
+    return (outer, height + gates) if row.up else (gates, height + outer)
+
+
+def ring(block, x1, y1, x2, y2, pmos):
+    """Four tie bars that abut at the corners; returns the bottom and top bars' Metal1."""
+    bottom = tap(block.canvas, block.cell, x1, y1, x2 - x1, RING, pmos)
+    top = tap(block.canvas, block.cell, x1, y2 - RING, x2 - x1, RING, pmos)
+    for x in (x1, x2 - RING):
+        tap(block.canvas, block.cell, x, y1 + RING, RING, y2 - y1 - 2 * RING, pmos)
+        block.box("Metal1", x + 0.08, y1 + 0.3, x + RING - 0.08, y2 - 0.3)
+    if pmos:
+        for box in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                    (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)):
+            block.box("NWell", box[0] - WELL_OVER, box[1] - WELL_OVER, box[2] + WELL_OVER, box[3] + WELL_OVER)
+    return bottom, top
+
+
+def rail(block, bar, y1, y2, width):
+    """A supply rail on Metal2 and Metal3 over a tie bar, with via arrays along it."""
+    canvas, cell = block.canvas, block.cell
+    for metal in ("Metal2", "Metal3"):
+        block.box(metal, -SIDE, y1, width + SIDE, y2)
+    length = bar[2] - bar[0] - 1.0
+    count = int(length // 0.48) - 1
+    via(canvas, cell, 1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, count, 1)
+    via(canvas, cell, 2, (bar[0] + bar[2]) / 2, (y1 + y2) / 2, count, 3)
+
+
+def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
+    """Stack the NMOS rows in a ptap ring and the PMOS rows in an ntap ring, then join the nets."""
+    block = Block(canvas, name, netlist, split)
+
+    # rows from the bottom up; a well boundary between rows takes the larger gap
+    placed = []
+    y = RAIL + CLEAR
+    top = 0.0
+    for row in nmos + pmos:
+        height = block.height(row)
+        below, above = extent(row, height)
+        if not placed:
+            y0 = y + below
+        else:
+            last, last_y, last_height, last_above = placed[-1]
+            gap = WELL_ROW_GAP if row.wells or last.wells else ROW_GAP
+            y0 = max(last_y + last_height + gap, last_y + last_above + CLEAR + below)
+        if row is pmos[0]:
+            nmos_top = top + 0.4
+            pmos_bottom = nmos_top + RING + 1.34
+            y0 = max(y0, pmos_bottom + RING + 2 * WELL_OVER + WELL_GAP, pmos_bottom + RING + CLEAR + below)
+        terminals = block.place(row, y0)
+        block.connect(row, y0, height, terminals)
+        placed.append((row, y0, height, above))
+        top = y0 + above
+    block.check()
+    width = snap(block.width)
+    pmos_top = top + 0.6
+
+    # rings, rails and the one VDD well over the PMOS rows that have no wells of their own
+    x1, x2 = RING_X, width - RING_X
+    vss_bar, _ = ring(block, x1, 0.5, x2, nmos_top + RING, False)
+    _, vdd_bar = ring(block, x1, pmos_bottom, x2, pmos_top + RING, True)
+    rail(block, vss_bar, 0.0, RAIL, width)
+    rail(block, vdd_bar, pmos_top + RING / 2 - RAIL / 2, pmos_top + RING / 2 + RAIL / 2, width)
+    shared = [(y0, height) for row, y0, height, _ in placed if row in pmos and not row.wells]
+    if shared:
+        low = min(y0 for y0, _ in shared) - WELL_OVER
+        block.box("NWell", x1 - WELL_OVER, low, x2 + WELL_OVER, pmos_top + RING + WELL_OVER)
+        block.wells.append(("VDD", snap(width / 2), snap((low + pmos_top) / 2)))
+    else:
+        block.wells.append(("VDD", snap(width / 2), snap(pmos_top + RING / 2)))
+    block.box("ThickGateOx", -SIDE, 0.0, width + SIDE, pmos_top + RING + WELL_OVER)
+
+    # supply straps on both sides, VSS outside VDD
+    vss_top = pmos_top + RING / 2 - RAIL / 2 - CLEAR
+    for net, (a, b), low, high in (("VSS", VSS_STRAP, 0.0, vss_top), ("VDD", VDD_STRAP, RAIL + CLEAR, pmos_top + RING)):
+        for strap in ((a, b), (width - b, width - a)):
+            block.box("Metal3", strap[0], low, strap[1], high)
+        for track in block.tracks:
+            if track[0] == net:
+                track[3] += [a - 0.3, width - a + 0.3]
+                rows = 2 if track[2] > TRACK else 1
+                for strap in ((a, b), (width - b, width - a)):
+                    via(canvas, block.cell, 2, (strap[0] + strap[1]) / 2, track[1], 2, rows)
+
+    # a Metal3 column for every net on two or more tracks
+    taken = {}
+    columns = [snap(0.3 + k * COLUMN_PITCH) for k in range(int(width / COLUMN_PITCH))]
+    nets = sorted({track[0] for track in block.tracks} - {"VDD", "VSS"})
+    for net in nets:
+        mine = [track for track in block.tracks if track[0] == net]
+        if len(mine) < 2:
+            continue
+        xs = sorted(x for track in mine for x in track[3])
+        target = xs[len(xs) // 2]
+        low = min(track[1] for track in mine) - 0.3
+        high = max(track[1] for track in mine) + 0.3
+        for x in sorted(columns, key=lambda c: abs(c - target)):
+            if all(high < a or low > b for a, b in taken.get(x, [])):
+                break
+        else:
+            raise KitError(f"{name}: no free column for {net}")
+        taken.setdefault(x, []).append((low, high))
+        block.box("Metal3", x - COLUMN / 2, low + 0.155, x + COLUMN / 2, high - 0.155)
+        for track in mine:
+            track[3].append(x)
+            via(canvas, block.cell, 2, x, track[1])
+
+    # pins at the sides on Metal3, from one of the net's tracks
+    pins = {}
+    for side, names in ((-1, left), (1, right)):
+        edge = -SIDE if side < 0 else width + SIDE
+        for net in names:
+            mine = [track for track in block.tracks if track[0] == net]
+            if not mine:
+                raise KitError(f"{name}: no track for the pin {net}")
+            track = min(mine, key=lambda t: min(t[3]) if side < 0 else -max(t[3]))
+            x = edge - side * PIN / 2
+            track[3].append(x)
+            via(canvas, block.cell, 2, x, track[1])
+            block.box("Metal3", x - PIN / 2, track[1] - PIN / 2, x + PIN / 2, track[1] + PIN / 2)
+            canvas.label(block.cell, "Metal3", net, x, track[1])
+            pins[net] = ("Metal3", snap(x), snap(track[1]))
+    for net, y in (("VSS", RAIL / 2), ("VDD", pmos_top + RING / 2)):
+        canvas.label(block.cell, "Metal3", net, width / 2, y)
+        pins[net] = ("Metal3", snap(width / 2), snap(y))
+
+    # the tracks themselves
+    for net, y, track_width, xs, _ in block.tracks:
+        if not xs:
+            continue
+        a, b = min(xs) - 0.25, max(xs) + 0.25
+        if b - a < 0.7:
+            a, b = (a + b) / 2 - 0.35, (a + b) / 2 + 0.35
+        block.box("Metal2", a, y - track_width / 2, b, y + track_width / 2)
+    return Drawn(block.cell, pins, block.wells)
+
+
+# argo_gm, bottom row first
+GM_SPLIT = {"XM15": 2, "XM17": 2}
+
+GM_NMOS = [
+    Row("N5", ["XM40 XM36 XM51 XM52 XM53 XM54", "XM37 XM37 XM37"],
+        inside="VSS:2 power_down casc_n bias_n casc_p", gates="PDB IBT casc_p casc_n bias_n"),
+    Row("N3", ["d XM11 XM11 XM14 XM14 XM8 XM8 XM11 XM11 XM14 XM14 XM8 XM8 XM14 XM14 XM11 XM11 d",
+               "XM47 XM59 XM60"],
+        inside="VSS:2 bias_n inp_dn inn_dn", gates="bias_n power_down"),
+    Row("N1", ["d XM29 XM33 XM23 XM25 XM29 XM33 XM23 XM25 XM33 XM29 XM23 XM25 XM33 XM29 d",
+               "XM55 XM56 XM57 XM58"],
+        inside="VSS:2 bottom_a_c bottom_b_c iop_n ion_n", gates="bottom_a bottom_b power_down"),
+    Row("N2", ["d XM30 XM34 XM24 XM26 XM30 XM34 XM24 XM26 XM34 XM30 XM24 XM26 XM34 XM30 d",
+               "XM48 XM49 XM50"],
+        inside="VSS bottom_a_c bottom_b_c iop_n ion_n bottom_a bottom_b IOP ION",
+        gates="casc_n power_down"),
+    Row("N4", ["XM61 XM45 XM9", "d XM15 XM17 XM17 XM15 d", "XM12 XM46 XM62", "XM63 XM64"],
+        inside="VSS src_a src_b top_a top_b col_p col_n VDD:2", gates="inp_up inn_up power_down"),
+]
+
+GM_PMOS = [
+    Row("P1", ["inp_up: tap XM5", "col_p: tap XM10 XM10", "src_a: tap XM16", "src_b: XM18 tap XM18",
+               "src_a: XM16 tap", "col_n: XM13 XM13 tap", "inn_up: XM6 tap"],
+        inside="VSS src_a src_b col_p col_n inp_up inn_up bottom_a bottom_b",
+        gates="inp_dn inn_dn INP INN"),
+    Row("P2", ["top_a_c: tap XM20 XM20 XM20", "iop_p: XM28 XM28 tap XM28 XM28",
+               "ion_p: XM32 XM32 tap XM32 XM32", "top_b_c: XM22 XM22 XM22 tap"],
+        inside="top_a_c top_b_c iop_p ion_p top_a top_b IOP ION", gates="casc_p"),
+    Row("P3", ["d XM27 XM31 XM19 XM21 XM27 XM31 XM19 XM21 XM31 XM27 XM19 XM21 XM31 XM27 d",
+               "XM42 XM65 XM43 XM66", "XM67 XM68"],
+        inside="VDD:2 top_a_c top_b_c iop_p ion_p", gates="top_a top_b PDB"),
+    Row("P4", ["XM1 XM1 XM1 XM35 XM35 XM41", "XM3 XM3 XM4 XM4", "XM7 XM7 XM7 XM7 XM38",
+               "XM2 XM39 XM44"],
+        inside="VDD:2 IBT IBF inp_up inn_up bias_n casc_n casc_p power_down",
+        gates="IBT PDB VSS casc_p"),
+]
+
+# argo_leak
+LEAK_NMOS = [
+    Row("N1", ["d XM5 XM6 XM6 XM5 d"], inside="VSS:2 mirror OUT", gates="mirror"),
+]
+
+LEAK_PMOS = [
+    Row("P1", ["tail: tap XM3 XM8 XM4"], inside="tail mirror OUT INP", gates="INP INN PDB"),
+    Row("P2", ["XM1 XM7", "XM2 XM2 XM2 XM2 XM2"], inside="VDD:2 IB tail", gates="IB PDB"),
+]
+
+
+def draw_gm(canvas):
+    return draw_block(canvas, "argo_gm", "argo_gm.spice", GM_NMOS, GM_PMOS,
+                      ["INP", "INN", "IOP", "ION"], ["IBT", "IBF", "PDB"], GM_SPLIT)
+
+
+def draw_leak(canvas):
+    return draw_block(canvas, "argo_leak", "argo_leak.spice", LEAK_NMOS, LEAK_PMOS,
+                      ["INP", "INN", "OUT"], ["IB", "PDB"])
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    canvas = Canvas()
+    for draw in (draw_gm, draw_leak):
+        drawn = draw(canvas)
+        box = drawn.cell.bbox()
+        print(f"{drawn.cell.name}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
+              f"{len(drawn.wells)} n-wells", flush=True)
+        canvas.save(drawn.cell, OUT / f"{drawn.cell.name}.gds")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
