@@ -398,7 +398,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
             x = edge - side * PIN / 2
             track[3].append(x)
             via(canvas, block.cell, 2, x, track[1])
-            block.box("Metal3", x - PIN / 2, track[1] - PIN / 2, x + PIN / 2, track[1] + PIN / 2)
+            block.box("Metal3", x - PIN / 2, track[1] - TRACK / 2, x + PIN / 2, track[1] + TRACK / 2)
             canvas.label(block.cell, "Metal3", net, x, track[1])
             pins[net] = ("Metal3", snap(x), snap(track[1]))
     for net, y in (("VSS", RAIL / 2), ("VDD", pmos_top + RING / 2)):
