@@ -13,12 +13,13 @@ ROOT = HERE.parent
 OUT = Path(os.environ.get("ARGO_GDS_DIR", ROOT / "build/gds"))
 
 # tracks (um)
-PITCH = 0.53
+PITCH = 0.8          # wide, because Magic's sidewall capacitance reaches 8 um
 TRACK = 0.29
 FIRST = 0.35         # lowest track over a row, from its active bottom
 HEAD = 0.36          # gate contact centre beyond the active
 COLUMN = 0.3
-COLUMN_PITCH = 0.6
+COLUMN_PITCH = 1.8
+BAR_GAP = 0.45       # supply bar under a row, on a tie where the row below allows one
 
 # devices and wells (um)
 GAP = 0.3            # active gap between fingers that share nothing
@@ -33,7 +34,7 @@ CLEAR = 0.5          # track to track between rows
 # rails and rings (um)
 RING = 1.0
 STRAP = 1.2
-RAIL = 2.0
+RAIL = 1.2
 SIDE = 4.76          # row origin to the cell's side edge
 VDD_STRAP = (-2.3, -1.1)
 VSS_STRAP = (-3.75, -2.55)
@@ -48,14 +49,19 @@ class Row:
     n-well; 'tap' places the well's tie and 'd' a dummy sized like its neighbour.
     """
 
-    def __init__(self, name, groups, inside, gates, outer="", up=True):
+    def __init__(self, name, groups, inside, gates, outer="", pitch=PITCH):
         self.name = name
+        self.pitch = pitch
         self.groups = groups
         self.inside = slots(inside)
         self.gates = slots(gates)
         self.outer = slots(outer)
-        self.up = up
+        self.up = True
         self.wells = any(":" in group.split()[0] for group in groups)
+        self.rail = "VDD" if name.startswith("P") else "VSS"
+        self.bar = not self.wells
+        self.bar_height = 1.0 if name.startswith("P") else 0.6
+        self.tie = False
 
 
 def slots(text):
@@ -86,6 +92,8 @@ class Block:
         self.split = split or {}
         self.drawn = {}
         self.tracks = []       # [net, y, width, xs, row]
+        self.bars = []
+        self.columns = []
         self.wells = []
         self.width = 0.0
 
@@ -208,23 +216,30 @@ class Block:
     def connect(self, row, y0, height, terminals):
         """Join every terminal of a row to a track of its net."""
         ys = {}
+        pitch = row.pitch
         position = FIRST
         for net, span in row.inside:
-            ys.setdefault(net, []).append((y0 + position + (span - 1) * PITCH / 2, span, "inside"))
-            position += span * PITCH
+            ys.setdefault(net, []).append((y0 + position + (span - 1) * pitch / 2, span, "inside"))
+            position += span * pitch
         step = 1 if row.up else -1
         base = y0 + height + HEAD if row.up else y0 - HEAD
         for k, (net, span) in enumerate(row.gates):
-            ys.setdefault(net, []).append((base + step * k * PITCH, span, "gate"))
+            ys.setdefault(net, []).append((base + step * k * pitch, span, "gate"))
         base = y0 - HEAD if row.up else y0 + height + HEAD
         for k, (net, span) in enumerate(row.outer):
-            ys.setdefault(net, []).append((base - step * k * PITCH, span, "outer"))
+            ys.setdefault(net, []).append((base - step * k * pitch, span, "outer"))
         tracks = {}
         for net, entries in ys.items():
             for y, span, _ in entries:
-                tracks[(net, y)] = [net, y, span * PITCH - PITCH + TRACK, [], row.name]
+                tracks[(net, y)] = [net, y, span * pitch - pitch + TRACK, [], row.name]
 
+        bar = y0 - BAR_GAP - row.bar_height / 2
+        if row.bar:
+            self.bars.append((bar, row))
         for kind, net, x, low, high, box in terminals:
+            if row.bar and kind == "strip" and net == row.rail:
+                self.box("Metal1", x - 0.08, bar, x + 0.08, low)
+                continue
             choices = [(y, span) for y, span, where in ys.get(net, [])
                        if reachable(kind, where, y, low, high, row.up)]
             if not choices:
@@ -277,9 +292,11 @@ def distance(y, low, high):
 
 def extent(row, height):
     """How far a row's tracks and gate heads reach below and above its active."""
-    gates = len(row.gates) * PITCH + HEAD if row.gates else 0.6
-    outer = len(row.outer) * PITCH + HEAD if row.outer else 0.0
-    return (outer, height + gates) if row.up else (gates, height + outer)
+    gates = len(row.gates) * row.pitch + HEAD if row.gates else 0.6
+    outer = len(row.outer) * row.pitch + HEAD if row.outer else 0.0
+    if row.bar:
+        outer = max(outer, BAR_GAP + row.bar_height)
+    return outer, height + gates
 
 
 def ring(block, x1, y1, x2, y2, pmos):
@@ -287,7 +304,7 @@ def ring(block, x1, y1, x2, y2, pmos):
     bottom = tap(block.canvas, block.cell, x1, y1, x2 - x1, RING, pmos)
     top = tap(block.canvas, block.cell, x1, y2 - RING, x2 - x1, RING, pmos)
     for x in (x1, x2 - RING):
-        tap(block.canvas, block.cell, x, y1 + RING, RING, y2 - y1 - 2 * RING, pmos)
+        tap(block.canvas, block.cell, x, y1 + RING + 0.4, RING, y2 - y1 - 2 * RING - 0.8, pmos)
         block.box("Metal1", x + 0.08, y1 + 0.3, x + RING - 0.08, y2 - 0.3)
     if pmos:
         for box in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
@@ -309,11 +326,12 @@ def rail(block, bar, y1, y2, width):
 
 def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
     """Stack the NMOS rows in a ptap ring and the PMOS rows in an ntap ring, then join the nets."""
-    block = Block(canvas, name, netlist, split)
+    global LAST
+    block = LAST = Block(canvas, name, netlist, split)
 
     # rows from the bottom up; a well boundary between rows takes the larger gap
     placed = []
-    y = RAIL + CLEAR
+    y = 1.5 + 0.4
     top = 0.0
     for row in nmos + pmos:
         height = block.height(row)
@@ -324,6 +342,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
             last, last_y, last_height, last_above = placed[-1]
             gap = WELL_ROW_GAP if row.wells or last.wells else ROW_GAP
             y0 = max(last_y + last_height + gap, last_y + last_above + CLEAR + below)
+        row.tie = row in nmos or bool(placed) and placed[-1][0] in pmos and not placed[-1][0].wells
         if row is pmos[0]:
             nmos_top = top + 0.4
             pmos_bottom = nmos_top + RING + 1.34
@@ -340,8 +359,16 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
     x1, x2 = RING_X, width - RING_X
     vss_bar, _ = ring(block, x1, 0.5, x2, nmos_top + RING, False)
     _, vdd_bar = ring(block, x1, pmos_bottom, x2, pmos_top + RING, True)
-    rail(block, vss_bar, 0.0, RAIL, width)
-    rail(block, vdd_bar, pmos_top + RING / 2 - RAIL / 2, pmos_top + RING / 2 + RAIL / 2, width)
+    vdd_y = pmos_top + RING / 2
+    rail(block, vss_bar, 1.0 - RAIL / 2, 1.0 + RAIL / 2, width)
+    rail(block, vdd_bar, vdd_y - RAIL / 2, vdd_y + RAIL / 2, width)
+
+    # Metal1 supply bars under the rows, joined to the rings at both ends
+    for y, row in block.bars:
+        half = row.bar_height / 2
+        block.box("Metal1", x1 + 0.5, y - half, x2 - 0.5, y + half)
+        if row.tie:
+            tap(canvas, block.cell, x1 + RING + 0.4, y - half, x2 - x1 - 2 * RING - 0.8, 2 * half, row.rail == "VDD")
     shared = [(y0, height) for row, y0, height, _ in placed if row in pmos and not row.wells]
     if shared:
         low = min(y0 for y0, _ in shared) - WELL_OVER
@@ -351,17 +378,16 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
         block.wells.append(("VDD", snap(width / 2), snap(pmos_top + RING / 2)))
     block.box("ThickGateOx", -SIDE, 0.0, width + SIDE, pmos_top + RING + WELL_OVER)
 
-    # supply straps on both sides, VSS outside VDD
-    vss_top = pmos_top + RING / 2 - RAIL / 2 - CLEAR
-    for net, (a, b), low, high in (("VSS", VSS_STRAP, 0.0, vss_top), ("VDD", VDD_STRAP, RAIL + CLEAR, pmos_top + RING)):
-        for strap in ((a, b), (width - b, width - a)):
-            block.box("Metal3", strap[0], low, strap[1], high)
-        for track in block.tracks:
-            if track[0] == net:
-                track[3] += [a - 0.3, width - a + 0.3]
-                rows = 2 if track[2] > TRACK else 1
-                for strap in ((a, b), (width - b, width - a)):
-                    via(canvas, block.cell, 2, (strap[0] + strap[1]) / 2, track[1], 2, rows)
+    # a strap from each rail to the tracks of its net in the other region, VDD left and VSS right
+    for net, (a, b), rail_y in (("VDD", VDD_STRAP, vdd_y), ("VSS", (width - VSS_STRAP[1], width - VSS_STRAP[0]), 1.0)):
+        mine = [track for track in block.tracks if track[0] == net]
+        if not mine:
+            continue
+        ys = [track[1] for track in mine] + [rail_y]
+        block.box("Metal3", a, min(ys) - 0.3, b, max(ys) + 0.3)
+        for track in mine:
+            track[3].append(a - 0.3 if net == "VDD" else b + 0.3)
+            via(canvas, block.cell, 2, (a + b) / 2, track[1], 2, 1)
 
     # a Metal3 column for every net on two or more tracks
     taken = {}
@@ -381,6 +407,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
         else:
             raise KitError(f"{name}: no free column for {net}")
         taken.setdefault(x, []).append((low, high))
+        block.columns.append((net, x, low, high))
         block.box("Metal3", x - COLUMN / 2, low + 0.155, x + COLUMN / 2, high - 0.155)
         for track in mine:
             track[3].append(x)
@@ -401,7 +428,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
             block.box("Metal3", x - PIN / 2, track[1] - TRACK / 2, x + PIN / 2, track[1] + TRACK / 2)
             canvas.label(block.cell, "Metal3", net, x, track[1])
             pins[net] = ("Metal3", snap(x), snap(track[1]))
-    for net, y in (("VSS", RAIL / 2), ("VDD", pmos_top + RING / 2)):
+    for net, y in (("VSS", 1.0), ("VDD", vdd_y)):
         canvas.label(block.cell, "Metal3", net, width / 2, y)
         pins[net] = ("Metal3", snap(width / 2), snap(y))
 
@@ -421,19 +448,19 @@ GM_SPLIT = {"XM15": 2, "XM17": 2}
 
 GM_NMOS = [
     Row("N5", ["XM40 XM36 XM51 XM52 XM53 XM54", "XM37 XM37 XM37"],
-        inside="VSS:2 power_down casc_n bias_n casc_p", gates="PDB IBT casc_p casc_n bias_n"),
+        inside="", gates="PDB IBT casc_p casc_n bias_n power_down"),
     Row("N3", ["d XM11 XM11 XM14 XM14 XM8 XM8 XM11 XM11 XM14 XM14 XM8 XM8 XM14 XM14 XM11 XM11 d",
                "XM47 XM59 XM60"],
-        inside="VSS:2 bias_n inp_dn inn_dn", gates="bias_n power_down"),
+        inside="inp_dn inn_dn", gates="bias_n power_down"),
     Row("N1", ["d XM29 XM33 XM23 XM25 XM29 XM33 XM23 XM25 XM33 XM29 XM23 XM25 XM33 XM29 d",
                "XM55 XM56 XM57 XM58"],
-        inside="VSS:2 bottom_a_c bottom_b_c iop_n ion_n", gates="bottom_a bottom_b power_down"),
+        inside="bottom_a_c bottom_b_c iop_n ion_n", gates="bottom_a bottom_b power_down"),
     Row("N2", ["d XM30 XM34 XM24 XM26 XM30 XM34 XM24 XM26 XM34 XM30 XM24 XM26 XM34 XM30 d",
                "XM48 XM49 XM50"],
-        inside="VSS bottom_a_c bottom_b_c iop_n ion_n bottom_a bottom_b IOP ION",
-        gates="casc_n power_down"),
+        inside="bottom_a_c bottom_b_c iop_n ion_n bottom_a bottom_b IOP ION",
+        gates="casc_n power_down", pitch=0.6),
     Row("N4", ["XM61 XM45 XM9", "d XM15 XM17 XM17 XM15 d", "XM12 XM46 XM62", "XM63 XM64"],
-        inside="VSS src_a src_b top_a top_b col_p col_n VDD:2", gates="inp_up inn_up power_down"),
+        inside="src_a src_b top_a top_b col_p col_n VDD", gates="inp_up inn_up power_down", pitch=0.6),
 ]
 
 GM_PMOS = [
@@ -446,21 +473,21 @@ GM_PMOS = [
         inside="top_a_c top_b_c iop_p ion_p top_a top_b IOP ION", gates="casc_p"),
     Row("P3", ["d XM27 XM31 XM19 XM21 XM27 XM31 XM19 XM21 XM31 XM27 XM19 XM21 XM31 XM27 d",
                "XM42 XM65 XM43 XM66", "XM67 XM68"],
-        inside="VDD:2 top_a_c top_b_c iop_p ion_p", gates="top_a top_b PDB"),
+        inside="top_a_c top_b_c iop_p ion_p", gates="top_a top_b PDB"),
     Row("P4", ["XM1 XM1 XM1 XM35 XM35 XM41", "XM3 XM3 XM4 XM4", "XM7 XM7 XM7 XM7 XM38",
                "XM2 XM39 XM44"],
-        inside="VDD:2 IBT IBF inp_up inn_up bias_n casc_n casc_p power_down",
+        inside="IBF inp_up inn_up bias_n casc_n power_down",
         gates="IBT PDB VSS casc_p"),
 ]
 
 # argo_leak
 LEAK_NMOS = [
-    Row("N1", ["d XM5 XM6 XM6 XM5 d"], inside="VSS:2 mirror OUT", gates="mirror"),
+    Row("N1", ["d XM5 XM6 XM6 XM5 d"], inside="mirror OUT", gates="mirror"),
 ]
 
 LEAK_PMOS = [
     Row("P1", ["tail: tap XM3 XM8 XM4"], inside="tail mirror OUT INP", gates="INP INN PDB"),
-    Row("P2", ["XM1 XM7", "XM2 XM2 XM2 XM2 XM2"], inside="VDD:2 IB tail", gates="IB PDB"),
+    Row("P2", ["XM1 XM7", "XM2 XM2 XM2 XM2 XM2"], inside="IB tail", gates="IB PDB"),
 ]
 
 
