@@ -324,7 +324,7 @@ def rail(block, bar, y1, y2, width):
     via(canvas, cell, 2, (bar[0] + bar[2]) / 2, (y1 + y2) / 2, count, 3)
 
 
-def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
+def draw_block(canvas, name, netlist, nmos, pmos, split=None):
     """Stack the NMOS rows in a ptap ring and the PMOS rows in an ntap ring, then join the nets."""
     global LAST
     block = LAST = Block(canvas, name, netlist, split)
@@ -369,13 +369,20 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
         block.box("Metal1", x1 + 0.5, y - half, x2 - 0.5, y + half)
         if row.tie:
             tap(canvas, block.cell, x1 + RING + 0.4, y - half, x2 - x1 - 2 * RING - 0.8, 2 * half, row.rail == "VDD")
-    shared = [(y0, height) for row, y0, height, _ in placed if row in pmos and not row.wells]
-    if shared:
-        low = min(y0 for y0, _ in shared) - WELL_OVER
-        block.box("NWell", x1 - WELL_OVER, low, x2 + WELL_OVER, pmos_top + RING + WELL_OVER)
-        block.wells.append(("VDD", snap(width / 2), snap((low + pmos_top) / 2)))
-    else:
-        block.wells.append(("VDD", snap(width / 2), snap(pmos_top + RING / 2)))
+    block.wells.append(("VDD", snap(width / 2), snap(vdd_y)))
+    runs = []
+    for row, y0, height, _ in placed:
+        if row not in pmos or row.wells:
+            runs.append(None)
+            continue
+        low = y0 - (BAR_GAP + row.bar_height if row.tie else 0.0) - WELL_OVER
+        if runs and runs[-1]:
+            runs[-1][1] = y0 + height + WELL_OVER
+        else:
+            runs.append([low, y0 + height + WELL_OVER])
+    for run in filter(None, runs):
+        high = pmos_top + RING + WELL_OVER if run is runs[-1] else run[1]
+        block.box("NWell", x1 - WELL_OVER, run[0], x2 + WELL_OVER, high)
     block.box("ThickGateOx", -SIDE, 0.0, width + SIDE, pmos_top + RING + WELL_OVER)
 
     # a strap from each rail to the tracks of its net in the other region, VDD left and VSS right
@@ -413,21 +420,23 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
             track[3].append(x)
             via(canvas, block.cell, 2, x, track[1])
 
-    # pins at the sides on Metal3, from one of the net's tracks
+    # pins on Metal3 at the nearer side, from one of the net's tracks
     pins = {}
-    for side, names in ((-1, left), (1, right)):
+    for net in block.circuit.ports:
+        if net in ("VDD", "VSS"):
+            continue
+        mine = [track for track in block.tracks if track[0] == net]
+        if not mine:
+            raise KitError(f"{name}: no track for the pin {net}")
+        reach = [(min(t[3]) + SIDE, -1, t) for t in mine] + [(width + SIDE - max(t[3]), 1, t) for t in mine]
+        _, side, track = min(reach, key=lambda r: r[0])
         edge = -SIDE if side < 0 else width + SIDE
-        for net in names:
-            mine = [track for track in block.tracks if track[0] == net]
-            if not mine:
-                raise KitError(f"{name}: no track for the pin {net}")
-            track = min(mine, key=lambda t: min(t[3]) if side < 0 else -max(t[3]))
-            x = edge - side * PIN / 2
-            track[3].append(x)
-            via(canvas, block.cell, 2, x, track[1])
-            block.box("Metal3", x - PIN / 2, track[1] - TRACK / 2, x + PIN / 2, track[1] + TRACK / 2)
-            canvas.label(block.cell, "Metal3", net, x, track[1])
-            pins[net] = ("Metal3", snap(x), snap(track[1]))
+        x = edge - side * PIN / 2
+        track[3].append(x)
+        via(canvas, block.cell, 2, x, track[1])
+        block.box("Metal3", x - PIN / 2, track[1] - TRACK / 2, x + PIN / 2, track[1] + TRACK / 2)
+        canvas.label(block.cell, "Metal3", net, x, track[1])
+        pins[net] = ("Metal3", snap(x), snap(track[1]))
     for net, y in (("VSS", 1.0), ("VDD", vdd_y)):
         canvas.label(block.cell, "Metal3", net, width / 2, y)
         pins[net] = ("Metal3", snap(width / 2), snap(y))
@@ -447,7 +456,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, left, right, split=None):
 GM_SPLIT = {"XM15": 2, "XM17": 2}
 
 GM_NMOS = [
-    Row("N5", ["XM40 XM36 XM51 XM52 XM53 XM54", "XM37 XM37 XM37"],
+    Row("N5", ["XM36 XM54 XM53 XM40 XM51 XM52", "XM37 XM37 XM37"],
         inside="", gates="PDB IBT casc_p casc_n bias_n power_down"),
     Row("N3", ["d XM11 XM11 XM14 XM14 XM8 XM8 XM11 XM11 XM14 XM14 XM8 XM8 XM14 XM14 XM11 XM11 d",
                "XM47 XM59 XM60"],
@@ -464,8 +473,8 @@ GM_NMOS = [
 ]
 
 GM_PMOS = [
-    Row("P1", ["inp_up: tap XM5", "col_p: tap XM10 XM10", "src_a: tap XM16", "src_b: XM18 tap XM18",
-               "src_a: XM16 tap", "col_n: XM13 XM13 tap", "inn_up: XM6 tap"],
+    Row("P1", ["inp_up: tap XM5", "inn_up: XM6 tap", "col_p: XM10 XM10 tap", "src_a: XM16 tap",
+               "src_b: XM18 tap XM18", "src_a: tap XM16", "col_n: tap XM13 XM13"],
         inside="VSS src_a src_b col_p col_n inp_up inn_up bottom_a bottom_b",
         gates="inp_dn inn_dn INP INN"),
     Row("P2", ["top_a_c: tap XM20 XM20 XM20", "iop_p: XM28 XM28 tap XM28 XM28",
@@ -492,13 +501,11 @@ LEAK_PMOS = [
 
 
 def draw_gm(canvas):
-    return draw_block(canvas, "argo_gm", "argo_gm.spice", GM_NMOS, GM_PMOS,
-                      ["INP", "INN", "IOP", "ION"], ["IBT", "IBF", "PDB"], GM_SPLIT)
+    return draw_block(canvas, "argo_gm", "argo_gm.spice", GM_NMOS, GM_PMOS, GM_SPLIT)
 
 
 def draw_leak(canvas):
-    return draw_block(canvas, "argo_leak", "argo_leak.spice", LEAK_NMOS, LEAK_PMOS,
-                      ["INP", "INN", "OUT"], ["IB", "PDB"])
+    return draw_block(canvas, "argo_leak", "argo_leak.spice", LEAK_NMOS, LEAK_PMOS)
 
 
 def main():
