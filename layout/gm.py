@@ -56,7 +56,6 @@ class Row:
         self.inside = slots(inside)
         self.gates = slots(gates)
         self.outer = slots(outer)
-        self.up = True
         self.wells = any(":" in group.split()[0] for group in groups)
         self.rail = "VDD" if name.startswith("P") else "VSS"
         self.bar = not self.wells
@@ -188,17 +187,15 @@ class Block:
                 terminals.append(("strip", net, x, bottom, top, None))
         gate = device.gates[0]
         gate_x = snap((gate[0] + gate[1]) / 2)
-        pad_y = top + HEAD if row.up else bottom - HEAD
-        self.box("GatPoly", gate[0], pad_y + 0.15 if row.up else pad_y - 0.15,
-                 gate[1], top if row.up else bottom)
+        pad_y = top + HEAD
+        self.box("GatPoly", gate[0], top, gate[1], pad_y + 0.15)
         self.box("Cont", gate_x - 0.08, pad_y - 0.08, gate_x + 0.08, pad_y + 0.08)
         self.box("Metal1", gate_x - 0.105, pad_y - 0.225, gate_x + 0.105, pad_y + 0.225)
         if finger.name == "d":
             # tie the dummy's gate to its outer strip
             outer = left_x if first and not shared else right_x
-            edge = top if row.up else bottom
             self.box("Metal1", min(outer, gate_x) - 0.08, pad_y - 0.145, max(outer, gate_x) + 0.08, pad_y + 0.145)
-            self.box("Metal1", outer - 0.08, edge, outer + 0.08, pad_y)
+            self.box("Metal1", outer - 0.08, top, outer + 0.08, pad_y)
             return
         terminals.append(("gate", finger.gate, gate_x, pad_y, pad_y, None))
 
@@ -221,13 +218,10 @@ class Block:
         for net, span in row.inside:
             ys.setdefault(net, []).append((y0 + position + (span - 1) * pitch / 2, span, "inside"))
             position += span * pitch
-        step = 1 if row.up else -1
-        base = y0 + height + HEAD if row.up else y0 - HEAD
         for k, (net, span) in enumerate(row.gates):
-            ys.setdefault(net, []).append((base + step * k * pitch, span, "gate"))
-        base = y0 - HEAD if row.up else y0 + height + HEAD
+            ys.setdefault(net, []).append((y0 + height + HEAD + k * pitch, span, "gate"))
         for k, (net, span) in enumerate(row.outer):
-            ys.setdefault(net, []).append((base - step * k * pitch, span, "outer"))
+            ys.setdefault(net, []).append((y0 - HEAD - k * pitch, span, "outer"))
         tracks = {}
         for net, entries in ys.items():
             for y, span, _ in entries:
@@ -241,7 +235,7 @@ class Block:
                 self.box("Metal1", x - 0.08, bar, x + 0.08, low)
                 continue
             choices = [(y, span) for y, span, where in ys.get(net, [])
-                       if reachable(kind, where, y, low, high, row.up)]
+                       if reachable(kind, where, y, low, high)]
             if not choices:
                 raise KitError(f"{self.name} row {row.name}: no track for {net} at x={x:.2f}")
             y, span = min(choices, key=lambda c: distance(c[0], low, high))
@@ -273,16 +267,13 @@ def shares(first, second):
     return isinstance(first, Finger) and isinstance(second, Finger) and first.width == second.width
 
 
-def reachable(kind, where, y, low, high, up):
+def reachable(kind, where, y, low, high):
+    """Gates reach the tracks above the row; strips reach any track by running up or down."""
     if kind == "gate":
-        return where == "gate" and (y >= low if up else y <= low)
+        return where == "gate" and y >= low
     if kind == "tap":
         return low + 0.2 <= y <= high - 0.2
-    if where == "gate":
-        return up and y >= low + 0.2 or not up and y <= high - 0.2
-    if where == "outer":
-        return True
-    return (y >= low + 0.2) if up else (y <= high - 0.2)
+    return where == "outer" or y >= low + 0.2
 
 
 def distance(y, low, high):
@@ -326,8 +317,7 @@ def rail(block, bar, y1, y2, width):
 
 def draw_block(canvas, name, netlist, nmos, pmos, split=None):
     """Stack the NMOS rows in a ptap ring and the PMOS rows in an ntap ring, then join the nets."""
-    global LAST
-    block = LAST = Block(canvas, name, netlist, split)
+    block = Block(canvas, name, netlist, split)
 
     # rows from the bottom up; a well boundary between rows takes the larger gap
     placed = []
