@@ -141,12 +141,23 @@ class Block:
                     finger.left, finger.right = finger.right, finger.left
         return fingers
 
-    def place(self, row, y0):
-        """Draw a row with its active bottom at y0; return its terminals."""
+    def measure(self, row):
+        """Width of a row, drawn once in a scratch cell."""
+        cell, drawn, wells, width = self.cell, dict(self.drawn), list(self.wells), self.width
+        self.cell = self.canvas.layout.create_cell("scratch")
+        self.width = 0.0
+        self.place(row, 0.0)
+        found = self.width
+        self.canvas.layout.delete_cell(self.cell.cell_index())
+        self.cell, self.drawn, self.wells, self.width = cell, drawn, wells, width
+        return found
+
+    def place(self, row, y0, x0=0.0):
+        """Draw a row from x0 with its active bottom at y0; return its terminals."""
         canvas = self.canvas
         pmos = row.name.startswith("P")
         terminals = []
-        x = 0.0
+        x = x0
         for number, group in enumerate(row.groups):
             tokens = group.split()
             well = tokens[0][:-1] if tokens[0].endswith(":") else None
@@ -323,6 +334,8 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
     placed = []
     y = 1.5 + 0.4
     top = 0.0
+    widths = {row.name: block.measure(row) for row in nmos + pmos}
+    middle = max(widths.values()) / 2
     for row in nmos + pmos:
         height = block.height(row)
         below, above = extent(row, height)
@@ -337,7 +350,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
             nmos_top = top + 0.4
             pmos_bottom = nmos_top + RING + 1.34
             y0 = max(y0, pmos_bottom + RING + 2 * WELL_OVER + WELL_GAP, pmos_bottom + RING + CLEAR + below)
-        terminals = block.place(row, y0)
+        terminals = block.place(row, y0, snap(middle - widths[row.name] / 2))
         block.connect(row, y0, height, terminals)
         placed.append((row, y0, height, above))
         top = y0 + above
