@@ -411,11 +411,14 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
         target = xs[len(xs) // 2]
         low = min(track[1] for track in mine) - 0.3
         high = max(track[1] for track in mine) + 0.3
-        for x in sorted(columns, key=lambda c: abs(c - target)):
-            if all(high < a or low > b for a, b in taken.get(x, [])):
-                break
-        else:
+        free = [c for c in columns if all(high < a or low > b for a, b in taken.get(c, []))]
+        if not free:
             raise KitError(f"{name}: no free column for {net}")
+
+        # the column that lengthens the tracks least
+        def stretch(c):
+            return sum(max(0.0, min(t[3]) - c, c - max(t[3])) for t in mine if t[3]), abs(c - target)
+        x = min(free, key=stretch)
         taken.setdefault(x, []).append((low, high))
         block.columns.append((net, x, low, high))
         block.box("Metal3", x - COLUMN / 2, low + 0.155, x + COLUMN / 2, high - 0.155)
