@@ -13,7 +13,7 @@ ROOT = HERE.parent
 OUT = Path(os.environ.get("ARGO_GDS_DIR", ROOT / "build/gds"))
 
 # tracks (um)
-PITCH = 0.8          # wide, because Magic's sidewall capacitance reaches 8 um
+PITCH = 0.8          # wide against sidewall coupling
 TRACK = 0.29
 FIRST = 0.35         # lowest track over a row, from its active bottom
 HEAD = 0.36          # gate contact centre beyond the active
@@ -23,7 +23,7 @@ BAR_GAP = 0.45       # supply bar under a row, on a tie where the row below allo
 
 # devices and wells (um)
 GAP = 0.3            # active gap between fingers that share nothing
-GROUP_GAP = 0.7     # pSD.b between groups
+GROUP_GAP = 0.7      # pSD.b between groups
 TAP_GAP = 0.45       # ntap active to P+ active
 WELL_OVER = 0.62     # NWell around any active, thick-oxide rules
 WELL_GAP = 1.9       # NW.b1, and NBL.d from a tap's buried layer
@@ -33,7 +33,6 @@ CLEAR = 0.5          # track to track between rows
 
 # rails and rings (um)
 RING = 1.0
-STRAP = 1.2
 RAIL = 1.2
 SIDE = 4.76          # row origin to the cell's side edge
 VDD_STRAP = (-2.3, -1.1)
@@ -49,26 +48,17 @@ class Row:
     n-well; 'tap' places the well's tie and 'd' a dummy sized like its neighbour.
     """
 
-    def __init__(self, name, groups, inside, gates, outer="", pitch=PITCH):
+    def __init__(self, name, groups, inside, gates, pitch=PITCH):
         self.name = name
         self.pitch = pitch
         self.groups = groups
-        self.inside = slots(inside)
-        self.gates = slots(gates)
-        self.outer = slots(outer)
+        self.inside = inside.split()
+        self.gates = gates.split()
         self.wells = any(":" in group.split()[0] for group in groups)
         self.rail = "VDD" if name.startswith("P") else "VSS"
         self.bar = not self.wells
         self.bar_height = 1.0 if name.startswith("P") else 0.6
         self.tie = False
-
-
-def slots(text):
-    found = []
-    for token in text.split():
-        net, _, span = token.partition(":")
-        found.append((net, int(span or 1)))
-    return found
 
 
 class Finger:
@@ -90,9 +80,8 @@ class Block:
         self.cell = canvas.layout.create_cell(name)
         self.split = split or {}
         self.drawn = {}
-        self.tracks = []       # [net, y, width, xs, row]
+        self.tracks = []       # [net, y, xs, row]
         self.bars = []
-        self.columns = []
         self.wells = []
         self.width = 0.0
 
@@ -224,19 +213,11 @@ class Block:
     def connect(self, row, y0, height, terminals):
         """Join every terminal of a row to a track of its net."""
         ys = {}
-        pitch = row.pitch
-        position = FIRST
-        for net, span in row.inside:
-            ys.setdefault(net, []).append((y0 + position + (span - 1) * pitch / 2, span, "inside"))
-            position += span * pitch
-        for k, (net, span) in enumerate(row.gates):
-            ys.setdefault(net, []).append((y0 + height + HEAD + k * pitch, span, "gate"))
-        for k, (net, span) in enumerate(row.outer):
-            ys.setdefault(net, []).append((y0 - HEAD - k * pitch, span, "outer"))
-        tracks = {}
-        for net, entries in ys.items():
-            for y, span, _ in entries:
-                tracks[(net, y)] = [net, y, span * pitch - pitch + TRACK, [], row.name]
+        for k, net in enumerate(row.inside):
+            ys.setdefault(net, []).append((y0 + FIRST + k * row.pitch, "inside"))
+        for k, net in enumerate(row.gates):
+            ys.setdefault(net, []).append((y0 + height + HEAD + k * row.pitch, "gate"))
+        tracks = {(net, y): [net, y, [], row.name] for net, entries in ys.items() for y, _ in entries}
 
         bar = y0 - BAR_GAP - row.bar_height / 2
         if row.bar:
@@ -245,23 +226,19 @@ class Block:
             if row.bar and kind == "strip" and net == row.rail:
                 self.box("Metal1", x - 0.08, bar, x + 0.08, low)
                 continue
-            choices = [(y, span) for y, span, where in ys.get(net, [])
-                       if reachable(kind, where, y, low, high)]
+            choices = [y for y, where in ys.get(net, []) if reachable(kind, where, y, low, high)]
             if not choices:
                 raise KitError(f"{self.name} row {row.name}: no track for {net} at x={x:.2f}")
-            y, span = min(choices, key=lambda c: distance(c[0], low, high))
-            tracks[(net, y)][3].append(x)
-            vias = 2 if span > 1 else 1
-            if kind == "tap":
-                via(self.canvas, self.cell, 1, x, y, 1, vias)
-                continue
-            half = 0.08 if kind == "strip" else 0.105
-            self.box("Metal1", x - half, min(y, low), x + half, max(y, high))
-            via(self.canvas, self.cell, 1, x, y, 1, vias)
+            y = min(choices, key=lambda c: distance(c, low, high))
+            tracks[(net, y)][2].append(x)
+            if kind != "tap":
+                half = 0.08 if kind == "strip" else 0.105
+                self.box("Metal1", x - half, min(y, low), x + half, max(y, high))
+            via(self.canvas, self.cell, 1, x, y)
 
         # bridge close vias on one track, which would leave a Metal1 notch
         for track in tracks.values():
-            xs = sorted(track[3])
+            xs = sorted(track[2])
             for a, b in zip(xs, xs[1:]):
                 if b - a < 0.6:
                     self.box("Metal1", a, track[1] - 0.145, b, track[1] + 0.145)
@@ -279,30 +256,26 @@ def shares(first, second):
 
 
 def reachable(kind, where, y, low, high):
-    """Gates reach the tracks above the row; strips reach any track by running up or down."""
+    """Gates reach the tracks above the row, strips any track from their foot up, taps their own."""
     if kind == "gate":
         return where == "gate" and y >= low
     if kind == "tap":
         return low + 0.2 <= y <= high - 0.2
-    return where == "outer" or y >= low + 0.2
+    return y >= low + 0.2
 
 
 def distance(y, low, high):
     return 0.0 if low + 0.2 <= y <= high - 0.2 else min(abs(y - low), abs(y - high))
 
 
-
 def extent(row, height):
-    """How far a row's tracks and gate heads reach below and above its active."""
+    """How far a row's supply bar and gate tracks reach below and above its active."""
     gates = len(row.gates) * row.pitch + HEAD if row.gates else 0.6
-    outer = len(row.outer) * row.pitch + HEAD if row.outer else 0.0
-    if row.bar:
-        outer = max(outer, BAR_GAP + row.bar_height)
-    return outer, height + gates
+    return (BAR_GAP + row.bar_height if row.bar else 0.0), height + gates
 
 
 def ring(block, x1, y1, x2, y2, pmos):
-    """Four tie bars that abut at the corners; returns the bottom and top bars' Metal1."""
+    """Four tie bars, the sides joined to the others on Metal1; returns the bottom and top bars' Metal1."""
     bottom = tap(block.canvas, block.cell, x1, y1, x2 - x1, RING, pmos)
     top = tap(block.canvas, block.cell, x1, y2 - RING, x2 - x1, RING, pmos)
     for x in (x1, x2 - RING):
@@ -323,7 +296,7 @@ def rail(block, bar, y1, y2, width):
     length = bar[2] - bar[0] - 1.0
     count = int(length // 0.48) - 1
     via(canvas, cell, 1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, count, 1)
-    via(canvas, cell, 2, (bar[0] + bar[2]) / 2, (y1 + y2) / 2, count, 3)
+    via(canvas, cell, 2, (bar[0] + bar[2]) / 2, (y1 + y2) / 2, count, 2)
 
 
 def draw_block(canvas, name, netlist, nmos, pmos, split=None):
@@ -332,15 +305,14 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
 
     # rows from the bottom up; a well boundary between rows takes the larger gap
     placed = []
-    y = 1.5 + 0.4
-    top = 0.0
+    top = 1.9
     widths = {row.name: block.measure(row) for row in nmos + pmos}
     middle = max(widths.values()) / 2
     for row in nmos + pmos:
         height = block.height(row)
         below, above = extent(row, height)
         if not placed:
-            y0 = y + below
+            y0 = top + below
         else:
             last, last_y, last_height, last_above = placed[-1]
             gap = WELL_ROW_GAP if row.wells or last.wells else ROW_GAP
@@ -358,7 +330,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
     width = snap(block.width)
     pmos_top = top + 0.6
 
-    # rings, rails and the one VDD well over the PMOS rows that have no wells of their own
+    # rings and rails
     x1, x2 = RING_X, width - RING_X
     vss_bar, _ = ring(block, x1, 0.5, x2, nmos_top + RING, False)
     _, vdd_bar = ring(block, x1, pmos_bottom, x2, pmos_top + RING, True)
@@ -372,6 +344,8 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
         block.box("Metal1", x1 + 0.5, y - half, x2 - 0.5, y + half)
         if row.tie:
             tap(canvas, block.cell, x1 + RING + 0.4, y - half, x2 - x1 - 2 * RING - 0.8, 2 * half, row.rail == "VDD")
+
+    # one VDD well over each run of PMOS rows without wells of their own, merged with the ring
     block.wells.append(("VDD", snap(width / 2), snap(vdd_y)))
     runs = []
     for row, y0, height, _ in placed:
@@ -396,8 +370,9 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
         ys = [track[1] for track in mine] + [rail_y]
         block.box("Metal3", a, min(ys) - 0.3, b, max(ys) + 0.3)
         for track in mine:
-            track[3].append(a - 0.3 if net == "VDD" else b + 0.3)
+            track[2].append(a - 0.3 if net == "VDD" else b + 0.3)
             via(canvas, block.cell, 2, (a + b) / 2, track[1], 2, 1)
+
 
     # a Metal3 column for every net on two or more tracks
     taken = {}
@@ -407,7 +382,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
         mine = [track for track in block.tracks if track[0] == net]
         if len(mine) < 2:
             continue
-        xs = sorted(x for track in mine for x in track[3])
+        xs = sorted(x for track in mine for x in track[2])
         target = xs[len(xs) // 2]
         low = min(track[1] for track in mine) - 0.3
         high = max(track[1] for track in mine) + 0.3
@@ -417,13 +392,12 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
 
         # the column that lengthens the tracks least
         def stretch(c):
-            return sum(max(0.0, min(t[3]) - c, c - max(t[3])) for t in mine if t[3]), abs(c - target)
+            return sum(max(0.0, min(t[2]) - c, c - max(t[2])) for t in mine if t[2]), abs(c - target)
         x = min(free, key=stretch)
         taken.setdefault(x, []).append((low, high))
-        block.columns.append((net, x, low, high))
         block.box("Metal3", x - COLUMN / 2, low + 0.155, x + COLUMN / 2, high - 0.155)
         for track in mine:
-            track[3].append(x)
+            track[2].append(x)
             via(canvas, block.cell, 2, x, track[1])
 
     # pins on Metal3 at the nearer side, from one of the net's tracks
@@ -434,11 +408,11 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
         mine = [track for track in block.tracks if track[0] == net]
         if not mine:
             raise KitError(f"{name}: no track for the pin {net}")
-        reach = [(min(t[3]) + SIDE, -1, t) for t in mine] + [(width + SIDE - max(t[3]), 1, t) for t in mine]
+        reach = [(min(t[2]) + SIDE, -1, t) for t in mine] + [(width + SIDE - max(t[2]), 1, t) for t in mine]
         _, side, track = min(reach, key=lambda r: r[0])
         edge = -SIDE if side < 0 else width + SIDE
         x = edge - side * PIN / 2
-        track[3].append(x)
+        track[2].append(x)
         via(canvas, block.cell, 2, x, track[1])
         block.box("Metal3", x - PIN / 2, track[1] - TRACK / 2, x + PIN / 2, track[1] + TRACK / 2)
         canvas.label(block.cell, "Metal3", net, x, track[1])
@@ -448,13 +422,13 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
         pins[net] = ("Metal3", snap(width / 2), snap(y))
 
     # the tracks themselves
-    for net, y, track_width, xs, _ in block.tracks:
+    for net, y, xs, _ in block.tracks:
         if not xs:
             continue
         a, b = min(xs) - 0.25, max(xs) + 0.25
         if b - a < 0.7:
             a, b = (a + b) / 2 - 0.35, (a + b) / 2 + 0.35
-        block.box("Metal2", a, y - track_width / 2, b, y + track_width / 2)
+        block.box("Metal2", a, y - TRACK / 2, b, y + TRACK / 2)
     return Drawn(block.cell, pins, block.wells)
 
 
