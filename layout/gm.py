@@ -44,8 +44,9 @@ PIN = 0.6
 class Row:
     """Fingers in groups, the tracks over them and the tracks on the gate side.
 
-    A group is a string of tokens, optionally led by 'net:' for a PMOS group in its own
-    n-well; 'tap' places the well's tie and 'd' a dummy sized like its neighbour.
+    A row named P... holds PMOS, N... NMOS. A group is a string of tokens, optionally led by
+    'net:' for a PMOS group in its own n-well; 'tap' places the well's tie and 'd' a dummy
+    sized like its neighbour.
     """
 
     def __init__(self, name, groups, inside, gates, pitch=PITCH):
@@ -475,7 +476,7 @@ LEAK_NMOS = [
 ]
 
 LEAK_PMOS = [
-    Row("P1", ["tail: tap XM3 XM8 XM4"], inside="tail mirror OUT INP", gates="INP INN PDB"),
+    Row("P1", ["tail: tap XM8 XM3 XM4"], inside="tail mirror OUT INP", gates="INP INN PDB"),
     Row("P2", ["XM1 XM7", "XM2 XM2 XM2 XM2 XM2"], inside="IB tail", gates="IB PDB"),
 ]
 
