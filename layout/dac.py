@@ -78,6 +78,16 @@ class Region:
 # D is a dummy of one finger, shaped like the nearest part of its row. A channel lists its tracks
 # from the top. Nets that share a track must keep apart, and a net that leaves the channel
 # through a strap is best given a track of its own.
+def mirror(text):
+    """The row turned end for end, each part with its source on the other side."""
+    return " ".join(token[:-1] if token.endswith("~") else token + "~" for token in reversed(text.split()))
+
+
+# mirror rows: the outer two turned about the array centre, the middle one symmetric
+OUTER = "D XIBR:4 XR3:5 XIBB:2 XR2:2 XREF:7 XR1:2 XR2:1 XIBB:1 XR3:4 XIBR:3 D"
+HALF = "D XIBB:1 XR3:2 XIBR:3 XR2:1 XR3:2 XREF:3 XR2:1 XIBB:1 XR0:1 XPBIAS:1"
+MIDDLE = f"{HALF} XR1:1 {mirror(HALF)}"
+
 REGIONS = [
     Region(
         "pmos", "pmos",
@@ -89,38 +99,28 @@ REGIONS = [
     ),
     Region(
         "switches", "nmos",
-        Channel("VSS", "cascode ibr_mid pbias_mid r3_mid iblp_low1 iblp_low3",
-                "range0 ref_gate ref_mid ibb_mid ibf1_mid iblp_low2", "range1", "range2", "range3",
-                "lsb0", "lsb1", "lsb2", "IREF", "PDI", "ibr_shield", "ibb_shield", "r0_mid", "r1_mid",
-                "r2_mid", "ibf2_mid", "iblp_mid"),
+        Channel("VSS", "cascode iblp_low1", "range0 ref_gate iblp_low2", "range1 lsb0 IREF iblp_low3",
+                "range2 lsb1 PDI", "range3 lsb2 iblp_mid"),
         Row("XS0N~ XS0D~ XS1D XS1N XS2N~ XS2D~ XS3D XS3N XL0N~ XL0D~ XL1D XL1N XL2N~ XL2D~ XOFFCAS XSWN "
-            "XPDIN~ XOFFREF XRCAS XTREF XTIBR XTIBB XTSHR XTSHB XTPBIAS XTR0 XTR1 XTR2 XTR3 XTIBF1 XTIBF2 "
-            "XTIBLP XTIBLP1 XTIBLP2 XTIBLP3"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "R0 R3 L1", "R0B L0 L2",
-                "R1B L2B", "R1", "R2", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB"),
-        Row("D XIBR:3 XR3:3 XIBB:1 XR2:1 XREF:4 XR2:1~ XIBB:2~ XR3:3 XIBR:3~ D"),
+            "XPDIN~ XOFFREF XRCAS XTIBLP XTIBLP1 XTIBLP2 XTIBLP3 XIBLP~ XIBLP1~ XIBLP2~ XIBLP3~"),
+        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid", "R0 R3 L1", "R0B L0 L2",
+                "R1B L2B", "R1", "R2", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB", "ref_gate"),
+        Row(OUTER),
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid", "r0_mid",
                 "pbias_mid", "ref_gate"),
-        Row("D XIBB:1 XR3:4 XIBR:2 XR2:2 XREF:3 XR1:2 XR0 XPBIAS XREF:3 XR2:1 XIBR:2~ XR3:3 XIBB:1~ D"),
+        Row(MIDDLE),
         Channel("ref_gate"),
     ),
     Region(
         "reference", "nmos",
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid"),
-        Row("D XIBB:1 XR3:3 XIBR:2 XR2:1 XREF:3 XR1:3 XREF:3 XR2:2 XIBR:2~ XR3:4 XIBB:1~ D"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "ref_gate"),
-        Row("D XIBR:3 XR3:3 XIBB:2 XR2:1 XREF:4 XR2:1~ XIBB:1~ XR3:3 XIBR:3~ D"),
-        Channel("ref_mid ibb_mid ibf1_mid ibf2_shield", "ibr_mid pbias_mid ibl_shield", "ibr_shield",
-                "ibb_shield", "pcascode", "ibf1_shield", "ibf2_mid", "iblp_mid", "ref_gate"),
-        Row("XREFC XIBRC XIBBC XPBIASC XIBF1C XIBF2C XIBLPC"),
-        Channel("VSS", "r0_mid", "pgate iblp_low2", "r1_mid", "r2_mid", "r3_mid iblp_low3", "iblp_low1",
-                "iblp_mid", "cascode"),
-        Row("XR0C XR1C XR2C XR3C XIBLP XIBLP1 XIBLP2 XIBLP3"),
-        Channel("range0 range1 ref_gate", "range2", "range3"),
-    ),
-    Region(
-        "pedestal", "nmos",
-        Channel("VSS", "ibf1_mid", "ibf2_mid"),
+        Row(mirror(OUTER)),
+        Channel("VSS", "r3_mid ref_mid ibb_mid", "r2_mid ibr_mid pbias_mid iblp_mid", "r1_mid ibf1_mid",
+                "r0_mid ibf2_mid", "pgate pcascode", "ibr_shield", "ibb_shield", "ibf1_shield", "ibf2_shield",
+                "ibl_shield", "ref_gate"),
+        Row("XTR3 XR3C XTR2 XR2C XTR1 XR1C XTR0 XR0C XTREF XREFC XTIBR XIBRC XTSHR XTIBB XIBBC XTSHB "
+            "XTPBIAS XPBIASC XTIBF1 XIBF1C XTIBF2 XIBF2C XIBLPC"),
+        Channel("VSS", "ibf1_mid", "ibf2_mid", "range3 cascode", "range0", "range1", "range2", "PDI"),
         Row("D XIBF1_0 XIBF2_0~ XIBF1_1 XIBF2_1~ XIBF1_2 XIBF2_2~ XIBF1_3 D"),
         Channel("ref_gate"),
     ),
@@ -135,12 +135,11 @@ REGIONS = [
                 "base_gate"),
         Row("D XLB:6 XLB1:6 XLS0 XLS01 XLS02 XLS03 XLS1 XLS11 XLS12 XLS13 XLS2 XLS21 XLS22 XLS23 "
             "XLB2:6 XLB3:6 D"),
-        Channel("base_mid t2b_mid t1s2_mid t2s2_mid ibl_shield IBR IBB",
-                "t1b_mid t1s0_mid t2s0_mid ls2_mid IBT2 ibf2_shield IBL",
-                "ibt1_shield ibf1_shield IBF2", "ibt2_shield IBF1", "t1s1_mid", "t2s1_mid", "lb_mid",
-                "ls0_mid", "ls1_mid", "IBT1", "ibr_shield", "ibb_shield", "base_gate"),
-        Row("XBASEC XT1BC XT2BC XT1S0C XT1S1C XT1S2C XT2S0C XT2S1C XT2S2C XLBC XLS0C XLS1C XLS2C "
-            "XSHT1 XSHT2 XSHF1 XSHF2 XSHL XSHR XSHB"),
+        Channel("ibf1_shield IBT1 t1b_mid t1s1_mid ibr_shield ibb_shield t2s0_mid lb_mid ls1_mid IBT2 IBL",
+                "IBF1 t1s0_mid t1s2_mid base_mid t2b_mid t2s1_mid ls0_mid ibf2_shield",
+                "ibt1_shield IBR IBB ibt2_shield IBF2", "t2s2_mid ibl_shield", "ls2_mid", "base_gate"),
+        Row("XSHF1 XSHT1 XT1BC XT1S0C XT1S1C XT1S2C XSHR XBASEC XSHB XT2BC XT2S0C XT2S1C XT2S2C XLBC XLS0C "
+            "XLS1C XLS2C XSHT2 XSHF2 XSHL"),
         Channel("cascode", "lsb0", "lsb1", "lsb2", "PDB"),
     ),
 ]
