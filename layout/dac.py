@@ -75,7 +75,8 @@ class Region:
 
 
 # Placement table, bottom to top. A token is DEVICE[:FINGERS][~]; '~' puts the source on the right.
-# D is a dummy of one finger, shaped like the nearest part of its row. A channel lists its tracks
+# D is a dummy of one finger, shaped like the nearest part of its row, and +N leaves N um before
+# the next part. A channel lists its tracks
 # from the top. Nets that share a track must keep apart, and a net that leaves the channel
 # through a strap is best given a track of its own.
 def mirror(text):
@@ -92,19 +93,20 @@ REGIONS = [
     Region(
         "pmos", "pmos",
         Channel("VDD", "range0 pgate", "cascode base_gate", "range1 fold_in", "range2", "range3",
-                "lsb0", "lsb1", "lsb2", "IREF", "PDI", "pcascode", "fold_out"),
+                "lsb0 fold_out", "lsb1", "lsb2", "IREF", "PDI", "pcascode"),
         Row("XS0P XS1P~ XS2P XS3P~ XL0P XL1P~ XL2P XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE "
             "D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
-        Channel("R0B L2B pgate", "R1B", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB", "pcascode"),
+        Channel("R0B L2B pgate", "R1B pcascode", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB"),
     ),
     Region(
         "switches", "nmos",
         Channel("VSS", "cascode iblp_low1", "range0 ref_gate iblp_low2", "range1 lsb0 IREF iblp_low3",
                 "range2 lsb1 PDI", "range3 lsb2 iblp_mid"),
-        Row("XS0N~ XS0D~ XS1D XS1N XS2N~ XS2D~ XS3D XS3N XL0N~ XL0D~ XL1D XL1N XL2N~ XL2D~ XOFFCAS XSWN "
+        Row("XS0N~ XS0D~ +3 XS1D XS1N +3 XS2N~ XS2D~ +3 XS3D XS3N +3 XL0N~ XL0D~ +3 XL1D XL1N +3 XL2N~ XL2D~ "
+            "+3 XOFFCAS XSWN "
             "XPDIN~ XOFFREF XRCAS XTIBLP XTIBLP1 XTIBLP2 XTIBLP3 XIBLP~ XIBLP1~ XIBLP2~ XIBLP3~"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid", "R0 R3 L1", "R0B L0 L2",
-                "R1B L2B", "R1", "R2", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB", "ref_gate"),
+        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid", "R0 R2 L0 L2",
+                "R0B R2B L0B L2B", "R1B R3B L1B PDB", "R1 R3 L1", "PDI", "ref_gate"),
         Row(OUTER),
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid", "r0_mid",
                 "pbias_mid", "ref_gate"),
@@ -158,6 +160,7 @@ class Part:
         self.flip = flip
         self.dummy = dummy
         self.name = device.name if device else "dummy"
+        self.space = 0.0
 
     def shape_like(self, other):
         self.model = other.model
@@ -190,11 +193,16 @@ class Part:
 
 def parse_row(row, circuit, rail):
     parts = []
+    space = 0.0
     for token in row.text.split():
+        if token.startswith("+"):
+            space = float(token[1:])
+            continue
         flip = token.endswith("~")
         token = token.rstrip("~")
         if token == "D":
             parts.append(Part(None, 1, dummy=rail))
+            parts[-1].space, space = space, 0.0
             continue
         name, _, count = token.partition(":")
         if name not in circuit.devices:
@@ -203,6 +211,7 @@ def parse_row(row, circuit, rail):
         total = 1 if device.model == "rhigh" else device.ng * FOLD.get(name, 1)
         part = Part(device, int(count) if count else total, flip)
         part.size()
+        part.space, space = space, 0.0
         parts.append(part)
     for k, part in enumerate(parts):
         if part.dummy:
@@ -265,12 +274,12 @@ def lay_out_row(canvas, row):
         part.abut = False
         if previous is None:
             x = 0.0
-        elif (not part.resistor and not previous.resistor and previous.model == part.model
+        elif (not part.space and not part.resistor and not previous.resistor and previous.model == part.model
               and previous.width == part.width and previous.strip_nets()[-1] == part.strip_nets()[0]):
             part.abut = True
             x = previous.x + previous.strips[-1] - strips[0]
         else:
-            x = previous.x + previous.active_width + (1.0 if part.resistor or previous.resistor else GAP)
+            x = previous.x + previous.active_width + (1.0 if part.resistor or previous.resistor else GAP) + part.space
         part.x, part.strips, part.active_width, part.height = x, strips, width, height
         previous = part
     row.width = previous.x + previous.active_width
