@@ -105,8 +105,8 @@ REGIONS = [
         Row("XS0N~ XS0D~ +3 XS1D XS1N +3 XS2N~ XS2D~ +3 XS3D XS3N +3 XL0N~ XL0D~ +3 XL1D XL1N +3 XL2N~ XL2D~ "
             "+3 XOFFCAS XSWN "
             "XPDIN~ XOFFREF XRCAS XTIBLP XTIBLP1 XTIBLP2 XTIBLP3 XIBLP~ XIBLP1~ XIBLP2~ XIBLP3~"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid", "R0 R2 L0 L2",
-                "R0B R2B L0B L2B", "R1B R3B L1B PDB", "R1 R3 L1", "PDI", "ref_gate"),
+        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid", "R0 R2 L0 L2 PDI",
+                "R0B R2B L0B L2B", "R1B R3B L1B PDB", "R1 R3 L1 ref_gate"),
         Row(OUTER),
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid", "r0_mid",
                 "pbias_mid", "ref_gate"),
