@@ -92,11 +92,11 @@ MIDDLE = f"{HALF} XR1:1 {mirror(HALF)}"
 REGIONS = [
     Region(
         "pmos", "pmos",
-        Channel("VDD", "range0 pgate", "cascode base_gate", "range1 fold_in", "range2", "range3",
-                "lsb0 fold_out", "lsb1", "lsb2", "IREF", "PDI", "pcascode"),
-        Row("XS0P XS1P~ XS2P XS3P~ XL0P XL1P~ XL2P XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE "
-            "D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
-        Channel("R0B L2B pgate", "R1B pcascode", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB"),
+        Channel("VDD", "range0 range2 lsb0 lsb2 pgate", "range1 range3 lsb1 IREF fold_out", "cascode base_gate",
+                "PDI fold_in", "pcascode"),
+        Row("+16 XS0P +3.3 XS1P~ +4.3 XS2P +3.3 XS3P~ +4.3 XL0P +3.3 XL1P~ +4.3 XL2P "
+            "XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
+        Channel("R0B R2B L0B L2B pgate", "R1B R3B L1B PDI", "PDB pcascode"),
     ),
     Region(
         "switches", "nmos",
@@ -273,7 +273,7 @@ def lay_out_row(canvas, row):
         strips, width, height = Geometry.of(canvas, part)
         part.abut = False
         if previous is None:
-            x = 0.0
+            x = part.space
         elif (not part.space and not part.resistor and not previous.resistor and previous.model == part.model
               and previous.width == part.width and previous.strip_nets()[-1] == part.strip_nets()[0]):
             part.abut = True
