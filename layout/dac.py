@@ -92,10 +92,11 @@ MIDDLE = f"{HALF} XR1:1 {mirror(HALF)}"
 REGIONS = [
     Region(
         "pmos", "pmos",
-        Channel("VDD", "range0 range2 lsb0 lsb2 pgate", "range1 range3 lsb1 IREF fold_out", "cascode base_gate",
-                "PDI fold_in", "pcascode"),
+        Channel("VDD", "range0 range2 lsb0 lsb2 pgate", "range1 range3 lsb1 IREF fold_out",
+                "cascode base_gate", "PDI fold_in", "pcascode"),
         Row("+16 XS0P +3.3 XS1P~ +4.3 XS2P +3.3 XS3P~ +4.3 XL0P +3.3 XL1P~ +4.3 XL2P "
-            "XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
+            "XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE "
+            "D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
         Channel("R0B R2B L0B L2B pgate", "R1B R3B L1B PDI", "PDB pcascode"),
     ),
     Region(
@@ -279,7 +280,8 @@ def lay_out_row(canvas, row):
             part.abut = True
             x = previous.x + previous.strips[-1] - strips[0]
         else:
-            x = previous.x + previous.active_width + (1.0 if part.resistor or previous.resistor else GAP) + part.space
+            gap = 1.0 if part.resistor or previous.resistor else GAP
+            x = previous.x + previous.active_width + gap + part.space
         part.x, part.strips, part.active_width, part.height = x, strips, width, height
         previous = part
     row.width = previous.x + previous.active_width
