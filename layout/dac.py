@@ -5,6 +5,8 @@ import statistics
 import sys
 from pathlib import Path
 
+import pya
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import draw  # noqa: E402
@@ -432,6 +434,12 @@ def draw_dac(canvas):
             draw_row(canvas, cell, row, row.x0, row.y, region.channels[k], region.channels[k + 1])
     pins = wire(canvas, cell, channels, left, right, width, height)
     wells = supplies(canvas, cell, left, right, width, height, pins)
+
+    # move the lower-left corner of everything drawn to the origin
+    box = cell.dbbox()
+    cell.transform(pya.DTrans(-box.left, -box.bottom))
+    pins = {net: (metal, snap(x - box.left), snap(y - box.bottom)) for net, (metal, x, y) in pins.items()}
+    wells = [(net, snap(x - box.left), snap(y - box.bottom)) for net, x, y in wells]
     return draw.Drawn(cell, pins, wells)
 
 
