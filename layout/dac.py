@@ -76,21 +76,21 @@ class Region:
             raise KitError(f"region {name}: rows must alternate with channels, starting and ending with one")
 
 
-# Placement table, bottom to top. A token is DEVICE[:FINGERS][~]; '~' puts the source on the right.
-# D is a dummy of one finger, shaped like the nearest part of its row, and +N leaves N um before
-# the next part. A channel lists its tracks
-# from the top. Nets that share a track must keep apart, and a net that leaves the channel
-# through a strap is best given a track of its own.
 def mirror(text):
     """The row turned end for end, each part with its source on the other side."""
     return " ".join(token[:-1] if token.endswith("~") else token + "~" for token in reversed(text.split()))
 
 
-# mirror rows: the outer two turned about the array centre, the middle one symmetric
+# The outer mirror rows are turned end for end about the array centre and the middle row is
+# symmetric, so every leg keeps its centroid at the centre.
 OUTER = "D XIBR:4 XR3:5 XIBB:2 XR2:2 XREF:7 XR1:2 XR2:1 XIBB:1 XR3:4 XIBR:3 D"
 HALF = "D XIBB:1 XR3:2 XIBR:3 XR2:1 XR3:2 XREF:3 XR2:1 XIBB:1 XR0:1 XPBIAS:1"
 MIDDLE = f"{HALF} XR1:1 {mirror(HALF)}"
 
+# Placement table, bottom to top. A token is DEVICE[:FINGERS][~]; '~' puts the source on the right.
+# D is a dummy of one finger, shaped like the nearest part of its row, and +N leaves N um before
+# the next part. A channel lists its tracks from the top. Nets that share a track must keep apart,
+# and a net that leaves the channel through a strap is best given a track of its own.
 REGIONS = [
     Region(
         "pmos", "pmos",
@@ -105,9 +105,9 @@ REGIONS = [
         "switches", "nmos",
         Channel("VSS", "cascode iblp_low1", "range0 ref_gate iblp_low2", "range1 lsb0 IREF iblp_low3",
                 "range2 lsb1 PDI", "range3 lsb2 iblp_mid"),
-        Row("XS0N~ XS0D~ +3 XS1D XS1N +3 XS2N~ XS2D~ +3 XS3D XS3N +3 XL0N~ XL0D~ +3 XL1D XL1N +3 XL2N~ XL2D~ "
-            "+3 XOFFCAS XSWN "
-            "XPDIN~ XOFFREF XRCAS XTIBLP XTIBLP1 XTIBLP2 XTIBLP3 XIBLP~ XIBLP1~ XIBLP2~ XIBLP3~"),
+        Row("XS0N~ XS0D~ +3 XS1D XS1N +3 XS2N~ XS2D~ +3 XS3D XS3N +3 XL0N~ XL0D~ +3 XL1D XL1N "
+            "+3 XL2N~ XL2D~ +3 XOFFCAS XSWN XPDIN~ XOFFREF XRCAS XTIBLP XTIBLP1 XTIBLP2 XTIBLP3 "
+            "XIBLP~ XIBLP1~ XIBLP2~ XIBLP3~"),
         Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid", "R0 R2 L0 L2 PDI",
                 "R0B R2B L0B L2B", "R1B R3B L1B PDB", "R1 R3 L1 ref_gate"),
         Row(OUTER),
@@ -199,7 +199,10 @@ def parse_row(row, circuit, rail):
     space = 0.0
     for token in row.text.split():
         if token.startswith("+"):
-            space = float(token[1:])
+            try:
+                space = float(token[1:])
+            except ValueError:
+                raise KitError(f"argo_dac: {token} is no spacing in um") from None
             continue
         flip = token.endswith("~")
         token = token.rstrip("~")
@@ -277,8 +280,9 @@ def lay_out_row(canvas, row):
         part.abut = False
         if previous is None:
             x = part.space
-        elif (not part.space and not part.resistor and not previous.resistor and previous.model == part.model
-              and previous.width == part.width and previous.strip_nets()[-1] == part.strip_nets()[0]):
+        elif (not part.space and not part.resistor and not previous.resistor
+              and previous.model == part.model and previous.width == part.width
+              and previous.strip_nets()[-1] == part.strip_nets()[0]):
             part.abut = True
             x = previous.x + previous.strips[-1] - strips[0]
         else:
