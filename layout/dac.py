@@ -136,13 +136,12 @@ REGIONS = [
         Row("D XT1S1:1 XT2S1:1 XT1S2:2 XT2S2:2 XT1B:3 XT2B:2 XBASE:9 XT1S0 XT2S0 XBASE:9 XT2B:3 XT1B:3 "
             "XT2S2:1 XT1S2:2 XT2S1:1 XT1S1:1 D"),
         Channel("VSS", "lb_low1 ls0_low1 ls1_low1 ls1_low3 ls2_low1 ls2_low3 lb_low3", "lb_mid",
-                "lb_low2", "ls0_mid", "ls0_low2 ls1_low2 ls2_mid ls2_low2", "ls0_low3", "ls1_mid",
-                "base_gate"),
+                "lb_low2", "ls0_mid", "ls0_low2 ls1_low2 ls2_mid ls2_low2", "ls0_low3 base_gate", "ls1_mid"),
         Row("D XLB:6 XLB1:6 XLS0 XLS01 XLS02 XLS03 XLS1 XLS11 XLS12 XLS13 XLS2 XLS21 XLS22 XLS23 "
             "XLB2:6 XLB3:6 D"),
         Channel("ibf1_shield IBT1 t1b_mid t1s1_mid ibr_shield ibb_shield t2s0_mid lb_mid ls1_mid IBT2 IBL",
                 "IBF1 t1s0_mid t1s2_mid base_mid t2b_mid t2s1_mid ls0_mid ibf2_shield",
-                "ibt1_shield IBR IBB ibt2_shield IBF2", "t2s2_mid ibl_shield", "ls2_mid", "base_gate"),
+                "ibt1_shield IBR IBB ibt2_shield IBF2", "t2s2_mid ibl_shield base_gate", "ls2_mid"),
         Row("XSHF1 XSHT1 XT1BC XT1S0C XT1S1C XT1S2C XSHR XBASEC XSHB XT2BC XT2S0C XT2S1C XT2S2C XLBC XLS0C "
             "XLS1C XLS2C XSHT2 XSHF2 XSHL"),
         Channel("cascode", "lsb0", "lsb1", "lsb2", "PDB"),
