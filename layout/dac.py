@@ -121,8 +121,8 @@ REGIONS = [
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "r1_mid ref_mid"),
         Row(mirror(OUTER)),
         Channel("VSS", "r3_mid ref_mid ibb_mid", "r2_mid ibr_mid pbias_mid iblp_mid", "r1_mid ibb_shield ibf1_mid",
-                "r0_mid ibf2_mid", "pgate pcascode", "ibr_shield", "ibf1_shield", "ibf2_shield",
-                "ref_gate ibl_shield"),
+                "r0_mid ibf2_mid", "pgate pcascode", "ibr_shield", "ibf1_shield",
+                "ref_gate ibf2_shield ibl_shield"),
         Row("XTR3 XR3C XTR2 XR2C XTR1 XR1C XTR0 XR0C XTREF XREFC XTIBR XIBRC XTSHR XTIBB XIBBC XTSHB "
             "XTPBIAS XPBIASC XTIBF1 XIBF1C XTIBF2 XIBF2C XIBLPC"),
         Channel("VSS", "ibf1_mid", "ibf2_mid", "range3 cascode", "range0", "range1", "range2", "PDI"),
