@@ -108,8 +108,8 @@ REGIONS = [
         Row("XS0N~ XS0D~ +3 XS1D XS1N +3 XS2N~ XS2D~ +3 XS3D XS3N +3 XL0N~ XL0D~ +3 XL1D XL1N "
             "+3 XL2N~ XL2D~ +3 XOFFCAS XSWN XPDIN~ XOFFREF XRCAS XTIBLP XTIBLP1 XTIBLP2 XTIBLP3 "
             "XIBLP~ XIBLP1~ XIBLP2~ XIBLP3~"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid", "R0 R2 L0 L2 PDI",
-                "R0B R2B L0B L2B", "R1B R3B L1B PDB", "R1 R3 L1 ref_gate"),
+        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid",
+                "R0 R2 L0 L2 PDI", "R0B R2B L0B L2B", "R1B R3B L1B PDB", "R1 R3 L1 ref_gate"),
         Row(OUTER),
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid", "r0_mid",
                 "pbias_mid", "ref_gate"),
@@ -120,9 +120,9 @@ REGIONS = [
         "reference", "nmos",
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "r1_mid ref_mid"),
         Row(mirror(OUTER)),
-        Channel("VSS", "r3_mid ref_mid ibb_mid", "r2_mid ibr_mid pbias_mid iblp_mid", "r1_mid ibb_shield ibf1_mid",
-                "r0_mid ibf2_mid", "pgate pcascode", "ibr_shield", "ibf1_shield",
-                "ref_gate ibf2_shield ibl_shield"),
+        Channel("VSS", "r3_mid ref_mid ibb_mid", "r2_mid ibr_mid pbias_mid iblp_mid",
+                "r1_mid ibb_shield ibf1_mid", "r0_mid ibf2_mid", "pgate pcascode", "ibr_shield",
+                "ibf1_shield", "ref_gate ibf2_shield ibl_shield"),
         Row("XTR3 XR3C XTR2 XR2C XTR1 XR1C XTR0 XR0C XTREF XREFC XTIBR XIBRC XTSHR XTIBB XIBBC XTSHB "
             "XTPBIAS XPBIASC XTIBF1 XIBF1C XTIBF2 XIBF2C XIBLPC"),
         Channel("VSS", "ibf1_mid", "ibf2_mid", "range3 cascode", "range0", "range1", "range2", "PDI"),
@@ -151,6 +151,9 @@ REGIONS = [
 TOP_PINS = ["IBT1", "IBT2", "IBF1", "IBF2", "IBL", "IBR", "IBB"]
 BOTTOM_PINS = ["R0", "R1", "R2", "R3", "R0B", "R1B", "R2B", "R3B", "L0", "L1", "L2", "L0B", "L1B", "L2B",
                "PDB", "IREF"]
+
+# third of the top edge under the Gm cell that takes each output
+SIDES = {"IBT1": 0, "IBF1": 0, "IBT2": 2, "IBF2": 2, "IBL": 2}
 
 
 class Part:
@@ -443,6 +446,12 @@ def draw_dac(canvas):
     cell.transform(pya.DTrans(-box.left, -box.bottom))
     pins = {net: (metal, snap(x - box.left), snap(y - box.bottom)) for net, (metal, x, y) in pins.items()}
     wells = [(net, snap(x - box.left), snap(y - box.bottom)) for net, x, y in wells]
+
+    # check that each output sits under the Gm cell that takes it
+    for net, third in SIDES.items():
+        x = pins[net][1]
+        if int(3 * x // box.width()) != third:
+            raise KitError(f"argo_dac: {net} at x {x:.2f} is not in third {third + 1} of the top edge")
     return draw.Drawn(cell, pins, wells)
 
 
