@@ -5,6 +5,8 @@ import statistics
 import sys
 from pathlib import Path
 
+import pya
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import draw  # noqa: E402
@@ -74,53 +76,56 @@ class Region:
             raise KitError(f"region {name}: rows must alternate with channels, starting and ending with one")
 
 
+def mirror(text):
+    """The row turned end for end, each part with its source on the other side."""
+    return " ".join(token[:-1] if token.endswith("~") else token + "~" for token in reversed(text.split()))
+
+
+# The outer mirror rows are turned end for end about the array centre and the middle row is
+# symmetric, so every leg keeps its centroid at the centre.
+OUTER = "D XIBR:4 XR3:5 XIBB:2 XR2:2 XREF:7 XR1:2 XR2:1 XIBB:1 XR3:4 XIBR:3 D"
+HALF = "D XIBB:1 XR3:2 XIBR:3 XR2:1 XR3:2 XREF:3 XR2:1 XIBB:1 XR0:1 XPBIAS:1"
+MIDDLE = f"{HALF} XR1:1 {mirror(HALF)}"
+
 # Placement table, bottom to top. A token is DEVICE[:FINGERS][~]; '~' puts the source on the right.
-# D is a dummy of one finger, shaped like the nearest part of its row. A channel lists its tracks
-# from the top. Nets that share a track must keep apart, and a net that leaves the channel
-# through a strap is best given a track of its own.
+# D is a dummy of one finger, shaped like the nearest part of its row, and +N leaves N um before
+# the next part. A channel lists its tracks from the top. Nets that share a track must keep apart,
+# and a net that leaves the channel through a strap is best given a track of its own.
 REGIONS = [
     Region(
         "pmos", "pmos",
-        Channel("VDD", "range0 pgate", "cascode base_gate", "range1 fold_in", "range2", "range3",
-                "lsb0", "lsb1", "lsb2", "IREF", "PDI", "pcascode", "fold_out"),
-        Row("XS0P XS1P~ XS2P XS3P~ XL0P XL1P~ XL2P XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE "
+        Channel("VDD", "range0 range2 lsb0 lsb2 pgate", "range1 range3 lsb1 IREF fold_out",
+                "cascode base_gate", "PDI fold_in", "pcascode"),
+        Row("+16 XS0P +3.3 XS1P~ +4.3 XS2P +3.3 XS3P~ +4.3 XL0P +3.3 XL1P~ +4.3 XL2P "
+            "XSWP XCLAMP~ XPDIP XOFFPG~ XOFFBASE XPDIODE "
             "D XFOLDIN:4 XFOLDOUT:8 XFOLDIN:4 D XFOLDINC:4 XFOLDOUTC:8 XFOLDINC:4"),
-        Channel("R0B L2B pgate", "R1B", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB", "pcascode"),
+        Channel("R0B R2B L0B L2B pgate", "R1B R3B L1B PDI", "PDB pcascode"),
     ),
     Region(
         "switches", "nmos",
-        Channel("VSS", "cascode ibr_mid pbias_mid r3_mid iblp_low1 iblp_low3",
-                "range0 ref_gate ref_mid ibb_mid ibf1_mid iblp_low2", "range1", "range2", "range3",
-                "lsb0", "lsb1", "lsb2", "IREF", "PDI", "ibr_shield", "ibb_shield", "r0_mid", "r1_mid",
-                "r2_mid", "ibf2_mid", "iblp_mid"),
-        Row("XS0N~ XS0D~ XS1D XS1N XS2N~ XS2D~ XS3D XS3N XL0N~ XL0D~ XL1D XL1N XL2N~ XL2D~ XOFFCAS XSWN "
-            "XPDIN~ XOFFREF XRCAS XTREF XTIBR XTIBB XTSHR XTSHB XTPBIAS XTR0 XTR1 XTR2 XTR3 XTIBF1 XTIBF2 "
-            "XTIBLP XTIBLP1 XTIBLP2 XTIBLP3"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "R0 R3 L1", "R0B L0 L2",
-                "R1B L2B", "R1", "R2", "R2B", "R3B", "L0B", "L1B", "PDI", "PDB"),
-        Row("D XIBR:3 XR3:3 XIBB:1 XR2:1 XREF:4 XR2:1~ XIBB:2~ XR3:3 XIBR:3~ D"),
+        Channel("VSS", "cascode iblp_low1", "range0 ref_gate iblp_low2", "range1 lsb0 IREF iblp_low3",
+                "range2 lsb1 PDI", "range3 lsb2 iblp_mid"),
+        Row("XS0N~ XS0D~ +3 XS1D XS1N +3 XS2N~ XS2D~ +3 XS3D XS3N +3 XL0N~ XL0D~ +3 XL1D XL1N "
+            "+3 XL2N~ XL2D~ +3 XOFFCAS XSWN XPDIN~ XOFFREF XRCAS XTIBLP XTIBLP1 XTIBLP2 XTIBLP3 "
+            "XIBLP~ XIBLP1~ XIBLP2~ XIBLP3~"),
+        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "r1_mid",
+                "R0 R2 L0 L2 PDI", "R0B R2B L0B L2B", "R1B R3B L1B PDB", "R1 R3 L1 ref_gate"),
+        Row(OUTER),
         Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid", "r0_mid",
                 "pbias_mid", "ref_gate"),
-        Row("D XIBB:1 XR3:4 XIBR:2 XR2:2 XREF:3 XR1:2 XR0 XPBIAS XREF:3 XR2:1 XIBR:2~ XR3:3 XIBB:1~ D"),
+        Row(MIDDLE),
         Channel("ref_gate"),
     ),
     Region(
         "reference", "nmos",
-        Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "ref_mid", "r1_mid"),
-        Row("D XIBB:1 XR3:3 XIBR:2 XR2:1 XREF:3 XR1:3 XREF:3 XR2:2 XIBR:2~ XR3:4 XIBB:1~ D"),
-        Channel("VSS", "ibr_mid", "r3_mid", "ibb_mid", "r2_mid", "ref_mid", "ref_gate"),
-        Row("D XIBR:3 XR3:3 XIBB:2 XR2:1 XREF:4 XR2:1~ XIBB:1~ XR3:3 XIBR:3~ D"),
-        Channel("ref_mid ibb_mid ibf1_mid ibf2_shield", "ibr_mid pbias_mid ibl_shield", "ibr_shield",
-                "ibb_shield", "pcascode", "ibf1_shield", "ibf2_mid", "iblp_mid", "ref_gate"),
-        Row("XREFC XIBRC XIBBC XPBIASC XIBF1C XIBF2C XIBLPC"),
-        Channel("VSS", "r0_mid", "pgate iblp_low2", "r1_mid", "r2_mid", "r3_mid iblp_low3", "iblp_low1",
-                "iblp_mid", "cascode"),
-        Row("XR0C XR1C XR2C XR3C XIBLP XIBLP1 XIBLP2 XIBLP3"),
-        Channel("range0 range1 ref_gate", "range2", "range3"),
-    ),
-    Region(
-        "pedestal", "nmos",
-        Channel("VSS", "ibf1_mid", "ibf2_mid"),
+        Channel("VSS", "ibb_mid", "r3_mid", "ibr_mid", "r2_mid", "r1_mid ref_mid"),
+        Row(mirror(OUTER)),
+        Channel("VSS", "r3_mid ref_mid ibb_mid", "r2_mid ibr_mid pbias_mid iblp_mid",
+                "r1_mid ibb_shield ibf1_mid", "r0_mid ibf2_mid", "pgate pcascode", "ibr_shield",
+                "ibf1_shield", "ref_gate ibf2_shield ibl_shield"),
+        Row("XTR3 XR3C XTR2 XR2C XTR1 XR1C XTR0 XR0C XTREF XREFC XTIBR XIBRC XTSHR XTIBB XIBBC XTSHB "
+            "XTPBIAS XPBIASC XTIBF1 XIBF1C XTIBF2 XIBF2C XIBLPC"),
+        Channel("VSS", "ibf1_mid", "ibf2_mid", "range3 cascode", "range0", "range1", "range2", "PDI"),
         Row("D XIBF1_0 XIBF2_0~ XIBF1_1 XIBF2_1~ XIBF1_2 XIBF2_2~ XIBF1_3 D"),
         Channel("ref_gate"),
     ),
@@ -131,16 +136,14 @@ REGIONS = [
         Row("D XT1S1:1 XT2S1:1 XT1S2:2 XT2S2:2 XT1B:3 XT2B:2 XBASE:9 XT1S0 XT2S0 XBASE:9 XT2B:3 XT1B:3 "
             "XT2S2:1 XT1S2:2 XT2S1:1 XT1S1:1 D"),
         Channel("VSS", "lb_low1 ls0_low1 ls1_low1 ls1_low3 ls2_low1 ls2_low3 lb_low3", "lb_mid",
-                "lb_low2", "ls0_mid", "ls0_low2 ls1_low2 ls2_mid ls2_low2", "ls0_low3", "ls1_mid",
-                "base_gate"),
+                "lb_low2", "ls0_mid", "ls0_low2 ls1_low2 ls2_mid ls2_low2", "ls0_low3 base_gate", "ls1_mid"),
         Row("D XLB:6 XLB1:6 XLS0 XLS01 XLS02 XLS03 XLS1 XLS11 XLS12 XLS13 XLS2 XLS21 XLS22 XLS23 "
             "XLB2:6 XLB3:6 D"),
-        Channel("base_mid t2b_mid t1s2_mid t2s2_mid ibl_shield IBR IBB",
-                "t1b_mid t1s0_mid t2s0_mid ls2_mid IBT2 ibf2_shield IBL",
-                "ibt1_shield ibf1_shield IBF2", "ibt2_shield IBF1", "t1s1_mid", "t2s1_mid", "lb_mid",
-                "ls0_mid", "ls1_mid", "IBT1", "ibr_shield", "ibb_shield", "base_gate"),
-        Row("XBASEC XT1BC XT2BC XT1S0C XT1S1C XT1S2C XT2S0C XT2S1C XT2S2C XLBC XLS0C XLS1C XLS2C "
-            "XSHT1 XSHT2 XSHF1 XSHF2 XSHL XSHR XSHB"),
+        Channel("ibf1_shield IBT1 t1b_mid t1s1_mid ibr_shield ibb_shield t2s0_mid lb_mid ls1_mid IBT2 IBL",
+                "IBF1 t1s0_mid t1s2_mid base_mid t2b_mid t2s1_mid ls0_mid ibf2_shield",
+                "ibt1_shield IBR IBB ibt2_shield IBF2", "t2s2_mid ibl_shield base_gate", "ls2_mid"),
+        Row("XSHF1 XSHT1 XT1BC XT1S0C XT1S1C XT1S2C XSHR XBASEC XSHB XT2BC XT2S0C XT2S1C XT2S2C XLBC XLS0C "
+            "XLS1C XLS2C XSHT2 XSHF2 XSHL"),
         Channel("cascode", "lsb0", "lsb1", "lsb2", "PDB"),
     ),
 ]
@@ -148,6 +151,9 @@ REGIONS = [
 TOP_PINS = ["IBT1", "IBT2", "IBF1", "IBF2", "IBL", "IBR", "IBB"]
 BOTTOM_PINS = ["R0", "R1", "R2", "R3", "R0B", "R1B", "R2B", "R3B", "L0", "L1", "L2", "L0B", "L1B", "L2B",
                "PDB", "IREF"]
+
+# third of the top edge under the Gm cell that takes each output
+SIDES = {"IBT1": 0, "IBF1": 0, "IBT2": 2, "IBF2": 2, "IBL": 2}
 
 
 class Part:
@@ -159,6 +165,7 @@ class Part:
         self.flip = flip
         self.dummy = dummy
         self.name = device.name if device else "dummy"
+        self.space = 0.0
 
     def shape_like(self, other):
         self.model = other.model
@@ -191,11 +198,19 @@ class Part:
 
 def parse_row(row, circuit, rail):
     parts = []
+    space = 0.0
     for token in row.text.split():
+        if token.startswith("+"):
+            try:
+                space = float(token[1:])
+            except ValueError:
+                raise KitError(f"argo_dac: {token} is no spacing in um") from None
+            continue
         flip = token.endswith("~")
         token = token.rstrip("~")
         if token == "D":
             parts.append(Part(None, 1, dummy=rail))
+            parts[-1].space, space = space, 0.0
             continue
         name, _, count = token.partition(":")
         if name not in circuit.devices:
@@ -204,6 +219,7 @@ def parse_row(row, circuit, rail):
         total = 1 if device.model == "rhigh" else device.ng * FOLD.get(name, 1)
         part = Part(device, int(count) if count else total, flip)
         part.size()
+        part.space, space = space, 0.0
         parts.append(part)
     for k, part in enumerate(parts):
         if part.dummy:
@@ -265,13 +281,15 @@ def lay_out_row(canvas, row):
         strips, width, height = Geometry.of(canvas, part)
         part.abut = False
         if previous is None:
-            x = 0.0
-        elif (not part.resistor and not previous.resistor and previous.model == part.model
-              and previous.width == part.width and previous.strip_nets()[-1] == part.strip_nets()[0]):
+            x = part.space
+        elif (not part.space and not part.resistor and not previous.resistor
+              and previous.model == part.model and previous.width == part.width
+              and previous.strip_nets()[-1] == part.strip_nets()[0]):
             part.abut = True
             x = previous.x + previous.strips[-1] - strips[0]
         else:
-            x = previous.x + previous.active_width + (1.0 if part.resistor or previous.resistor else GAP)
+            gap = 1.0 if part.resistor or previous.resistor else GAP
+            x = previous.x + previous.active_width + gap + part.space
         part.x, part.strips, part.active_width, part.height = x, strips, width, height
         previous = part
     row.width = previous.x + previous.active_width
@@ -422,6 +440,18 @@ def draw_dac(canvas):
             draw_row(canvas, cell, row, row.x0, row.y, region.channels[k], region.channels[k + 1])
     pins = wire(canvas, cell, channels, left, right, width, height)
     wells = supplies(canvas, cell, left, right, width, height, pins)
+
+    # move the lower-left corner of everything drawn to the origin
+    box = cell.dbbox()
+    cell.transform(pya.DTrans(-box.left, -box.bottom))
+    pins = {net: (metal, snap(x - box.left), snap(y - box.bottom)) for net, (metal, x, y) in pins.items()}
+    wells = [(net, snap(x - box.left), snap(y - box.bottom)) for net, x, y in wells]
+
+    # check that each output sits under the Gm cell that takes it
+    for net, third in SIDES.items():
+        x = pins[net][1]
+        if int(3 * x // box.width()) != third:
+            raise KitError(f"argo_dac: {net} at x {x:.2f} is not in third {third + 1} of the top edge")
     return draw.Drawn(cell, pins, wells)
 
 
