@@ -113,6 +113,22 @@ Whole filter
        VMID moved about 5 mV in power-down, so the wake and ramp decks set 1e11 ohm for
        themselves: wake 0.96 us at ss_cold (``signoff sim signoff/argo.toml wake --corner
        ss_cold``, extracted core).
+   * - The tune bench's operating point falls back on dynamic gmin stepping at every code: 3.7 s
+       of the 4.3 s of one code at ss_cold on the schematic, and about 15 s a code on the
+       extracted core (run folder of `signoff sim signoff/argo.toml tune --corner ss_cold
+       --schematic`, one code at a time from its run.sp).
+     - Newton's first iteration does not converge from the default start. Node sets help only
+       where they are the solution itself: all 279 nodes from the same corner and code converge
+       directly (1.6 s), but node sets from tt code 16, from ss_cold or ss_hot at code 16, or from
+       ss_cold code 31 applied to codes 30, 27 and 15 all fall back on gmin stepping. Node sets on
+       the six mid-rail nodes alone, source stepping (gminsteps=0, 4.8 s), true gmin stepping
+       (gminsteps=10, 4.5 s), itl1=400 (3.8 s) and an optran start (3.9 s) gave no gain.
+       Changing the code through the sources without a reset saves the parse with the same curves
+       to 1e-9 (67 s against 120 s for 32 codes in the deck alone, 112 s against 122 s for the
+       bench through signoff sim while other jobs shared the machine), but the operating point
+       still steps.
+     - The tune bench now steps the code through its sources. The gmin stepping stays, and the
+       run times are listed in signoff/pending.
 
 Gm cell and leak (argo_gm)
 --------------------------
@@ -435,6 +451,14 @@ Output buffer (argo_buf)
        filter's time constant.
      - The branch at 10 uA (two diode units) and a switch across the filter resistor while PDH is
        high. 0.44 us at ss_cold (0.91 us with the switch alone, 0.74 us with the current alone).
+   * - THD at 190 mV peak and 10 MHz rose from 0.14 % to 0.32 % at tt (0.58 % at ff_hot) when the
+       buffer's current came down from 90 uA to 49.4 uA at tt to give current to the Gm cells
+       (`make buf-large`, schematic). The plan's block budget is 0.2 %.
+     - XMI's gm/ID and the output pole move with the current. With fewer sink units, or with
+       XMI kept at 160 um, THD and the 30 MHz peaking were both higher than in the chosen sizing.
+     - XMI at 320 um (40 fingers of 8 um), 16 sink units of 2.5 uA, XCC at 1.2 pF. Gain at 10 MHz
+       1.022 to 1.032, phase margin 52.5 to 58.4 degrees. The THD budget stays open in
+       signoff/pending; the whole filter's THD row is judged on its own.
 
 Drawn core
 ----------

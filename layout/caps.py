@@ -352,7 +352,6 @@ def draw_caps(canvas):
     plate_drops(canvas, cell, drops["plain"])
 
     # join Cff's bottom plates to A
-    # Keep this to one line: the planted open fault removes it and LVS must then find the open.
     plate_drops(canvas, cell, drops["feedforward"])
 
     # join each net's tracks with a Metal3 bar
