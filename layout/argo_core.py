@@ -21,6 +21,7 @@ OUT = Path(os.environ.get("ARGO_GDS_DIR", ROOT / "build/gds"))
 WIRE = 0.3
 PITCH = 0.8
 RAIL = 3.0
+TOP_PITCH = 2.5     # A and B above the array, apart against their coupling
 ROW_GAP = 5.0        # DAC top to the upper row, holding the VSS rail and the array's lower pins
 SIDE_GAP = 4.4       # Gm cell to the array, holding the lanes of the cell's signal pins
 LEAK_GAP = 3.6       # DAC to the leak, holding the leak's signal lanes
@@ -43,12 +44,12 @@ PLACEMENT = [
 TOP_TRACKS = ["A", "B"]
 BAND_TRACKS = ["IBT1", "IBF1", "IBT2", "IBF2", "IBL", "PDB", "VCM", "C"]
 
-# How each block pin reaches its track: 'lane' runs Metal3 from the pin to a Metal5 lane at the
+# How each block pin reaches its track (the VCM lane runs between the A and B lanes as a shield): 'lane' runs Metal3 from the pin to a Metal5 lane at the
 # given offset outside the block's edge (negative: inside), 'up' rises at the pin itself.
 JOINS = {
-    "Xgm1": {"INP": ("lane", 0.6), "ION": ("lane", 0.6), "IOP": ("lane", 1.4), "INN": ("lane", 2.2),
-             "IBT": ("lane", 3.0), "IBF": ("lane", -EDGE_LANE), "PDB": ("lane", -EDGE_LANE - PITCH)},
-    "Xgm2": {"ION": ("lane", 0.6), "INP": ("lane", 1.4), "INN": ("lane", 2.2), "IOP": ("lane", 3.0),
+    "Xgm1": {"INP": ("lane", 0.6), "ION": ("lane", 0.6), "INN": ("lane", 1.4), "IOP": ("lane", 2.2),
+             "IBT": ("lane", 3.6), "IBF": ("lane", -EDGE_LANE), "PDB": ("lane", -EDGE_LANE - PITCH)},
+    "Xgm2": {"ION": ("lane", 0.6), "INN": ("lane", 1.4), "INP": ("lane", 2.2), "IOP": ("lane", 3.0),
              "IBT": ("lane", 3.8), "IBF": ("lane", -EDGE_LANE), "PDB": ("lane", -EDGE_LANE - PITCH)},
     "Xleak": {"INP": ("lane", 0.6), "PDB": ("lane", 1.4), "INN": ("lane", 0.6), "OUT": ("lane", 0.6),
               "IB": ("lane", 1.4)},
@@ -147,7 +148,7 @@ def place_blocks(canvas, top, blocks, core):
 def route(canvas, top, placed, row_top, upper_y):
     """Join every block pin to its net's track, draw the tracks and return their extents."""
     upper_top = max(block.top for name, block in placed.items() if name in ("Xgm1", "Xgm2", "caps"))
-    track_y = {net: snap(upper_top + 1.0 + k * PITCH) for k, net in enumerate(TOP_TRACKS)}
+    track_y = {net: snap(upper_top + 1.0 + k * TOP_PITCH) for k, net in enumerate(TOP_TRACKS)}
     track_y.update({net: snap(row_top - 1.3 - k * PITCH) for k, net in enumerate(BAND_TRACKS)})
     reach = {}
 
