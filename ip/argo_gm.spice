@@ -42,10 +42,12 @@ XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=57.6u l=1.5u ng=6 as=13.824p ad=10.944
 
 * floating pairs, 0.75 (I+P) each at zero input
 * The NMOS are 1.25 and the PMOS 1.222 times as wide as the column devices, which sets the
-* pair current through the loop
-XM15 top_a inp_up src_a VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* pair current through the loop. The NMOS are two fingers, as drawn for their common centroid.
+* The kit's two-finger device of the same width carries more current in this loop than one
+* finger, so the pair current and Gm are about 15 % above the one-finger cell's.
+XM15 top_a inp_up src_a VSS sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XM16 bottom_a inn_dn src_a src_a sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
-XM17 top_b inn_up src_b VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM17 top_b inn_up src_b VSS sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XM18 bottom_b inp_dn src_b src_b sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
 
 * top mirrors, low-voltage cascode

@@ -20,9 +20,9 @@ OUT = Path(os.environ.get("ARGO_GDS_DIR", ROOT / "build/gds"))
 # wiring (um)
 WIRE = 0.3
 PITCH = 0.8
-RAIL = 3.0
+RAIL = 4.0
 TOP_PITCH = 2.5     # A and B above the array, apart against their coupling
-ROW_GAP = 5.0        # DAC top to the upper row, holding the VSS rail and the array's lower pins
+ROW_GAP = 7.0        # DAC top to the upper row, holding the VSS rail and the array's lower pins
 SIDE_GAP = 4.4       # Gm cell to the array, holding the lanes of the cell's signal pins
 LEAK_GAP = 3.6       # DAC to the leak, holding the leak's signal lanes
 EDGE_LANE = 4.0      # first lane inside a block's outer edge, clear of the DAC's VSS strap
@@ -40,9 +40,10 @@ PLACEMENT = [
 ]
 
 # Tracks, Metal4. 'top' tracks run above the upper row, 'band' tracks over the DAC's top edge,
-# nearest first.
+# nearest first. C comes first, so that the array's C drop ends above every drop that rises from
+# the DAC's lower edge.
 TOP_TRACKS = ["A", "B"]
-BAND_TRACKS = ["IBT1", "IBF1", "IBT2", "IBF2", "IBL", "PDB", "VCM", "C"]
+BAND_TRACKS = ["C", "IBT1", "IBF1", "IBT2", "IBF2", "IBL", "VCM", "PDB"]
 
 # How each block pin reaches its track (the VCM lane runs between the A and B lanes as a shield): 'lane' runs Metal3 from the pin to a Metal5 lane at the
 # given offset outside the block's edge (negative: inside), 'up' rises at the pin itself.
@@ -199,19 +200,21 @@ def rails(canvas, top, placed, track_y, row_top, upper_y):
     metal, x, y = placed["caps"].pin("VSS")
     box(canvas, top, "Metal4", x - 0.5, y, x + 0.5, vss_y + RAIL / 2)
 
-    # DAC and leak: Metal5 straps to the rails, the leak's VSS strap beside its VDD strap
-    for name, net, shift in (("Xdac", "VSS", 0.0), ("Xdac", "VDD", 0.0), ("Xleak", "VDD", 0.0),
-                             ("Xleak", "VSS", 3.0)):
+    # DAC and leak: Metal5 straps to the rails. The DAC's VDD strap steps out of its side rail
+    # into the gap beside the leak, clear of gm2's lanes, and the leak's VSS strap runs beside
+    # its VDD strap.
+    for name, net, shift, width in (("Xdac", "VSS", 0.0, 3.0), ("Xdac", "VDD", 2.1, 1.2),
+                                    ("Xleak", "VDD", 0.0, 3.0), ("Xleak", "VSS", 4.0, 3.0)):
         metal, x, y = placed[name].pin(net)
         for level in range(int(metal[-1]), 4):
             via(canvas, top, level, x, y, 3, 3)
         if shift:
             box(canvas, top, "Metal4", x - 0.7, y - 0.7, x + shift + 0.7, y + 0.7)
             x += shift
-        via(canvas, top, 4, x, y, 3, 3)
+        via(canvas, top, 4, x, y, 2 if width < 2 else 3, 3)
         rail_y = vss_y if net == "VSS" else vdd_y
-        box(canvas, top, "Metal5", x - 1.0, y - 0.7, x + 1.0, rail_y + RAIL / 2)
-        via(canvas, top, 4, x, rail_y + RAIL / 2, 3, 5)
+        box(canvas, top, "Metal5", x - width / 2, y - 0.7, x + width / 2, rail_y + RAIL / 2)
+        via(canvas, top, 4, x, rail_y + RAIL / 2, 2 if width < 2 else 3, 5)
     return vss_y, vdd_y
 
 
@@ -231,9 +234,10 @@ def label_ports(canvas, top, core, placed, track_y, reach, vss_y, vdd_y):
             metal, x, y = block.pin(port)
             canvas.label(top, metal, net, x, y)
             labelled.add(net)
-    left = min(block.left for block in placed.values())
-    canvas.label(top, "Metal4", "VSS", left + 1.0, vss_y + RAIL / 2)
-    canvas.label(top, "Metal4", "VDD", left + 1.0, vdd_y + RAIL / 2)
+    # supply pins at the rails' middle, which halves the longest run to a block
+    middle = snap((min(block.left for block in placed.values()) + max(block.right for block in placed.values())) / 2)
+    canvas.label(top, "Metal4", "VSS", middle, vss_y + RAIL / 2)
+    canvas.label(top, "Metal4", "VDD", middle, vdd_y + RAIL / 2)
     labelled |= {"VSS", "VDD"}
     missing = set(core.ports) - labelled
     if missing:

@@ -434,7 +434,7 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
 
 
 # argo_gm, bottom row first
-GM_SPLIT = {"XM15": 2, "XM17": 2}
+GM_SPLIT = {}
 
 GM_NMOS = [
     Row("N5", ["XM36 XM54 XM53 XM40 XM51 XM52", "XM37 XM37 XM37"],
