@@ -78,8 +78,10 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules under a fixed name in the temporary
+# folder, so two layouts built at once (the sign-off's fault builds) each get a folder of their own.
 layout: venv
-	klayout -zz -r layout/argo_core.py
+	@tmp=$$(mktemp -d); TMPDIR=$$tmp klayout -zz -r layout/argo_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic's netlist of the drawn core with its n-well junctions added, into build/wells. The old
 # netlists go first, so that a layout that no longer extracts leaves none behind.

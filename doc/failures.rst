@@ -524,6 +524,30 @@ Drawn core
        row left most of the lower half empty.
      - The capacitor array moved beside the DAC, turned so its straps face the bus channel:
        1.311e5 um2, 338.0 x 387.9 um. Still missed.
+   * - Hand-drawn core, first extraction: f0 at code 31 at ss_cold read 11.27 MHz with the
+       whole filter against 10.01 MHz on the schematic, and the Gm cell's Gm at code 31 219 uS
+       against 191 uS (gm-ac bench at ss_cold with the cell's extracted netlist, `signoff
+       extract signoff/core.toml argo_gm`).
+     - The pair NMOS XM15 and XM17 are drawn as two 3 um fingers for their common centroid,
+       while the schematic gave one 6 um finger. The kit's two-finger device carries more current
+       in the cell's loop, which raised the pair current from 18.6 to 21.6 uA and the supply of
+       the cell from 146 to 156 uA. LVS compares only the total width, so it matched.
+     - The schematic gives both devices two fingers as drawn, which reproduces the extracted Gm
+       exactly. The extra Gm was spent on capacitance: the unit went from 11.8 to 12.5 um (C up
+       by 1.12), which brought f0 at code 31 at ss_cold back to 9.90 MHz in the core bench
+       (`signoff sim signoff/core.toml core`, extracted core with its wells).
+   * - Hand-drawn core: the DAC's VDD strap shorted VDD to A, B and VCM after the capacitor unit
+       grew.
+     - The wider array moved gm2's signal lanes over the DAC's side rail, where the strap rose.
+     - The strap steps out of the side rail on Metal4 into the gap beside the leak. LVS matches.
+   * - Hand-drawn core: 38 fF from A to B, with 138 fF on A and 110 fF on B (`python -m
+       meas.wiring build/extracted/argo_core.spice A B`, Magic's netlist).
+     - The A and B tracks over the array ran 0.8 um apart for about 160 um, and their lanes beside
+       each Gm cell were neighbours.
+     - A VCM lane between the A and B lanes and 2.5 um between the tracks took A to B down to
+       21 fF (127 fF on A, 97 fF on B). After the unit grew to 12.5 um the array's own share rose
+       and the totals are 138 fF on A and 110 fF on B. The budget of 100 fF stays open in
+       signoff/pending.
 
 Drawn core, inner wiring of the Gm cell
 ---------------------------------------

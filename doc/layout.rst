@@ -2,13 +2,31 @@ Drawn core
 ==========
 
 argo_core (both Gm cells, the leak, the DAC and the capacitors C1, C2, C3 and Cff) is drawn by
-one KLayout script, layout/argo_core.py, from the kit's PCells (nmosHV, pmosHV, cmim, rhigh,
-ptap1, ntap1). The script reads the size of every transistor, resistor and capacitor from
-ip/*.spice when it runs, so a resized device is redrawn by `make layout` without an edit. The
-placement and the wiring are written in the script by hand: each block is a list of rows, and
-each row names its transistors in order and the order of its wiring tracks. The script stops
-with an error if a device of the netlist is missing from the rows, is drawn with the wrong
-number of fingers, or has a terminal on a net without a track.
+hand in KLayout scripts from the kit's PCells (nmosHV, pmosHV, cmim, rhigh, ptap1, ntap1). Each
+block has its own script with a placement table, and layout/argo_core.py places the blocks and
+joins them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Script
+     - Draws
+   * - layout/gm.py
+     - argo_gm and argo_leak
+   * - layout/dac.py
+     - argo_dac
+   * - layout/caps.py
+     - the capacitor array (cell argo_caps, inside argo_core only)
+   * - layout/argo_core.py
+     - the floorplan, the wiring between the blocks, the supply rails and the ports
+   * - layout/draw.py, layout/kit.py
+     - PCells, vias, the kit's layer map and the netlist reader
+
+A table row names the devices of one row of a block in their order, finger by finger, with the
+dummies and the well ties. Device sizes are read from ip/*.spice when the script runs, so a
+resized device moves without an edit of the table, and a script stops with an error where a
+device is missing, has the wrong number of fingers or sits on a net without a track. Nets are
+joined by straight wires on tracks fixed in the tables.
 
 .. image:: img/layout_core.png
    :width: 600
@@ -23,115 +41,191 @@ argo_leak.gds. `make layout-png` renders the picture above. GDS files are never 
 Floorplan
 ---------
 
-The DAC and the capacitor array fill the lower half, the array turned so that its plates' bars
-face the channel. Above them gm1 and gm2 lie side by side in the same orientation, followed by
-the leak. A channel of Metal4 buses runs between the two halves and carries every net that
-joins two blocks (A, B, C, VCM, VIN, VDD, VSS, PDB, IBT1, IBF1, IBT2, IBF2, IBL). The signal
-buses are kept apart by the supply and bias buses. The upper row is slid sideways until every
-strap that comes down from it is 0.8 um clear of every strap that rises from the lower row, where
-the two would meet in the channel.
+The upper row holds gm1, the capacitor array and gm2. gm1 is mirrored, so both cells turn their
+signal pins (INP, INN, IOP, ION, IBT) towards the array. The DAC and the leak form the lower
+row. Every net that joins two blocks runs on Metal4 tracks and Metal5 lanes, which no block uses
+inside:
+
+- A and B run on two tracks above the upper row, 2.5 um apart. Their lanes beside each Gm cell
+  have the VCM lane between them as a shield.
+- C, VCM, PDB and the bias lines (IBT1, IBF1, IBT2, IBF2, IBL) run on a band of tracks over the
+  DAC's upper edge. The DAC's outputs drop onto them from its upper edge, the leak's lanes rise
+  from below, and the Gm cells' lanes come down beside and over the cells.
+- VSS runs on a 4 um Metal4 rail between the two rows and VDD on a 4 um rail along the top edge.
+  The supply pins are labelled at the middle of each rail.
+
+No Metal5 runs over the capacitor array, whose plates are Metal5 and TopMetal1.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Size (um)
+     - Area (um2)
+     - Wiring (fF)
    * - argo_core
-     - 319.1 x 374.2
+     - 223.9 x 218.1
+     - 48,828
+     - see below
    * - argo_dac
-     - 209.5 x 196.8
+     - 174.0 x 85.0
+     - 14,793
+     - 1,731
    * - argo_gm (each)
-     - 93.9 x 159.0
+     - 50.2 x 110.5
+     - 5,544
+     - 424
    * - argo_leak
-     - 52.6 x 32.8
+     - 25.3 x 45.9
+     - 1,161
+     - 51
    * - capacitor array
-     - 103.6 x 108.5
+     - 114.4 x 117.8
+     - 13,481
+     - part of argo_core
 
-Inside a block every row of transistors sits over its own channel of Metal2 tracks, one per
-net, and each terminal drops to its track on a Metal3 stub. Source and drain strips are joined
-by Metal2 bars below the fingers, and the gates by a poly bar with contacts above them. A net
-that spans several rows, and every port, has a strap in a corridor in the middle of the
-block, and each row is split in two halves around that corridor so that its tracks stay short.
-The straps are on Metal3 in the DAC and the leak, and on Metal4 in the Gm cell, where they cross
-the Metal2 tracks two layers apart. No block uses Metal5 or above.
+Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of `signoff run
+signoff/core.toml` on the drawn layout (Magic's extraction, C only; the wells are counted apart,
+below). The plan's budgets are 6,000 um2 and 300 fF for argo_gm, 20,000 um2 for argo_dac, 50,000
+um2 for argo_core and 0.1 pF of wiring on A and on B. Of argo_gm's 424 fF, about 143 fF is the
+poly of the gates themselves, which Magic's extraction counts with the wiring (87.4 aF/um2 and
+44.5 aF/um over the 771 um2 and 1,692 um of gate), and a drawing with its devices, ties and wells
+but no wires extracts at 210 fF.
 
-The Gm cell is drawn for the least wiring on its inner nodes, because every femtofarad there
-adds excess phase and raises Q. Its tracks and straps keep a 0.8 um pitch, and an empty track
-slot separates inp_dn, inn_dn, col_p and col_n from their other neighbours. The power-down
-switches sit at the ends of the rows that already carry their nodes' tracks (those of the a side
-on the left, those of the b side on the right), and only XM39, XM41 and XM44 keep a row of
-their own. The followers and columns (XM5, XM10, XM13, XM16, XM18, XM6) lie in the row next to
-the floating pairs, which keeps the level-shifted nodes inp_up, inn_up, inp_dn, inn_dn, col_p
-and col_n short. Do not put supply shields between the tracks. They turn the coupling into
-capacitance to the supplies, which raises Q further.
+The total capacitance on A and on B in Magic's netlist of argo_core, summed over every element
+that touches the net (`python3 -m meas.wiring build/extracted/argo_core.spice A B` after `make
+wells`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - Largest parts (fF)
+   * - A
+     - 138.2
+     - VSS 39.6, VIN 26.9, B 25.6, C 8.5
+   * - B
+     - 110.1
+     - VSS 44.7, A 25.6, VDD 9.8, C 7.0
+
+About 2.4 fF per unit is the edge of each unit's top plate over its own bottom-plate margin,
+which Magic reports as wiring, so A to VIN and B to VSS are mostly the array's own. The 0.1 pF
+budget is missed on both nets and stays open in signoff/pending.
 
 Matching
 --------
 
-Matched transistors are cut into single fingers and woven in one row in alternating order
-(ABCD DCBA ...), so that each device of a group has the same centroid within a finger:
+Gm cell
+~~~~~~~
+
+- The floating pair NMOS XM15 and XM17 are two fingers each in ABBA order with dummies. The pair
+  PMOS XM16 and XM18 sit in three wells in the order src_a, src_b, src_a.
+- The followers XM3 and XM4, and XM5 and XM6, are side by side.
+- Each mirror row holds both inputs and all four output copies interleaved, mirrored about the
+  row's centre (``d 27 31 19 21 27 31 19 | 21 31 27 19 21 31 27 d`` for the PMOS), so IOP's and
+  ION's copies share the row's centroid and each input sits half a finger from it. The NMOS
+  mirrors (XM23, XM25, XM29, XM33) and their cascodes follow the same pattern.
+- The PMOS cascodes XM20, XM28, XM32 and XM22 need one well each, so they sit as four wells in a
+  symmetric order, not interleaved.
+- Dummies end every interleaved row. A ptap ring surrounds the NMOS and an ntap ring the PMOS,
+  with ptap bars under every NMOS row.
+
+DAC
+~~~
+
+- The IBT1 and IBT2 legs are interleaved around the base diode XBASE, with the step-1 legs at
+  both ends of the row. The range legs, IBR and IBB are interleaved around the reference diode
+  XREF over three rows: XREF is split 7, 6 and 7, the outer rows are end-for-end copies of each
+  other and the middle row is symmetric, so every leg's centroid is the array's centre.
+- IBF1 and IBF2 are built from equal units (XIBF1_0 to 3, XIBF2_0 to 2) placed F1 F2 F1 F2 F1 F2
+  F1 with dummies at both ends.
+
+Capacitors
+~~~~~~~~~~
+
+Every capacitor is built from one cmim unit of 12.5 um square. The 33 units fill the inside of an
+8 x 8 array of 13.6 um pitch with a ring of dummy units (both plates on VSS) around them. C1 sits
+in the middle, C2 wraps round it on three sides, C3 forms two side columns and the two Cff units
+are a symmetric pair. C1's bottom plates are on VIN and Cff's on A, the driven sides, and the top
+plates are joined by TopMetal1 bridges between neighbouring units. The pattern is the PATTERN
+table of layout/caps.py.
+
+Wells
+-----
+
+Every PMOS whose body is its source sits in a well of its own potential, and every well tied to an
+inner node carries a junction capacitance that the netlist below adds. Each Gm cell has ten such
+wells (228 fF at zero bias in all, from 18.6 fF on col_p to 37.6 fF on src_a, which has two), and
+the leak one (29 fF on its tail). The VDD wells hold 996 fF.
+
+Supply rails and drop
+---------------------
+
+The drop is worked from the kit's sheet resistances in
+libs.tech/parasitics/itf/sg13g2_typ.itf (CONDUCTOR entries: Metal1 0.110 ohm/sq, Metal2 to
+Metal5 0.088 ohm/sq; VIA entries: 9 ohm per Via1 to Via4) for the currents at code 31 at
+ff_hot, where they are largest: 256 uA per Gm cell at gm1's scale (`make gm-ac`, schematic, 205
+uA for gm2 at 0.78), 89 uA into the DAC's VSS and 33 uA from its VDD (`python3 -m
+meas.blockrun benches/blocks/dac_law.sp ff_hot`, schematic), and about 31 uA in the leak. Each
+path is taken from the rail pin at the middle of the rail, with every block's current entering at
+its own joint.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Woven devices
-   * - bottom mirrors and NMOS output copies
-     - XM23, XM25, XM29, XM33
-   * - their cascodes
-     - XM24, XM26, XM30, XM34
-   * - top mirrors and PMOS output copies
-     - XM19, XM21, XM27, XM31
-   * - column sinks around their bias diode
-     - XM11, XM14, XM8
-   * - floating pairs
-     - XM15, XM17
+   * - Path
+     - Core rail (mV)
+     - Joint and strap (mV)
+     - Inside the block (mV)
+     - Total (mV)
+   * - VDD to gm1
+     - 0.49
+     - 0.18
+     - 0.44
+     - 1.11
+   * - VDD to gm2
+     - 0.49
+     - 0.15
+     - 0.44
+     - 1.08
+   * - VDD to the DAC
+     - 0.37
+     - 0.47
+     - 0.78
+     - 1.62
+   * - VSS to gm1
+     - 0.66
+     - 0.18
+     - 0.53
+     - 1.37
+   * - VSS to gm2
+     - 0.45
+     - 0.15
+     - 0.53
+     - 1.13
+   * - VSS to the DAC
+     - 0.71
+     - 0.22
+     - 0.85
+     - 1.78
 
-gm1's two output copies (IOP and ION) therefore come from one interdigitated arrangement of
-each mirror. In the DAC, the reference XREF is cut into four parts that sit in the middle of four
-rows, with IBR, IBB, XR2 and XR3 split into parts on both sides of it, and XBASE sits between the
-IBT1 and IBT2 legs. Every mirror row of the DAC ends in shorted dummies on VSS, which LVS drops.
-
-The capacitors are built from 13 unit capacitors in one array. C1, C2 and C3 have four units
-each, placed in a 3 x 4 pattern whose centroid is the same for all three, and Cff is one unit
-in a fourth row. The unit side of each capacitor is the square root of a quarter of its area in
-the netlist (19.05 um for C1 and C3, 19.445 um for C2 and 16.68 um for Cff at present). Top plates
-are joined by TopMetal2 lanes over the array and TopMetal1 bars on its channel side, bottom
-plates by Metal4 lines under the units. C1's bottom plate is on VIN, so its substrate capacitance stays off A.
-
-Substrate and well ties
------------------------
-
-Every NMOS row has a ptap1 at each end and one more wherever the next transistor would end more
-than 30 um past the last tie. Each run of PMOS on one body net shares a well with an ntap1 at its
-start, and gets another whenever the next transistor would end more than 18 um past the last
-one, so no P+ area lies 20 um from a well tie (LU.a). PMOS on different bodies get separate wells
-2 um apart. The project's own check (below) puts the farthest N+ corner 15.5 um from a
-substrate tie.
+The rails are 4 um of Metal4 (0.022 ohm/um). The Gm cells join them through a 2 um Metal3 jog
+and a 4 x 5 via array, the DAC and the leak through Metal5 straps (3 um, and 1.2 um for the
+DAC's VDD) with 4 x 4 arrays at the side rail and a 3 x 5 or 2 x 5 array at the core rail. The
+figures inside the blocks are worked the same way on each block's own bars and tracks, for the
+row farthest from its pins, each fed from one end only. The densest conductors carry 0.13 mA per
+um of width (the Gm cell's Metal3 jog) and 0.09 mA/um (the VSS rail). The kit's table of
+allowed current densities is in its layout rules document (SG13G2_os_layout_rules.pdf), which
+could not be read on this machine, so the densities are given here without a comparison.
 
 Ports
 -----
 
-The ports of the DAC alone (IREF, R0..R3, R0B..R3B, L0..L2, L0B..L2B, IBR, IBB) are labelled on
-Metal5 at the bottom edge of argo_core. Each is a Metal5 line from its DAC strap straight down over
-the DAC, which has no Metal4 or Metal5 of its own. The other ports are labelled on Metal3 in the top
-cell, on the strap that comes down from their block into the bus channel (at y = 195 to 207 um).
-A, B and C are kept off the edge, because a longer lead adds to the filter's capacitors, so the
-level above must reach them, and VDD, VSS, VCM, PDB and VIN, in the channel.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Ports
-     - Strap of
-   * - VDD, VSS, A, VCM, B, PDB
-     - gm1 (Metal3)
-   * - C
-     - gm2 (Metal3)
-   * - VIN
-     - capacitor array (Metal3)
-   * - IREF, R0..R3, R0B..R3B, L0..L2, L0B..L2B, IBR, IBB
-     - argo_dac (Metal5, bottom edge)
+Every port of argo_core is labelled in the top cell: A and B on their tracks above the array, C,
+VCM and PDB on their band tracks, VIN on the array's VIN pad, VDD and VSS at the middle of their
+rails, and the DAC's own ports (IREF, R0 to R3, R0B to R3B, L0 to L2, L0B to L2B, IBR, IBB) on
+the DAC's Metal3 pins.
 
 Verification
 ------------
@@ -142,26 +236,13 @@ DRC, LVS and extraction come from::
     signoff run signoff/core.toml
 
 which judges argo_core and, on their own, argo_dac, argo_gm and argo_leak, against the
-netlists in ip/. ip/argo_core.spice writes each capacitor as its drawn units, because LVS
-compares the summed area and perimeter of parallel capacitors, and it carries no estimated wire
-loads, because the extraction brings the real ones.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - State
-   * - DRC (kit deck, no density, no antenna)
-     - no violation in argo_core, argo_dac, argo_gm, argo_leak
-   * - LVS
-     - argo_core matches with 255 devices and 25 ports, argo_dac with 106 and 25, argo_gm
-       with 64 and 9, argo_leak with 8 and 7
-   * - extraction (C only)
-     - 5803 fF of wiring in argo_core, 863 fF in argo_gm
-   * - area (argo_core.area_um2)
-     - 1.194e5 um2, far over the plan's 180 x 140 um
-   * - core_q, extracted
-     - met, 1.038 to 1.129
+netlists in ip/. The sign-off's DRC runs the kit's deck
+libs.tech/klayout/tech/drc/ihp-sg13g2.drc, table main, in two passes (drc/front.log with the
+front-end rules, among them LU.b, and drc/back.log with the metal rules, among them the
+wide-metal rules M1.e to M5.e and TM2.bR), so the project keeps no rule check of its own. The
+last run passes DRC and LVS on all four cells (argo_core 255 devices and 25 ports once parallel
+units and shorted dummies are merged), extracts them, meets core_q and catches the three planted
+faults of doc/faults.rst.
 
 To judge a layout built in another folder, set the folders of the configuration::
 
@@ -171,44 +252,12 @@ Q of the BP response at node B comes from benches/core.sp, which drives the core
 200 ohm, loads B with an argo_buf and its 1 pF, takes VCM from an argo_vref, sets the decoded
 code as static levels through 1 kohm and puts 50 fF on A and C.
 
-.. list-table::
-   :header-rows: 1
+.. include:: core_q_table.rst
 
-   * - Corner
-     - Code 0, schematic
-     - Code 0, extracted
-     - Code 31, schematic
-     - Code 31, extracted
-   * - tt
-     - 0.985
-     - 1.066
-     - 1.021
-     - 1.106
-   * - ss_cold
-     - 0.968
-     - 1.038
-     - 1.002
-     - 1.075
-   * - ff_cold
-     - 0.991
-     - 1.072
-     - 1.038
-     - 1.129
-
-The schematic column comes from
-`signoff sim signoff/core.toml core --schematic -j 2`, the extracted column from
-`signoff run signoff/core.toml -j 2`, both on the netlists of the same working tree. The
-extraction raises Q by 0.07 to 0.09 and lowers f0 by about 8 %. Most of the rise comes from
-wiring capacitance on the inner nodes of the Gm cells, both between them and to the supplies.
-The level-shifted nodes (inp_up, inn_up, inp_dn, inn_dn, col_p, col_n) are the most sensitive,
-at about 0.3e-3 of Q per fF at ff_cold and code 31, then top_a and top_b. Check the wiring of a
-changed Gm cell with::
-
-    python3 layout/coupling.py build/signoff/core/netlists/argo_gm.spice
-
-which prints the capacitance between each inner net and its mirror image, each one's
-capacitance to the supplies, and the sum of all capacitors between the two halves (63 fF at
-present). Give `--prefix xgm1_` to read the flat argo_core netlist instead.
+The extracted DAC has one floating net, the body of the rhigh resistor XRCAS as Magic reads it
+(about 21 um2 of poly with 3.9 fF to VSS and a 1e15 ohm resistor to ground in Magic's netlist).
+Ties around the resistor do not remove it, because the node is the resistor body itself and the
+extracted resistor's third terminal is already VSS; it is listed in signoff/pending.
 
 Well junctions
 --------------
@@ -223,51 +272,8 @@ name and a point inside it (``xgm1_inp_up 12.310 336.525``). The script merges N
 the flattened core, finds each well's line and stops with an error where a well has no line, a
 line lies in no well, one well holds two nets or a net is not in Magic's netlist.
 
-Each capacitor holds the zero-bias junction of the kit's ddnwpsub model (diodes.lib, isolbox):
-70.13 aF/um2 of area, 471.3 aF/um of edge and 5.61 fF for the corners. The sign-off's match of
-an extracted netlist takes only kit devices, resistors and capacitors, so the kit's diode itself
-can't be used. The capacitors overstate each junction at its working reverse bias, by about 1.6
-times at 2 V. The core has 45 wells, 1172 fF in all, 217 fF per Gm cell on its ten source-tied
-inner nodes (20 to 24 fF each).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure, Magic only / with wells
-     - tt
-     - ss_cold
-     - ff_cold
-   * - core_q, code 0
-     - 0.986 / 1.016
-     - 0.955 / 0.976
-     - 0.990 / 1.014
-   * - core_q, code 31
-     - 1.070 / 1.115
-     - 1.036 / 1.071
-     - 1.099 / 1.148
-
-The figures come from `signoff sim signoff/core.toml core --corner CORNER`, with ``-D
-wells=build/extracted`` for Magic's netlist alone.
-
-Own rule check
---------------
-
-layout/rules.py measures two of the kit's rules on the built GDS itself, with the layer numbers
-from the kit's layer properties (sg13g2.lyp) and the rule values from its DRC defaults::
-
-    make rules
-
-LU.b is held in its strict form: every part of an N+ active area outside an n-well must lie
-within 20 um of a substrate tie (P+ active outside an n-well). The wide-metal rules M1.e, M1.f,
-M2.e to M5.e, M2.f to M5.f and TM2.bR set the spacing beside a line wider than the rule's width
-over a parallel run longer than the rule's run. The script prints what it measured for
-each rule, exits with 1 on a violation and with 2 when the GDS is missing or cannot be read.
-Its tests (tests/test_rules.py) draw a passing and a failing layout for each rule into a
-temporary folder. They need the klayout Python module, which `$PYTHON_EXE` has.
-
-Not drawn yet
--------------
-
-The capacitor array has no dummy ring, because a ring of units would widen the core by about
-50 um. The blocks have no guard rings, and only the ports of the DAC lie on the cell's edge.
-argo_vref, argo_hold, argo_buf and argo_ctrl are not drawn.
+Each capacitor holds the zero-bias junction of the kit's ddnwpsub model (libs.tech/ngspice/models
+/diodes.lib, section isolbox): 70.13 aF/um2 of area, 471.3 aF/um of edge and 5.61 fF for the
+corners. The sign-off's match of an extracted netlist takes only kit devices, resistors and
+capacitors, so the kit's diode itself can't be used. The capacitors overstate each junction at
+its working reverse bias, by about 1.6 times at 2 V. The core has 27 wells, 1,481 fF in all.

@@ -24,7 +24,7 @@ RAIL = 4.0
 TOP_PITCH = 2.5     # A and B above the array, apart against their coupling
 ROW_GAP = 7.0        # DAC top to the upper row, holding the VSS rail and the array's lower pins
 SIDE_GAP = 4.4       # Gm cell to the array, holding the lanes of the cell's signal pins
-LEAK_GAP = 3.6       # DAC to the leak, holding the leak's signal lanes
+LEAK_GAP = 4.2       # DAC to the leak, holding the leak's signal lanes
 EDGE_LANE = 4.0      # first lane inside a block's outer edge, clear of the DAC's VSS strap
 PAD = 0.38           # via landing, over the least Metal4 area
 
@@ -207,13 +207,13 @@ def rails(canvas, top, placed, track_y, row_top, upper_y):
                                     ("Xleak", "VDD", 0.0, 3.0), ("Xleak", "VSS", 4.0, 3.0)):
         metal, x, y = placed[name].pin(net)
         for level in range(int(metal[-1]), 4):
-            via(canvas, top, level, x, y, 3, 3)
+            via(canvas, top, level, x, y, 4, 4)
         if shift:
-            box(canvas, top, "Metal4", x - 0.7, y - 0.7, x + shift + 0.7, y + 0.7)
+            box(canvas, top, "Metal4", x - 0.95, y - 0.95, x + shift + 0.95, y + 0.95)
             x += shift
-        via(canvas, top, 4, x, y, 2 if width < 2 else 3, 3)
+        via(canvas, top, 4, x, y, 2 if width < 2 else 4, 4)
         rail_y = vss_y if net == "VSS" else vdd_y
-        box(canvas, top, "Metal5", x - width / 2, y - 0.7, x + width / 2, rail_y + RAIL / 2)
+        box(canvas, top, "Metal5", x - width / 2, y - 0.95, x + width / 2, rail_y + RAIL / 2)
         via(canvas, top, 4, x, rail_y + RAIL / 2, 2 if width < 2 else 3, 5)
     return vss_y, vdd_y
 
