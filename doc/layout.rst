@@ -240,8 +240,8 @@ netlists in ip/. The sign-off's DRC runs the kit's deck
 libs.tech/klayout/tech/drc/ihp-sg13g2.drc, table main, in two passes (drc/front.log with the
 front-end rules, among them LU.b, and drc/back.log with the metal rules, among them the
 wide-metal rules M1.e to M5.e and TM2.bR), so the project keeps no rule check of its own. The
-last run passes DRC and LVS on all four cells (argo_core 255 devices and 25 ports once parallel
-units and shorted dummies are merged), extracts them, meets core_q and catches the three planted
+last run passes DRC and LVS on all four cells (argo_core with 304 devices and 25 ports, argo_dac 127,
+argo_gm 68 and argo_leak 8), extracts them, meets core_q and catches the three planted
 faults of doc/faults.rst.
 
 To judge a layout built in another folder, set the folders of the configuration::
@@ -252,7 +252,34 @@ Q of the BP response at node B comes from benches/core.sp, which drives the core
 200 ohm, loads B with an argo_buf and its 1 pF, takes VCM from an argo_vref, sets the decoded
 code as static levels through 1 kohm and puts 50 fF on A and C.
 
-.. include:: core_q_table.rst
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q, code 0
+     - f0, code 0 (MHz)
+     - Q, code 31
+     - f0, code 31 (MHz)
+   * - tt
+     - 0.997
+     - 2.17
+     - 1.048
+     - 11.76
+   * - ss_cold
+     - 0.976
+     - 1.76
+     - 1.027
+     - 9.90
+   * - ff_cold
+     - 1.003
+     - 2.53
+     - 1.081
+     - 14.06
+
+The figures come from `signoff run signoff/core.toml` on the extracted core with its wells
+(build/signoff/core/spec/core). The core bench reads f0 about 1 % lower than the whole filter's
+tune bench, which gives 9.98 MHz at code 31 at ss_cold (`signoff sim signoff/argo.toml tune
+--corner ss_cold`, extracted core).
 
 The extracted DAC has one floating net, the body of the rhigh resistor XRCAS as Magic reads it
 (about 21 um2 of poly with 3.9 fF to VSS and a 1e15 ohm resistor to ground in Magic's netlist).

@@ -35,27 +35,25 @@ Ports
 Design
 ------
 
-The IBB diode (4 um / 2 um) feeds a 10 uA copy into an NMOS diode of two units (2 um / 4 um each).
-Its gate is filtered by 42 kohm of rhigh and a 1 pF cap_cmim (corner near 3.8 MHz at typical) before
-14 equal NMOS units copy it, 7 times, into the 70 uA sink at X. Without the filter, the diode noise
-would dominate the output noise. The branch ran at 5 uA with one diode unit before the wake rework
-(see Power-down and wake).
+The IBB diode (4 um / 2 um) takes 5 uA from the DAC, and XMPM copies 4.9 uA of it into an NMOS
+diode of two units (2 um / 4 um each). Its gate is filtered by 42 kohm of rhigh and a 1 pF
+cap_cmim (corner near 3.8 MHz at typical) before 16 equal NMOS units copy it, 8 times, into the
+39.5 uA sink at X. Without the filter, the diode noise would dominate the output noise.
 
-XMI (160 um / 1 um) carries 60 uA and has a gm near 0.65 mS. Its gate overdrive is small, so
-OUT sits only 0.7 to 0.9 V above IN. The remaining 10 uA of the sink comes from a level shift
-between X and the shunt gate XG (10 uA through 95 kohm of rhigh, bypassed by 1 pF). The shift
-holds XG about 0.95 V above X, because with XG tied straight to X, XMI leaves saturation at
-3.3 V once IN is 190 mV below mid-rail. The PTAT bias and the negative temperature coefficient
-of rhigh partly cancel in the shift.
+XMI (320 um / 1 um, 40 fingers of 8 um) carries 34.5 uA. It is wide for a high gm/ID, which keeps
+the output pole above the loop's crossover at this current, and OUT sits 0.57 to 0.79 V above IN.
+The remaining 5 uA of the sink comes from a level shift between X and the shunt gate XG (5 uA
+through 190 kohm of rhigh, bypassed by 1 pF). The shift holds XG about 0.95 V above X, because with
+XG tied straight to X, XMI leaves saturation at 3.3 V once IN is 190 mV below mid-rail. The PTAT
+bias and the negative temperature coefficient of rhigh partly cancel in the shift.
 
-XMSH (60 um / 0.5 um) runs with a small overdrive to keep saturation with only 0.29 V between
-VDD and OUT at ss_cold with IN at its top. The loop is compensated by 2 pF from XG to VDD. A
-Miller capacitor across XMI was tried first, and it passes the output swing into XMI, which
+XMSH (36 um / 0.5 um, 6 fingers) runs with a small overdrive to keep saturation with only 0.29 V
+between VDD and OUT at ss_cold with IN at its top. The loop is compensated by 1.2 pF from XG to
+VDD. A Miller capacitor across XMI was tried first, and it passes the output swing into XMI, which
 raised HD2 above 2 %.
 
-The supply current is 90 uA at tt (87 uA with the 5 uA diode branch, 82 uA before the level shift
-was doubled). That is 30 uA above the first budget, which was the price of the HD2, noise and wake
-figures below.
+The supply current is 49.4 uA at tt, within the plan's 50 uA. It came down from 90 uA so that the
+current could go to the Gm cells, and the THD budget below is the price.
 
 Power-down and wake
 -------------------
@@ -98,43 +96,43 @@ imaginary part of the input source current at 10 MHz.
      - Peak gain
      - Input C (fF)
    * - tt
-     - 90.5
-     - 0.777
-     - 1.023
-     - 96
-     - 1.24 at 42 MHz
-     - 18.3
+     - 49.4
+     - 0.680
+     - 1.027
+     - 69
+     - 1.18 at 34 MHz
+     - 37.9
    * - ss_hot
-     - 106.6
-     - 0.791
-     - 1.026
-     - 91
-     - 1.21 at 38 MHz
-     - 16.8
+     - 58.1
+     - 0.672
+     - 1.031
+     - 66
+     - 1.17 at 30 MHz
+     - 33.9
    * - ss_cold
-     - 69.6
-     - 0.867
-     - 1.028
-     - 91
-     - 1.21 at 38 MHz
-     - 16.3
+     - 37.9
+     - 0.791
+     - 1.032
+     - 67
+     - 1.17 at 30 MHz
+     - 33.9
    * - ff_cold
-     - 71.0
-     - 0.760
-     - 1.021
-     - 98
-     - 1.26 at 45 MHz
-     - 20.2
+     - 38.9
+     - 0.685
+     - 1.024
+     - 71
+     - 1.19 at 36 MHz
+     - 41.9
    * - ff_hot
-     - 108.6
-     - 0.686
-     - 1.019
-     - 98
-     - 1.26 at 45 MHz
-     - 21.1
+     - 59.3
+     - 0.571
+     - 1.023
+     - 70
+     - 1.19 at 36 MHz
+     - 43.2
 
 The gain at 10 MHz is 1.02 to 1.03 at every corner, above the 0.97 that the BP gain budget
-needs. You should count the input capacitance (17 to 22 fF) in the parasitic of node B when you
+needs. You should count the input capacitance (34 to 43 fF) in the parasitic of node B when you
 size C2.
 
 Loop stability, from ``benches/stab_buf.inc`` included in a deck with the corner header
@@ -174,9 +172,9 @@ two methods agree within 2 degrees, and the return ratio reads slightly higher.
      - 55.8
      - 54.0
 
-Large signal and noise, from working decks run outside the repository (schematic). THD is taken
-from a 10 MHz, 190 mV peak sine at IN with 1 pF on OUT, over ten periods after 0.5 us. Noise is
-the ``.noise`` output from 1 to 20 MHz with the bias from an ideal noiseless sink.
+Large signal and noise, from ``make buf-large`` (benches/blocks/buf_large.sp, schematic). THD is
+taken from a 10 MHz, 190 mV peak sine at IN with 1 pF on OUT, over ten periods after 0.5 us. Noise
+is the ``.noise`` output from 1 to 20 MHz with the bias from an ideal noiseless sink.
 
 .. list-table::
    :header-rows: 1
@@ -186,20 +184,20 @@ the ``.noise`` output from 1 to 20 MHz with the bias from an ideal noiseless sin
      - THD (%)
      - Output noise (uV rms)
    * - tt
-     - 0.143
-     - 33.5
-   * - ss_cold
-     - 0.241
-     - 29.0
+     - 0.324
+     - 36.2
    * - ss_hot
-     - 0.183
-     - 36.9
+     - 0.318
+     - 40.1
+   * - ss_cold
+     - 0.526
+     - 30.6
    * - ff_cold
-     - 0.141
-     - 29.3
+     - 0.353
+     - 31.5
    * - ff_hot
-     - 0.060
-     - 37.7
+     - 0.584
+     - 41.5
 
 The least saturation margin at IN = VDD/2 +- 190 mV is at ff_hot, where XMI has 0.28 V across
 it against a saturation voltage of 0.18 V.
@@ -207,20 +205,11 @@ it against a saturation voltage of 0.18 V.
 Open points
 -----------
 
-For the whole filter's start-up, the sink-gate filter capacitor was halved to 1 pF, the level shift
-was changed from 5 uA through 190 kohm to 10 uA through 95 kohm with one more sink unit, and then the
-diode branch was doubled to 10 uA with the filter switch on PDH. The small-signal table above was
-rerun after all of these (``make buf-ac``). The large-signal table comes from runs before them and has
-not been rerun. After the last change the sign-off benches give the buffer's phase margin as 56 to
-63 degrees, the whole filter's BP noise at tt as 286 and 320 uV at the 3 and 10 MHz codes (as
-before), and the whole filter's THD at ss_cold as 0.72 % at 150 mV (0.71 % before), from ``signoff
-sim signoff/argo.toml BENCH`` on the schematic with argo_gm, argo_leak, argo_dac and argo_core of
-commit a255883.
-
-THD is 0.24 % at ss_cold against a budget of 0.2 %, and the output noise is 33.5 uV at tt and up to
-37.7 uV at 85 C against a budget of 30 uV, in the block runs before the changes. Both improve with
-more current in XMI, and the noise also with a sink at higher overdrive. The supply current is now
-30 uA above the first budget of 60 uA.
+THD at 190 mV peak is 0.32 to 0.58 % against the plan's block budget of 0.2 %, and the output
+noise is 31 to 42 uV against the plan's 60 uV share of the filter's noise. Both tables above and
+the small-signal table were run on the buffer as it is now. THD falls with more current in XMI,
+which the power at code 31 now gives to the Gm cells. The THD budget is listed in
+signoff/pending; the whole filter's THD row is judged on its own.
 
 BP is driven to VDD in power-down rather than held near its working level, for the reason given in
 Power-down and wake.

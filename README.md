@@ -107,7 +107,7 @@ PDK in `$PDK_ROOT/ihp-sg13g2` with its compiled OSDI models, Python 3.11 with ve
 
 ```
 make main    # drawn core, then the tuning curve and BP response at typical, plots in doc/img
-make test    # tests, drawn core and its own rule check, then the sign-off of every configuration
+make test    # tests, drawn core, then the sign-off of every configuration
 ```
 
 Both create the Python environment in `.venv` from `requirements.txt` (numpy, scipy, pytest,
@@ -137,20 +137,19 @@ figures.
 
 Three planted faults, each a patch in tests/faults that the sign-off applies to a copy of the
 project, must be caught by signoff/core.toml: a Gm-cell output mirror with one finger too few
-(core_q), C2's unit capacitor mistyped (core_q, and it moves the model's figures) and a via left
-out of Cff's connection in the layout script (LVS). doc/faults.rst lists them with the runs that
+(core_q), C2 built from two units too few (core_q) and the line of the capacitor array's script
+that joins Cff's bottom plates to A left out (LVS). doc/faults.rst lists them with the runs that
 caught them. The macro contains no logic, because the decoder is static HV CMOS at transistor
 level and the kit's standard cells are LV devices. The logic fault, the Icarus testbench and the
 OpenROAD flow therefore do not apply.
 
-`make layout` draws the core into build/gds from layout/argo_core.py before either runs.
+`make layout` draws the core into build/gds from the hand-placement scripts in layout/ before
+either runs (doc/layout.rst).
 `make wells` then extracts it with Magic (layout/magic.toml) and adds each n-well's junction
 capacitance to VSS from its drawn area and perimeter (layout/wells.py), because Magic's
 extraction for this kit gives none. Both configurations simulate that netlist,
-build/wells/argo_core.spice, through the sign-off's `extracted` key.
-`make rules` measures two of the kit's rules on that GDS with the project's own script: every
-part of an N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the spacing
-beside wide Metal1 to Metal5 and TopMetal2 lines.
+build/wells/argo_core.spice, through the sign-off's `extracted` key. The sign-off's DRC runs the
+kit's deck with its LU.b and wide-metal rules, so the project keeps no rule check of its own.
 
 ## Block benches
 
@@ -187,8 +186,8 @@ model records come from the model characterised on the extracted core.
 
 The DAC current is I(code) = I0 2.36^r (1 + 0.17 k) with r = T4T3 and k = T2T1T0, from 1.0 to
 28.8 uA at 27 C. The first Gm cell also carries a fixed pedestal of 1.5 uA, so its bias runs from
-2.5 to 30.3 uA and the range-start steps stay under 10 % in f0. The second cell runs at about
-0.53 of that bias, which sets Q on the extracted core without changing the BP gain. The tune bench finds the code nearest
+2.5 to 30.3 uA and the range-start steps stay under 10 % in f0. The second cell runs at 0.78
+of that bias, which sets Q without changing the BP gain. The tune bench finds the code nearest
 3 MHz and nearest 10 MHz at each corner, and every code between them is usable.
 
 ## Power-down and supply-on
@@ -222,7 +221,7 @@ valid and holds the wake to the same 2 us as a frame wake (row wake_supply_on).
 | meas/ | measurements (numpy, scipy) used by the benches |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | sign-off configurations (argo.toml for the whole filter, core.toml for the drawn core), locked limits and the pending list |
-| layout/ | the KLayout script that draws argo_core, the script that adds its n-well junctions to Magic's netlist, and the own LU.b and wide-metal spacing check |
+| layout/ | the KLayout scripts that draw argo_core by hand (Gm cell and leak, DAC, capacitor array, core assembly) and the script that adds its n-well junctions to Magic's netlist |
 | model/ | the Verilog-A model of argo_core |
 | tests/faults/ | the planted faults, as patches |
 | doc/ | block documents, design review, design failures and plots |
