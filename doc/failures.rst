@@ -459,6 +459,14 @@ Output buffer (argo_buf)
      - XMI at 320 um (40 fingers of 8 um), 16 sink units of 2.5 uA, XCC at 1.2 pF. Gain at 10 MHz
        1.022 to 1.032, phase margin 52.5 to 58.4 degrees. The THD budget stays open in
        signoff/pending; the whole filter's THD row is judged on its own.
+   * - Wake at ss_cold gave no value after the buffer went to 49 uA: BP stayed 5 to 6 mV off its
+       settled level to the end of the 8 us after wake (`signoff run signoff/argo.toml`, extracted
+       core).
+     - VMID rose 8.4 mV during power-down. With XG pulled up, OUT rose to VDD only through XMI and
+       the 190 kohm level shift, for several microseconds, and kept kicking node B through XMI's
+       gate (now 320 um wide) after VCM had been handed to VMID.
+     - XMPO pulls OUT to VDD when PDB falls. Wake 1.03 us, VMID 1.05 mV at entry and 1.60 mV at
+       wake (`signoff sim signoff/argo.toml wake --corner ss_cold`, extracted core).
 
 Drawn core
 ----------

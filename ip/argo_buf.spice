@@ -64,6 +64,9 @@ XCC XG VDD cap_cmim w=28u l=28u
 XMNP PDL PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XMNN PDL PDB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XMPG NGATE PDL VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharges the 1 pF filter in tens of ns
-XMPX XG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; turns the shunt off, OUT then rises to VDD through XMI
+XMPX XG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; turns the shunt off
+* OUT is pulled to VDD at once, because through XMI and 190 kohm it rose for several us and kept
+* kicking node B through XMI's gate after VCM had been handed to VMID
+XMPO OUT PDB VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 10 kohm, settles OUT within 0.1 us
 
 .ends argo_buf
