@@ -129,6 +129,21 @@ Whole filter
        still steps.
      - The tune bench now steps the code through its sources. The gmin stepping stays, and the
        run times are listed in signoff/pending.
+   * - THD at 150 mV peak on the 10 MHz code rose to 1.207 % at ff_cold, 1.139 % at ss_hot and
+       1.033 % at ss_cold on the hand-drawn core (0.45 to 0.77 % before), against 1 % (`signoff
+       run signoff/argo.toml`, extracted core).
+     - The second harmonic dominates. Written at node B instead of BP, the thd bench reads 0.955 %
+       at ff_cold, so the core makes most of it and the buffer at 49 uA adds 0.25 %. The schematic
+       reads 0.977 % at BP, so the extraction adds about 0.23 %. Attempts, each the thd bench at
+       ff_cold on the schematic (`signoff sim signoff/argo.toml thd --corner ff_cold
+       --schematic` in a copy of the project): (1) the pair PMOS XM16 and XM18 15 % wider, to
+       rebalance the pair after its NMOS took two fingers, 1.031 %; (2) the pair NMOS 13 % narrower,
+       which restores the pair current, 0.924 % at a lower code; (3) the pair NMOS as one finger
+       each, as before the drawing, 0.844 %, which gives back the 15 % of Gm that the larger
+       capacitors were bought with.
+     - None reaches 1 % with the extraction's share on top, so the row stays open in
+       signoff/pending with 1.207 %. The buffer's share falls with the current given back to XMI,
+       and the core's with a lower swing at A and C.
 
 Gm cell and leak (argo_gm)
 --------------------------
