@@ -205,3 +205,121 @@ says schematic.
      - A 9.7 % step can leave the nearest code 4.7 % from 10 MHz.
      - Not reached: the largest step is 9.94 % (ff_cold) in the sign-off run and 9.996 % at the ff_2v7_cold crossing, above the 9.2 % budget, while the codes nearest 3 and 10 MHz lie within 4.21 % (tune_10mhz at ff_hot), inside 4.5 %; listed in signoff/pending as a budget.
      - tune at every corner in the sign-off run.
+
+Review of the drawn core and of plan version 4
+----------------------------------------------
+
+The filter with its first drawn core was reviewed on its extracted netlists and sign-off run
+(R5), and plan version 4 once more on the specification and the limits alone (R6). The last
+column names the run that covers each finding, on the hand-drawn core with its n-well junctions
+unless it says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - R5-1
+     - blocker
+     - Noise 333 / 372 uV at ff_hot (3 / 10 MHz codes) on the first drawn core, whose wiring forced C1 to C3 down 21 % and gm2 to 0.53 of gm1.
+     - Compact hand-drawn core; C back and scaled by 1.12 (12.5 um unit), gm2 at 0.78, the buffer at 49 uA and the current given to the cells.
+     - noise in `signoff run signoff/argo.toml`: met, at most 265.8 / 298.6 uV (ff_hot). The plan's 275 uV budget stays open (noise_budget in signoff/pending).
+   * - R5-2
+     - blocker
+     - Q mismatch at code 0 about three times its budget.
+     - Not addressed here beyond the compact, matched drawing.
+     - q_ends in `signoff run signoff/argo.toml`: met, 0.914 to 1.128 over the 100 fixed samples. Held-out samples not run.
+   * - R5-3
+     - serious
+     - Source-tied wells simulated nowhere.
+     - layout/wells.py adds each well's junction to Magic's netlist (make wells), signed off through the extracted key; pending row well_junctions starts with 'tool:'.
+     - core_q and every row of both configurations run on that netlist (27 wells, 1,481 fF); tests/test_wells.py.
+   * - R5-4
+     - serious
+     - Layout not matched and not compact (Gm cell 94 x 178 um, 959 fF; core 1.27e5 um2).
+     - Hand placement from tables (layout/gm.py, dac.py, caps.py, argo_core.py), common-centroid pairs, interleaved mirrors and DAC legs, one capacitor unit with a dummy ring, guard rings.
+     - `signoff run signoff/core.toml`: SIGNOFF PASS; argo_gm 5,544 um2 and 424 fF, argo_dac 14,793 um2, argo_core 48,828 um2. Missed: 300 fF in the Gm cell, 100 fF on A and B (138 / 110 fF), PMOS cascodes not interleaved (signoff/pending).
+   * - R5-5
+     - serious
+     - 8 to 10 mV of rail drop on 0.2 um straps.
+     - 4 um Metal4 rails with pins at their middle, Metal5 straps, via arrays at every joint.
+     - Drop worked per rail in doc/layout.rst from the kit's sheet resistance: at most 1.78 mV (VSS to the DAC) at code 31 at ff_hot.
+   * - R5-6
+     - serious
+     - BP goes to VDD in power-down.
+     - Not addressed. The buffer's output is now pulled to VDD at once at entry, so it no longer disturbs VMID after the handoff.
+     - wake in `signoff sim signoff/argo.toml wake --corner ss_cold`: 1.03 us, VMID 1.05 mV at entry and 1.60 mV at wake. bp_pd_level stays in signoff/pending.
+   * - R5-7
+     - minor
+     - layout/rules.py copied checks that the sign-off makes.
+     - Removed with its tests and `make rules`; doc/layout.rst names the kit deck the sign-off runs.
+     - reading of doc/layout.rst and of drc/front.log and drc/back.log of the core run.
+   * - R5-8
+     - minor
+     - gmin stepping at every code; `make main` 10 minutes.
+     - The tune bench steps the code through its sources without reparsing. Node sets, source stepping and an optran start did not converge directly (doc/failures.rst).
+     - open (operating_point_speed in signoff/pending); run times in README.
+   * - R5-9
+     - minor
+     - Records: layout figures, the rhigh body's floating net, single wide buffer fingers, XM16 and C2 comments.
+     - doc/layout.rst quotes the core run; XMI is 40 fingers of 8 um and XMSH 6 of 6 um; comments corrected. The rhigh body node is Magic's and stays as a 'tool:' row.
+     - reading; dac_rhigh_body in signoff/pending.
+   * - R5-10
+     - note
+     - Held-out figures met; supply rejection weak.
+     - No change.
+     - none in this round.
+   * - R6-1
+     - serious
+     - C values predate the cells' 1.2 scaling.
+     - C1 = C3 = 2.36, C2 = 2.60, Cff = 0.47 pF (12.5 um unit), above the plan's 2.18 / 2.28 / 0.42 by the 1.12 that the current allowed.
+     - tune at ss_cold: f0 at code 31 9.98 MHz (`signoff sim signoff/argo.toml tune --corner ss_cold`).
+   * - R6-2
+     - serious
+     - Power against noise.
+     - Buffer 49.4 uA at tt; the Gm cells carry the rest.
+     - power 1.511 mW at code 31 at tt, within the plan's 1.55 mW; noise as R5-1.
+   * - R6-3
+     - blocker
+     - f0 at code 31 at ss_cold falls below the 10 MHz window with wiring, wells and Cff.
+     - Budget of 9.8 MHz after every refit; the capacitors grew only as far as that allows.
+     - 9.98 MHz at ss_cold (whole filter) and 9.90 MHz in the core bench.
+   * - R6-4
+     - serious
+     - Q budget and mirror areas.
+     - Not addressed in this round.
+     - q_ends met (R5-2); the budgets in signoff/pending.
+   * - R6-5
+     - serious
+     - BP trickle in power-down.
+     - Not addressed in this round.
+     - bp_pd_level in signoff/pending.
+   * - R6-6
+     - minor
+     - Headroom budget at ff_hot.
+     - Stated in the budget row.
+     - headroom_budget in signoff/pending, from the gm sweep before the pair NMOS took two fingers.
+   * - R6-7
+     - minor
+     - gm2 at 0.78 scales its offset.
+     - The leak scaled by 1.47 with gm2.
+     - LP DC -131 to +127 mV over the q samples, against +-60 mV (lp_dc_budget in signoff/pending).
+   * - R6-8
+     - minor
+     - Power-down sum near the limit.
+     - Stated; the shunts' share is given in README.
+     - pd_total 1.19 uA at ff_hot in `signoff run signoff/argo.toml`.
+   * - R6-9
+     - minor
+     - Drawing before resizing draws twice.
+     - Kept. The placement reads device sizes, so the capacitor unit and the pair's fingers changed without a new table.
+     - none
+   * - R6-10
+     - minor
+     - An extraction that names the extracted key returns the named file; wells counted with the wiring.
+     - Magic's netlist from layout/magic.toml, which does not name the key; the Gm cell's wiring figure excludes the wells.
+     - core configuration (argo_gm.wiring_fF from Magic's netlist).
