@@ -135,42 +135,28 @@ The gain at 10 MHz is 1.02 to 1.03 at every corner, above the 0.97 that the BP g
 needs. You should count the input capacitance (34 to 43 fF) in the parasitic of node B when you
 size C2.
 
-Loop stability, from ``benches/stab_buf.inc`` included in a deck with the corner header
-(schematic). The FVF loop closes through XG inside the cell, which no bench source can open, so
-the snippet uses the return ratio of the shunt transconductance. It injects a test current into
-OUT, reads Z = V(XG)/I, takes gm of XMSH from the operating point, and computes
-T = gm Z/(1 - gm Z). The last column is a 1 MH / 1 F break at the XMSH gate on a copy of the
-cell with that gate brought out to a port, the lower of IN = VDD/2 - 190 mV and + 190 mV. The
-two methods agree within 2 degrees, and the return ratio reads slightly higher.
+Loop stability comes from the whole filter's stab bench (benches/stab.sp with
+benches/stab_buf.inc), row stab_buf of `signoff run signoff/argo.toml` with the extracted core.
+The FVF loop closes through XG inside the cell, which no bench source can open, so the snippet
+uses the return ratio of the shunt transconductance. It injects a test current into OUT, reads
+Z = V(XG)/I, takes gm of XMSH from the operating point, and computes T = gm Z/(1 - gm Z).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 20 24
+   :widths: 16 20
 
    * - Corner
-     - Crossing (MHz)
      - Phase margin (deg)
-     - Phase margin, gate break (deg)
    * - tt
-     - 37.3
-     - 59.1
-     - 57.3
+     - 55.4
    * - ss_hot
-     - 33.4
-     - 62.4
-     - 60.6
+     - 57.4
    * - ss_cold
-     - 32.6
-     - 62.5
-     - 60.9
+     - 58.4
    * - ff_cold
-     - 40.3
-     - 56.9
-     - 55.1
+     - 53.6
    * - ff_hot
-     - 41.2
-     - 55.8
-     - 54.0
+     - 52.5
 
 Large signal and noise, from ``make buf-large`` (benches/blocks/buf_large.sp, schematic). THD is
 taken from a 10 MHz, 190 mV peak sine at IN with 1 pF on OUT, over ten periods after 0.5 us. Noise
