@@ -29,66 +29,68 @@ A current DAC sets the transconductance, so the centre frequency follows the cod
 ## Results
 
 Every figure in the first table comes from `signoff run signoff/argo.toml` in the run of
-`.ci/run` on a clean clone of commit fc86d85 (25.7 minutes on 8 cores), on the whole filter with
-the drawn argo_core extracted (C only) and the other blocks as schematics with estimated wire
+`.ci/run` on a clean clone of commit 208534f (16.4 minutes on 8 cores, with an empty home), on
+the whole filter with the hand-drawn argo_core extracted (Magic, C only, with its n-well
+junctions added by layout/wells.py) and the other blocks as schematics with estimated wire
 loads. The model rows compare the Verilog-A model, characterised on the extracted core at the
-same corner, with the extracted core. The verdict is SIGNOFF OPEN: q_ends, noise_3mhz and
-noise_10mhz are missed and stand in `signoff/pending` with their reasons. In the same run
-`signoff run signoff/core.toml` gave SIGNOFF PASS: DRC clean, LVS matched, core_q 0.955 to 1.099
-at codes 0 and 31 at tt, ss_cold and ff_cold, and all three planted faults caught.
+same corner, with the extracted core. The verdict is SIGNOFF OPEN: thd is missed and stands in
+`signoff/pending` with its reason. In the same run `signoff run signoff/core.toml` gave SIGNOFF
+PASS: DRC clean, LVS matched, core_q 0.976 to 1.081 at codes 0 and 31 at tt, ss_cold and
+ff_cold, and all three planted faults caught.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 0.23 | 0.74 | 0.79 | 1.83 | 1.84 | met |
-| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 2.15 | 1.50 | 1.92 | 2.33 | 4.21 | met |
-| tune_step, largest adjacent-code step (%) | at most 10 | 9.82 | 9.41 | 9.92 | 9.94 | 9.73 | met |
-| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.893 to 1.095 | 0.911 to 1.063 | 0.846 to 1.087 | 0.866 to 1.146 | 0.937 to 1.121 | missed, 1 of 100 (0.846) |
-| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.45 | 0.77 | 0.61 | 0.58 | 0.47 | met |
-| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 0.77 | | | | | met |
-| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 286, 321 | 311, 345 | 237, 269 | 251, 286 | 333, 372 | missed |
-| startup, code 0 (us) | at most 1 | 0.52 | 0.46 | 0.70 | 0.62 | 0.28 | met |
-| wake, code 0 (us) | at most 2 | | | 0.91 | | | met |
-| wake_supply_on, code 0 (us) | at most 2 | | | 0.94 | | | met |
-| main_typ, main_corners, BP gain at f0, code 16 (dB) | -1 to 1, -1.5 to 1 | -0.06 | -0.12 | -0.29 | -0.04 | 0.15 | met |
-| stab_ref, stab_buf (deg) | at least 60, 45 | 89.5, 59.5 | 89.6, 62.7 | 89.5, 62.9 | 89.4, 57.3 | 89.4, 56.1 | met |
-| power, code 31 (mW) | at most 1.6 | 1.42 | | | | | met |
-| pd_total, pd_divider (uA) | at most 2, 1 | | | | | 1.16, 0.76 | met |
-| model_f0, model against transistors at codes 0, 16, 31 (%) | at most 3 | 0.48 | 0.38 | 1.13 | 0.64 | 0.34 | met |
-| model_q, the model's largest \|Q - 1\| over 32 codes (%) | at most 15 | 8.6 | 6.8 | 4.8 | 11.8 | 14.1 | met |
+| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 1.35 | 0.21 | 2.05 | 1.85 | 0.03 | met |
+| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 2.55 | 3.66 | 0.19 | 0.61 | 2.55 | met |
+| tune_step, largest adjacent-code step (%) | at most 10 | 9.39 | 8.92 | 9.52 | 9.55 | 9.30 | met |
+| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.950 to 1.092 | 0.954 to 1.072 | 0.914 to 1.092 | 0.943 to 1.128 | 0.982 to 1.107 | met |
+| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.84 | 1.14 | 1.03 | 1.21 | 0.73 | missed at three corners |
+| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 1.43 | | | | | not judged (stretch) |
+| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 230, 261 | 250, 279 | 193, 220 | 202, 234 | 266, 299 | met |
+| startup, code 0 (us) | at most 1 | 0.52 | 0.46 | 0.65 | 0.63 | 0.45 | met |
+| wake, code 0 (us) | at most 2 | | | 1.03 | | | met |
+| wake_supply_on, code 0 (us) | at most 2 | | | 1.35 | | | met |
+| main_typ, main_corners, BP gain at f0, code 16 (dB) | -1 to 1, -1.5 to 1 | -0.82 | -0.92 | -0.97 | -0.71 | -0.67 | met |
+| stab_ref, stab_buf (deg) | at least 60, 45 | 89.5, 55.3 | 89.5, 57.4 | 89.5, 58.4 | 89.3, 53.6 | 89.4, 52.5 | met |
+| power, code 31 (mW) | at most 1.6 | 1.51 | | | | | met |
+| pd_total, pd_divider (uA) | at most 2, 1 | | | | | 1.19, 0.76 | met |
+| model_f0, model against transistors at codes 0, 16, 31 (%) | at most 3 | 0.30 | 0.20 | 0.74 | 0.44 | 0.43 | met |
+| model_q, the model's largest \|Q - 1\| over 32 codes (%) | at most 15 | 5.8 | 3.7 | 3.5 | 9.3 | 9.6 | met |
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions,
-power-down rules and every result per corner, with f0 at codes 0, 16 and 31, the BP gain spread
-over the mismatch samples, the stopband floor and the plots. `make datasheet` generates its
-tables and plots from the sign-off runs in build/signoff/argo and build/signoff/core and the
-model records in build/model/records; the tables now in the repository come from the run above.
+f0 at the end codes in the same run (tune bench, MHz):
+
+| Code | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 2.17 | 1.88 | 1.76 | 2.54 | 2.60 |
+| 31 | 11.91 | 9.63 | 9.98 | 14.29 | 13.89 |
+
+The drawn core, from `signoff run signoff/core.toml` in the same run (doc/layout.rst gives the
+floorplan, matching and rail drop):
+
+| Cell | Area (um2) | Wiring (fF) |
+|---|---|---|
+| argo_core | 48,828 | 4,607 with its wells |
+| argo_dac | 14,793 | 1,731 |
+| argo_gm (each) | 5,544 | 424 |
+| argo_leak | 1,161 | 51 |
+
+![Drawn core](doc/img/layout_core.png)
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions and
+power-down rules. Its result tables and plots are generated by `make datasheet` from the sign-off
+runs and the model records; the tables now in the repository come from the earlier run of commit
+fc86d85 on the first drawn core and were not regenerated for the hand-drawn core.
 
 The node shunts of 1e10 ohm that the configuration needs for its operating points draw current
 from the supply in every run. In power-down, where the filter itself draws little, they account
-for about 0.4 uA of pd_total (0.79 uA in an earlier run with 1e11 ohm shunts), so the true
-power-down current is lower than the row shows. The wake bench moves VMID by 1.09 mV at
-power-down entry and 2.15 mV at wake at ss_cold (`signoff sim signoff/argo.toml wake --corner
-ss_cold`), against the plan's 2 mV. LP sits within -74 to +51 mV of VCM over the 100 mismatch
-samples of the q bench in the same run.
+for about 0.4 uA of pd_total, so the true power-down current is lower than the row shows. The
+wake bench moves VMID by 1.05 mV at power-down entry and 1.60 mV at wake at ss_cold. LP sits
+within -131 to +127 mV of VCM over the 100 mismatch samples of the q bench in the same run.
 
-The wiring of the drawn core adds about 0.23 pF to nodes A and B and loads the Gm cells' inner
-nodes, so the extracted core runs about 11 % lower in f0 and 0.1 higher in Q than its schematic.
-C1 to C3, Cff and gm2's bias are set for the extracted core. The schematic alone therefore reads
-f0 high and Q low:
-
-| Figure, schematic / extracted | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Q, code 0 | 0.891 / 0.983 | 0.888 / 0.979 | 0.874 / 0.953 | 0.895 / 0.987 | 0.911 / 1.018 |
-| Q, code 31 | 0.902 / 1.020 | 0.907 / 1.013 | 0.896 / 0.997 | 0.916 / 1.044 | 0.921 / 1.059 |
-| f0, code 0 (MHz) | 2.44 / 2.21 | 2.17 / 1.98 | 1.92 / 1.75 | 2.72 / 2.43 | 2.97 / 2.65 |
-| f0, code 31 (MHz) | 14.21 / 12.73 | 11.93 / 10.81 | 11.27 / 10.23 | 16.12 / 14.24 | 17.12 / 15.09 |
-| noise, 3 / 10 MHz code (uV rms) | 278, 314 / 286, 321 | not run / 311, 345 | not run / 237, 269 | not run / 251, 286 | not run / 333, 372 |
-| THD, 150 mV at the 10 MHz code (%) | 0.667 / 0.447 | not run / 0.77 | not run / 0.61 | not run / 0.58 | not run / 0.47 |
-
-The Q and f0 rows are nominal (no mismatch) from `signoff sim signoff/argo.toml q --samples 0
---at code=0,31`, with `--schematic` for the first figure. The noise and THD rows at tt come from
-`signoff sim signoff/argo.toml noise --schematic --corner tt` and the `thd` bench likewise, and
-their extracted figures from the sign-off run above. The schematic figures were taken before
-XCPV was added to argo_hold.
+Run times on this machine (8 cores): `.ci/run` on a clean clone, 16.4 minutes, of which the
+sign-off of both configurations takes almost all; `make main` on a fresh clone with an empty
+home, 5.7 minutes while another sign-off job shared the machine. The operating point of the whole filter still steps gmin at every code,
+which keeps `make main` above the plan's 3 minutes (signoff/pending).
 
 ![Tuning curve at tt](doc/img/tune_tt.png)
 
