@@ -142,8 +142,11 @@ Whole filter
        each, as before the drawing, 0.844 %, which gives back the 15 % of Gm that the larger
        capacitors were bought with.
      - None reaches 1 % with the extraction's share on top, so the row stays open in
-       signoff/pending with 1.207 %. The buffer's share falls with the current given back to XMI,
-       and the core's with a lower swing at A and C.
+       signoff/pending with 1.207 %. On the buffer alone (`make buf-large` in a copy, 190 mV at
+       ff_cold), XCC at 0.8 pF cuts its THD from 0.354 to 0.239 % but leaves 44.8 degrees of phase
+       margin at ff_hot against 45 (`signoff sim signoff/argo.toml stab`), XCC at 1.0 pF gives
+       0.293 %, and XMI at 480 um 0.309 %; none of these was kept. The buffer's share falls with
+       the current given back to XMI, and the core's with a lower swing at A and C.
 
 Gm cell and leak (argo_gm)
 --------------------------
