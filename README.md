@@ -64,6 +64,24 @@ f0 at the end codes in the same run (tune bench, MHz):
 | 0 | 2.17 | 1.88 | 1.76 | 2.54 | 2.60 |
 | 31 | 11.91 | 9.63 | 9.98 | 14.29 | 13.89 |
 
+The same rows on the schematic (`signoff sim signoff/argo.toml tune q thd noise power pd func
+start stab wake --schematic -j 6` on the netlists of commit 208534f, no drawn wiring and no wells)
+beside the extracted run above. The extraction lowers f0 by 3 to 4 %, raises Q by about 0.07
+and adds 0.1 to 0.2 % of THD:
+
+| Figure, schematic / extracted | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| q_ends, code 0 | 0.880-1.027 / 0.950-1.092 | 0.889-1.002 / 0.954-1.072 | 0.858-1.037 / 0.914-1.092 | 0.865-1.068 / 0.943-1.128 | 0.899-1.030 / 0.982-1.107 |
+| q_ends, code 31 | 0.897-0.964 / 0.978-1.031 | 0.897-0.957 / 0.976-1.012 | 0.889-0.968 / 0.961-1.024 | 0.906-0.992 / 0.997-1.071 | 0.913-0.981 / 1.009-1.056 |
+| f0, code 0 (MHz) | 2.23 / 2.17 | 1.92 / 1.88 | 1.80 / 1.76 | 2.62 / 2.54 | 2.68 / 2.60 |
+| f0, code 31 (MHz) | 12.31 / 11.91 | 9.91 / 9.63 | 10.28 / 9.98 | 14.85 / 14.29 | 14.42 / 13.89 |
+| noise, 3 / 10 MHz code (uV rms) | 226, 257 / 230, 261 | 247, 276 / 250, 279 | 189, 217 / 193, 220 | 201, 231 / 202, 234 | 261, 294 / 266, 299 |
+| THD, 150 mV (%) | 0.67 / 0.84 | 1.10 / 1.14 | 0.89 / 1.03 | 0.98 / 1.21 | 0.61 / 0.73 |
+| main_corners, BP gain at code 16 (dB) | -1.17 / -0.82 | -1.26 / -0.92 | -1.28 / -0.97 | -1.04 / -0.71 | -1.07 / -0.67 |
+
+On the schematic main_typ reads -1.17 dB against -1 and THD misses at ss_hot; the design is
+set for the extracted core, which the sign-off judges.
+
 The drawn core, from `signoff run signoff/core.toml` in the same run (doc/layout.rst gives the
 floorplan, matching and rail drop):
 
