@@ -145,7 +145,7 @@ Capacitors
 ~~~~~~~~~~
 
 Every capacitor is built from one cmim unit of 12.5 um square. The 33 units fill the inside of an
-8 x 8 array of 13.6 um pitch with a ring of dummy units (both plates on VSS) around them. C1 sits
+8 x 8 array of 14.3 um pitch with a ring of dummy units (both plates on VSS) around them. C1 sits
 in the middle, C2 wraps round it on three sides, C3 forms two side columns and the two Cff units
 are a symmetric pair. C1's bottom plates are on VIN and Cff's on A, the driven sides, and the top
 plates are joined by TopMetal1 bridges between neighbouring units. The pattern is the PATTERN
