@@ -59,23 +59,25 @@ Power-down and wake
 -------------------
 
 When PDB is low, a PMOS pulls IBB to VDD, a local inverter of PDB pulls the filtered sink gate to
-VSS, and a PMOS pulls XG to VDD, which turns XMSH off. XG pulls X up through the level-shift
-resistor, and XMI then ties OUT to VDD, so no node of the buffer floats. In power-down the whole
-macro draws 7 nA beside the divider at ff_hot (pd bench, 0.747 uA in all).
+VSS, a PMOS pulls XG to VDD, which turns XMSH off, and XMPO pulls OUT to VDD, so no node of the
+buffer floats.
 
 The buffer is turned off at the start of a power-down entry, about 1 us before the bias removal.
-OUT then rises to VDD (0.5 V at ss_cold, 0.95 V at ff_hot) and kicks node B through the gate of XMI,
-and this charge goes through the held node B to VCM while the OTA follower still drives it. At wake,
-B stays held until OUT has settled. OUT cannot be kept near its working level in power-down without
-a current: no level between VMID and VDD is on offer there except the divider taps, and BP's 1.3 pF
-moved to a tap puts about half of its charge on VMID.
+OUT then rises to VDD and kicks node B through the gate of XMI, and this charge goes through the
+held node B to VCM while the OTA follower still drives it. Without XMPO, OUT rose only through XMI
+and the 190 kohm level shift, for several microseconds, and the kick went on after VCM had been
+handed to VMID: VMID rose 8.4 mV in power-down at ss_cold and the wake row gave no value. With
+XMPO the wake bench reads VMID 1.05 mV at entry and 1.60 mV at wake and a wake of 1.03 us at
+ss_cold (`signoff sim signoff/argo.toml wake --corner ss_cold`, extracted core). OUT cannot be
+kept near its working level in power-down without a current: no level between VMID and VDD is on
+offer there except the divider taps, and BP's 1.3 pF moved to a tap puts about half of its charge
+on VMID.
 
-At wake the 10 uA branch charges the sink gate directly, because PDH holds XBYP on, and the filter
-resistor comes back when PDH falls. The buffer's own supply current is within 5 % of its final value
-0.31 us after PD falls at tt, 0.44 us at ss_cold and 0.35 us at ff_cold (start deck with a separate
-supply source on the buffer, working deck, schematic). With the 5 uA branch and no switch it was
-0.99 us at ss_cold, with the switch alone 0.91 us and with the 10 uA branch alone 0.74 us (buffer
-alone with an ideal PTAT sink that ramps on in 0.2 us).
+At wake the diode branch charges the sink gate directly, because PDH holds XBYP on, and the filter
+resistor comes back when PDH falls. The buffer's own wake time was measured at 0.31 us at tt and
+0.44 us at ss_cold with a 10 uA branch (start deck with a separate supply source on the buffer,
+schematic) and was not rerun at the 4.9 uA branch of the 49 uA design; the whole filter's start
+and wake rows are met with it (README).
 
 Results
 -------

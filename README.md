@@ -216,9 +216,12 @@ Power-down is entered in two steps. When PD rises, the buffer turns off and A, B
 to VCM while the reference's OTA still drives it. About 1 us later (0.65 us at ff_hot, 1.7 us
 at ss_cold) the bias is removed and VCM is tied to VMID. The bias removal dumps about 80 fC at
 2.7 V and 110 fC at 3.3 V onto VCM, and a 36 fF capacitor from PD to VCM in argo_hold (XCPV)
-returns a charge that grows with VDD in the same way, so VMID moves 1.1 to 1.7 mV at entry over
-the corners and crossings run. At wake the bias returns at once, and
-A, B and C are released 0.25 to 0.52 us after PD falls. BP goes to VDD while PD is high.
+returns a charge that grows with VDD in the same way. At wake the bias returns at once, and
+A, B and C are released 0.25 to 0.52 us after PD falls. BP is pulled to VDD while PD is high.
+These timings and charges come from the wake and start benches on the first drawn core (run of
+fc86d85 and `make crossings`) and were not rerun; on the hand-drawn core the wake bench reads
+VMID 1.05 mV at entry and 1.60 mV at wake at ss_cold (`signoff sim signoff/argo.toml wake
+--corner ss_cold`, extracted core).
 
 | Rule | Value |
 |---|---|
