@@ -261,7 +261,7 @@ unless it says schematic.
    * - R5-8
      - minor
      - gmin stepping at every code; `make main` 10 minutes.
-     - The tune bench steps the code through its sources without reparsing. Node sets, source stepping and an optran start did not converge directly (doc/failures.rst).
+     - Not reached. Node sets, source stepping and an optran start did not converge directly, and stepping the code without a reparse gave no clear gain (doc/failures.rst).
      - open (operating_point_speed in signoff/pending); run times in README.
    * - R5-9
      - minor

@@ -127,8 +127,10 @@ Whole filter
        to 1e-9 (67 s against 120 s for 32 codes in the deck alone, 112 s against 122 s for the
        bench through signoff sim while other jobs shared the machine), but the operating point
        still steps.
-     - The tune bench now steps the code through its sources. The gmin stepping stays, and the
-       run times are listed in signoff/pending.
+     - None. Stepping the code through the sources was not kept, because it repeats the code
+       decoding of benches/code.inc in the control language for a gain that the bench run through
+       signoff sim did not show clearly. The gmin stepping stays, and the run times are listed in
+       signoff/pending.
    * - THD at 150 mV peak on the 10 MHz code rose to 1.207 % at ff_cold, 1.139 % at ss_hot and
        1.033 % at ss_cold on the hand-drawn core (0.45 to 0.77 % before), against 1 % (`signoff
        run signoff/argo.toml`, extracted core).
@@ -566,14 +568,29 @@ Drawn core
        grew.
      - The wider array moved gm2's signal lanes over the DAC's side rail, where the strap rose.
      - The strap steps out of the side rail on Metal4 into the gap beside the leak. LVS matches.
-   * - Hand-drawn core: 38 fF from A to B, with 138 fF on A and 110 fF on B (`python -m
-       meas.wiring build/extracted/argo_core.spice A B`, Magic's netlist).
+   * - Hand-drawn core: 38 fF from A to B, with 138 fF on A and 110 fF on B (`python3
+       layout/coupling.py build/extracted/argo_core.spice --nets A B`, Magic's netlist).
      - The A and B tracks over the array ran 0.8 um apart for about 160 um, and their lanes beside
        each Gm cell were neighbours.
      - A VCM lane between the A and B lanes and 2.5 um between the tracks took A to B down to
        21 fF (127 fF on A, 97 fF on B). After the unit grew to 12.5 um the array's own share rose
        and the totals are 138 fF on A and 110 fF on B. The budget of 100 fF stays open in
        signoff/pending.
+   * - Hand-drawn core: the faults check of `signoff run signoff/core.toml -j 3` failed the
+       cff_via_open build with "No such file or directory: /tmp/via_stack_code_pre.py".
+     - The kit's PCell library writes each preprocessed PCell module under a fixed name in the
+       temporary folder and deletes it after loading, so two layout builds at once (the fault
+       builds) removed each other's file.
+     - `make layout` gives each build a temporary folder of its own through TMPDIR. The faults
+       check then caught all three faults in the same run.
+   * - Hand-drawn Gm cell: LU.a and LU.b at the NMOS rows in the first DRC.
+     - The rows drew substrate ties only in the ring around the NMOS region.
+     - Ptap bars under every NMOS row and an ntap bar under the top PMOS row. DRC clean.
+   * - Hand-drawn DAC: the script stopped with XIBB drawn with 20 fingers for 10.
+     - The buffer's bias had come down to 5 uA, which halved XIBB in the netlist, while the table
+       still named the old finger count.
+     - XIBB cut across the reference rows in a symmetric pattern. The script refuses a table that
+       draws a device with the wrong number of fingers, so such a slip can't reach DRC or LVS.
 
 Drawn core, inner wiring of the Gm cell
 ---------------------------------------

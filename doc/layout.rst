@@ -93,8 +93,8 @@ poly of the gates themselves, which Magic's extraction counts with the wiring (8
 but no wires extracts at 210 fF.
 
 The total capacitance on A and on B in Magic's netlist of argo_core, summed over every element
-that touches the net (`python3 -m meas.wiring build/extracted/argo_core.spice A B` after `make
-wells`):
+that touches the net (`python3 layout/coupling.py build/extracted/argo_core.spice --nets A B` after
+`make wells`):
 
 .. list-table::
    :header-rows: 1

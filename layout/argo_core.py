@@ -143,10 +143,10 @@ def place_blocks(canvas, top, blocks, core):
     for block in placed.values():
         trans = block.trans
         canvas.place(top, block.drawn.cell, trans.disp.x, trans.disp.y, trans.rot, trans.is_mirror())
-    return placed, row_top, y
+    return placed, row_top
 
 
-def route(canvas, top, placed, row_top, upper_y):
+def route(canvas, top, placed, row_top):
     """Join every block pin to its net's track, draw the tracks and return their extents."""
     upper_top = max(block.top for name, block in placed.items() if name in ("Xgm1", "Xgm2", "caps"))
     track_y = {net: snap(upper_top + 1.0 + k * TOP_PITCH) for k, net in enumerate(TOP_TRACKS)}
@@ -179,7 +179,7 @@ def route(canvas, top, placed, row_top, upper_y):
     return track_y, reach
 
 
-def rails(canvas, top, placed, track_y, row_top, upper_y):
+def rails(canvas, top, placed, track_y, row_top):
     """VSS rail between the rows, VDD rail above the top tracks, with every block's supply pins."""
     left = min(block.left for block in placed.values())
     right = max(block.right for block in placed.values())
@@ -269,18 +269,18 @@ def main():
               "caps": draw_caps(canvas)}
     for kind in ("gm", "leak", "dac"):
         cell = blocks[kind].cell
-        box_ = cell.dbbox()
-        print(f"{cell.name}: {box_.width():.1f} x {box_.height():.1f} um", flush=True)
+        extent = cell.dbbox()
+        print(f"{cell.name}: {extent.width():.1f} x {extent.height():.1f} um", flush=True)
         canvas.save(cell, OUT / f"{cell.name}.gds")
 
     # place, route and label the core
     top = canvas.layout.create_cell("argo_core")
-    placed, row_top, upper_y = place_blocks(canvas, top, blocks, core)
-    track_y, reach = route(canvas, top, placed, row_top, upper_y)
-    vss_y, vdd_y = rails(canvas, top, placed, track_y, row_top, upper_y)
+    placed, row_top = place_blocks(canvas, top, blocks, core)
+    track_y, reach = route(canvas, top, placed, row_top)
+    vss_y, vdd_y = rails(canvas, top, placed, track_y, row_top)
     label_ports(canvas, top, core, placed, track_y, reach, vss_y, vdd_y)
-    box_ = top.dbbox()
-    print(f"argo_core: {box_.width():.1f} x {box_.height():.1f} um, {box_.area():.0f} um^2", flush=True)
+    extent = top.dbbox()
+    print(f"argo_core: {extent.width():.1f} x {extent.height():.1f} um, {extent.area():.0f} um^2", flush=True)
     canvas.save(top, OUT / "argo_core.gds")
 
     # record each n-well's net beside the GDS for the well netlist

@@ -1,4 +1,4 @@
-"""Gm cell coupling from an extracted netlist"""
+"""Coupling and net capacitance from an extracted netlist"""
 
 import argparse
 import re
@@ -73,13 +73,35 @@ def summarize(pairs, prefix=""):
     return twins, cross, supply
 
 
+def net_totals(pairs, nets):
+    """Each net's total capacitance in fF and its parts to other nets, largest first."""
+    totals = {}
+    for net in nets:
+        parts = {}
+        for pair, size in pairs.items():
+            if net in pair:
+                other = pair[1] if pair[0] == net else pair[0]
+                parts[other] = parts.get(other, 0.0) + size
+        if not parts:
+            raise NetlistError(f"no capacitance on {net}")
+        totals[net] = (sum(parts.values()), sorted(parts.items(), key=lambda item: -item[1]))
+    return totals
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("--prefix", default="", help="instance prefix, such as xgm1_")
+    parser.add_argument("--nets", nargs="+", help="print these nets' totals instead")
     args = parser.parse_args(argv)
     try:
-        twins, cross, supply = summarize(read(args.netlist), args.prefix)
+        pairs = read(args.netlist)
+        if args.nets:
+            for net, (total, parts) in net_totals(pairs, args.nets).items():
+                largest = ", ".join(f"{other} {size:.1f}" for other, size in parts[:4])
+                print(f"{net}: {total:.1f} fF ({largest})")
+            return 0
+        twins, cross, supply = summarize(pairs, args.prefix)
     except NetlistError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 2

@@ -74,12 +74,11 @@ class Finger:
 
 
 class Block:
-    def __init__(self, canvas, name, netlist, split=None):
+    def __init__(self, canvas, name, netlist):
         self.canvas = canvas
         self.name = name
         self.circuit = read_subcircuits(ROOT / "ip" / netlist)[name]
         self.cell = canvas.layout.create_cell(name)
-        self.split = split or {}
         self.drawn = {}
         self.tracks = []       # [net, y, xs, row]
         self.bars = []
@@ -105,8 +104,7 @@ class Block:
                 raise KitError(f"{self.name} row {row.name}: {token} is of the other type")
             if body != (well or rail):
                 raise KitError(f"{self.name} row {row.name}: {token} has its body on {body}")
-            split = self.split.get(token, 1)
-            width = snap(device.um("w") / device.ng / split)
+            width = snap(device.um("w") / device.ng)
             fingers.append(Finger(token, pmos, width, device.um("l"), gate, source, drain))
             self.drawn[token] = self.drawn.get(token, 0) + 1
 
@@ -206,7 +204,7 @@ class Block:
             for token in group.split():
                 if token in self.circuit.devices:
                     device = self.circuit.devices[token]
-                    widths.append(snap(device.um("w") / device.ng / self.split.get(token, 1)))
+                    widths.append(snap(device.um("w") / device.ng))
         if not widths:
             raise KitError(f"{self.name} row {row.name} is empty")
         return max(widths)
@@ -247,7 +245,7 @@ class Block:
 
     def check(self):
         for name, device in self.circuit.devices.items():
-            wanted = device.ng * self.split.get(name, 1)
+            wanted = device.ng
             if self.drawn.get(name, 0) != wanted:
                 raise KitError(f"{self.name}: {name} has {self.drawn.get(name, 0)} fingers drawn for {wanted}")
 
@@ -300,9 +298,9 @@ def rail(block, bar, y1, y2, width):
     via(canvas, cell, 2, (bar[0] + bar[2]) / 2, (y1 + y2) / 2, count, 2)
 
 
-def draw_block(canvas, name, netlist, nmos, pmos, split=None):
+def draw_block(canvas, name, netlist, nmos, pmos):
     """Stack the NMOS rows in a ptap ring and the PMOS rows in an ntap ring, then join the nets."""
-    block = Block(canvas, name, netlist, split)
+    block = Block(canvas, name, netlist)
 
     # rows from the bottom up; a well boundary between rows takes the larger gap
     placed = []
@@ -434,7 +432,6 @@ def draw_block(canvas, name, netlist, nmos, pmos, split=None):
 
 
 # argo_gm, bottom row first
-GM_SPLIT = {}
 
 GM_NMOS = [
     Row("N5", ["XM36 XM54 XM53 XM40 XM51 XM52", "XM37 XM37 XM37"],
@@ -482,7 +479,7 @@ LEAK_PMOS = [
 
 
 def draw_gm(canvas):
-    return draw_block(canvas, "argo_gm", "argo_gm.spice", GM_NMOS, GM_PMOS, GM_SPLIT)
+    return draw_block(canvas, "argo_gm", "argo_gm.spice", GM_NMOS, GM_PMOS)
 
 
 def draw_leak(canvas):

@@ -77,3 +77,27 @@ def test_no_capacitors(tmp_path):
     result = run(tmp_path, "* empty\n.subckt argo_gm VDD VSS\n.ends\n")
     assert result.returncode == 2
     assert "no wiring capacitors" in result.stderr
+
+
+def test_net_totals(tmp_path):
+    # both orders of one pair add up, and the parts come largest first
+    path = tmp_path / "gm.spice"
+    path.write_text(NETLIST)
+    totals = coupling.net_totals(coupling.read(path), ["top_b", "top_a"])
+    assert totals["top_a"][0] == pytest.approx(18.5)
+    assert totals["top_a"][1][0] == ("top_a_c", pytest.approx(9.0))
+    assert totals["top_b"][0] == pytest.approx(3.5)
+
+
+def test_command_prints_net_totals(tmp_path):
+    result = run(tmp_path, NETLIST, "--nets", "top_b", "top_a")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("top_b: 3.5 fF")
+    assert lines[1].startswith("top_a: 18.5 fF (top_a_c 9.0")
+
+
+def test_net_without_capacitance(tmp_path):
+    result = run(tmp_path, NETLIST, "--nets", "C")
+    assert result.returncode == 2
+    assert "no capacitance on C" in result.stderr
