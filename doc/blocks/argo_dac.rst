@@ -13,7 +13,8 @@ cascode shares that one gate line. No extra bias branch is needed for it.
 
 The fixed outputs (IBR, IBB, IBF1, IBF2 and the pedestal share of IBL) are
 plain cascoded copies of the reference diode. IBF1 is a third of the Gm cell's
-pedestal (0.5 uA), and IBF2 is 0.54 of IBF1 (0.27 uA) at tt.
+pedestal (0.5 uA) and IBF2 is 0.75 of it, built from four and three equal units.
+IBB is 5 uA, half of IREF, for the 49 uA buffer.
 
 The tuned current is built in two steps. Four range legs hang on the reference
 diode with weights 1 : 2.36 : 5.57 : 13.14 (1.0 to 13.14 uA). Exactly one of them
@@ -28,18 +29,16 @@ and IBT1 = I(code)/3, because each Gm cell takes a third of its bias I+P into
 its bias diode and copies it three times over. The base diode units run at a
 third of the reference's density on range 3 (2.2u/2u at 0.73 uA), so the one
 cascode line leaves them more vds than the reference. IBL is the pedestal share
-(0.15 uA) plus a tenth of I(code), built from stacks of four 2u devices at 1.2
-of the IBT1 widths.
+(0.22 uA) plus 0.147 of I(code), built from stacks of four devices at 1.76 of the IBT1
+widths, scaled by 1.47 with gm2.
 
-The second Gm cell is biased at about 0.53 of the first. IBT2 is 0.524 to 0.536 of IBT1
-over the 32 codes and IBF2 is 0.540 of IBF1 at tt (``python -m meas.blockrun
-benches/blocks/dac_law.sp tt``, schematic), so gm2 runs at about 0.53 (I + P). The BP peak
-gain does not depend on Gm2 while Q goes with its square root, so this ratio takes back the
-Q that the Gm cells' excess phase and the drawn core's wiring add. It was first 0.78, set on
-the schematic, and was lowered with the capacitors when the whole filter came to be judged
-on the extracted core. Every IBT2 leg is a scaled copy of the matching IBT1 leg on the same
-base diode gate, so the ratio holds on every range and IBT2 wakes up with IBT1. The DAC law
-bench holds the ratios against 0.53.
+The second Gm cell is biased at 0.78 of the first. IBT2 is 0.78 of IBT1 within 0.54 % over
+the 32 codes and IBF2 is 0.75 of IBF1 within 0.04 % at tt (``make dac-law``, schematic, run on
+the netlist as it is now). The BP peak gain does not depend on Gm2 while Q goes with its square
+root, so this ratio sets Q without moving the gain. It was lowered to 0.53 for the first drawn
+core and is back at 0.78 for the hand-drawn one, whose wiring is smaller. Every IBT2 leg is a
+scaled copy of the matching IBT1 leg on the same base diode gate, so the ratio holds on every
+range and IBT2 wakes up with IBT1. The leak's legs (IBL) were scaled by 1.47 with gm2.
 
 Range and step legs are switched on their cascode gates. A transmission gate
 connects the gate to the cascode line when the leg is selected, and an NMOS
@@ -112,9 +111,10 @@ Ports
    IBT1                      sink     I(code)/3, 0.33 to 9.6 uA at 27 C
    IBT2                      sink     0.78 I(code)/3, 0.26 to 7.5 uA at 27 C
    IBF1                      sink     0.5 uA (0.05 IREF)
-   IBF2                      sink     0.39 uA (0.039 IREF)
-   IBR, IBB                  sink     10 uA (IREF)
-   IBL                       sink     (I(code) + 1.5 uA)/10
+   IBF2                      sink     0.375 uA (0.75 IBF1)
+   IBR                       sink     10 uA (IREF)
+   IBB                       sink     5 uA (IREF/2)
+   IBL                       sink     0.147 (I(code) + 1.5 uA)
    ========================= ======== ============================================================
 
 .. table:: argo_ctrl ports
@@ -140,16 +140,15 @@ Note that the finger width itself moves the current per micron slightly in the
 kit's model (about +0.2 % at 1.11u against 1.0u), which was measured and
 compensated. The step unit is trimmed the same way, to 1.0205 of the base unit.
 
-IBT2 and IBF2 were first built the same way at 0.78 of their partners, and every leg was
-then narrowed to two thirds of that width. A finger at 0.78
+IBT2 is built the same way at 0.78 of its partner. A finger at 0.78
 of the unit width carries about 1 % more current per micron than the unit at tt
 and up to 2 % more on the cold corners, and the excess grows with the inversion
 level. A single trim of such fingers cannot hold across ranges and corners, so
 each leg keeps its fingers near the unit width where its count allows (5 x
 2.055u for the base leg, 3 x 2.335u for the 4-unit step). The 1- and 2-unit
-steps need 0.78 fingers (1.735u), and IBF2 is a single finger of 0.777u against
-the one 1.0u unit of IBF1. Every width was trimmed
-in simulation against its IBT1 or IBF1 partner at tt. The IBT2 shield has 3 of
+steps need 0.78 fingers (1.735u). IBF1 and IBF2 are four and three equal 1u/16u units, so
+their ratio of 0.75 is set by the count. Every IBT2 width was trimmed
+in simulation against its IBT1 partner at tt. The IBT2 shield has 3 of
 the 4 IBT1 shield fingers, so both run at nearly the same current density.
 
 .. table:: argo_dac unit counts (bottom devices, L = 4u on the reference side, 2u on the base side), currents at 27 C
@@ -158,10 +157,11 @@ the 4 IBT1 shield fingers, so both run at nearly the same current density.
    leg              units                      ratio         current at 27 C
    ================ ========================== ============= ==================
    reference diode  20 x 1.0u                  1             10 uA
-   IBR, IBB         20 x 1.0u each             1             10 uA
-   IBF1             1 x 1.0u                   0.05          0.5 uA
-   IBF2             1 x 0.777u                 0.039         0.39 uA
-   IBL pedestal     stack of 4 x 1.2u          0.015         0.15 uA
+   IBR              20 x 1.0u                  1             10 uA
+   IBB              10 x 1.0u                  0.5           5 uA
+   IBF1             4 x 1.0u/16u               0.05          0.5 uA
+   IBF2             3 x 1.0u/16u               0.0375        0.375 uA
+   IBL pedestal     stack of 4 x 1.76u         0.022         0.22 uA
    PMOS bias        2 x 1.0u                   0.1           1 uA
    range 0          2 x 1.0u                   0.1           1.0 uA
    range 1          5 x 0.945u                 0.236         2.36 uA
@@ -183,10 +183,12 @@ Every figure here is from the schematic with the kit's models, made by the
 testbench below. The law table is the tt run at 3.0 V and 27 C with the outputs
 at 1.5 V, from ``.venv/bin/python -m meas.blockrun benches/blocks/dac_law.sp tt``
 (``make dac-law``). The law is I(code)/3 from the measured IREF (10.016 uA).
-The tables below were made with the 0.78 legs of IBT2 and IBF2 and have not been run
-again since those legs were narrowed, except the ratio itself, which reads 0.524 to 0.536
-(IBT2/IBT1) and 0.540 (IBF2/IBF1) at tt. The IBT1, law and IBL columns do not depend on
-those legs.
+The tables below were made with the earlier 0.78 legs of IBT2, before IBF1 and IBF2 were built
+from equal units, IBB was halved and the IBL legs were scaled by 1.47; they were not run again.
+On the netlist as it is now, ``make dac-law`` at tt gives the IBT2/IBT1 ratio within 0.54 % of
+0.78 over the 32 codes, IBF2/IBF1 within 0.04 % of 0.75, IBF1 2.0 % low, IBL 2.1 % high at
+code 0 and 2.7 % low at code 31, and 27.3 uA of DAC supply at code 31. The IBL column of the
+tables is therefore 1.47 times too low for the current design.
 
 .. table:: Law at tt, schematic
 
