@@ -44,12 +44,12 @@ signoff: venv wells
 	echo "signoff run signoff/core.toml"; cat build/logs/signoff-core.log; \
 	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
 
-# block benches, results recorded in doc/blocks
+# block benches, results recorded in doc/blocks; CELL=argo_gm1 runs gm1's cell
 gm-sweep: venv
-	$(BIN)/python -m meas.gm_sweep --corners $(CORNERS)
+	$(BIN)/python -m meas.gm_sweep --corners $(CORNERS) $(if $(CELL),--cell $(CELL))
 
 gm-ac: venv
-	$(BIN)/python -m meas.blockrun benches/blocks/gm_ac.sp $(CORNERS)
+	$(BIN)/python -m meas.blockrun benches/blocks/gm_ac.sp $(CORNERS) $(if $(CELL),--cell $(CELL))
 
 buf-ac: venv
 	$(BIN)/python -m meas.blockrun benches/blocks/buf_ac.sp $(CORNERS)

@@ -88,18 +88,16 @@ run.
 The rows that ``signoff sim`` reported as missed are named in the last column against the
 specification's limits.
 
-Every crossing has been run on the design as it stands. The tune and q columns come from
-``make crossings`` before XCPV was added to argo_hold, and the func, start and wake columns from
-``python -m meas.crossings --benches func start wake`` after it. XCPV is 36 fF from the static PD
-line to VCM, so it leaves the AC benches unchanged. Before XCPV the wake row missed at every
-3.3 V crossing with wcs passives: 3.11 us at ss_3v3_cold, 2.22 us at ss_3v3_hot and 5.70 us at
-ff_cold_wcs, because the bias removal at power-down entry dumped charge onto VCM that pulled
-VMID 5.3 to 5.8 mV low (doc/failures.rst). With XCPV VMID moves 1.2 to 1.7 mV at entry at
-every crossing, and wake reads 0.54 to 0.94 us.
+The table below comes from one ``make crossings`` run on the design as it stands, with
+argo_gm1 in the extracted core. The wake bench reads 0.71 to 1.27 us. VMID moves 0.97 to 4.10
+mV at power-down entry (most at ff_2v7_hot and ss_hot_bcs, with bcs passives and hot) and 1.27
+to 2.38 mV at wake, against the plan's 2 mV (vmid_entry_budget in signoff/pending); wake still
+settles within 5 mV in time at every crossing.
 
 The largest tuning step stays within its limit at every crossing, but reads 9.996 % at
-ff_2v7_cold, next to the 10 % limit. Both constant-IREF crossings still have a code within
-4.5 % of 3 MHz and one within 4.5 % of 10 MHz, although f0 at code 31 falls to 9.80 MHz at
-ss_hot_const_iref, 2.0 % below 10 MHz.
+ff_2v7_cold, next to the 10 % limit. With a constant 10 uA IREF, which the pin table does not
+allow, ss_hot_const_iref misses the 10 MHz window: f0 at code 31 falls to 9.40 MHz, 6.0 % below
+10 MHz, because at 85 C the constant reference is 16 % below the PTAT one. It is listed in
+signoff/pending. ff_cold_const_iref keeps a code within 4.5 % of both 3 and 10 MHz.
 
 .. include:: crossings_table.rst

@@ -22,7 +22,7 @@ First review
      - blocker
      - The corner spread of f0 at one code (S = 1.80 to 1.85 with a constant reference) exceeds what the 5.37 span covers.
      - IREF is PTAT (10 uA at 27 C). The benches feed it as an ideal PTAT current into a PMOS mirror with real compliance.
-     - tune bench at all five corners in the sign-off run, and the constant-IREF crossings ss_hot_const_iref and ff_cold_const_iref of ``make crossings`` (doc/crossings.rst, extracted core).
+     - tune bench at all five corners in the sign-off run, and the constant-IREF crossings ss_hot_const_iref and ff_cold_const_iref of ``make crossings`` (doc/crossings.rst, extracted core), where ss_hot_const_iref misses tune_10mhz (9.40 MHz at code 31, crossing_const_iref in signoff/pending).
    * - DR-2
      - blocker
      - A 17 % current step at a range start stays within 10 % in f0 only above an inversion coefficient of about 6, which the 2.7 V stack cannot hold at code 31.
@@ -129,7 +129,7 @@ says schematic.
      - blocker
      - Q at code 0 with mismatch: 4 of 100 samples outside 0.85 to 1.15; Gm sigma at code 0 is 6.6 %.
      - Not reached. Larger mirrors (2.56 times the area) brought the copy-ratio sigma to 3.2 % and the Gm sigma to 5.0 % but added 1.7 degrees of lag that Cff could not take back; a larger bias chain gave 5.7 %; mirrors at twice the length on the drawn core cut the Q sigma at code 0 by about 28 % but raised the nominal Q by 7 to 14 % and were not refitted. None was kept. The Gm sigma at code 0 is 6.0 %.
-     - q_ends in the sign-off run: 1 of 100 values outside 0.85 to 1.15 (0.846 at ss_cold code 0), listed in signoff/pending. make gm-sweep (schematic, 10 samples at tt) prints the Gm sigma and sigma(Gm1+/Gm1-).
+     - q_ends in the sign-off run: met, 0.872 to 1.101; the spread over 30 samples is R7-1. make gm-sweep (schematic, 10 samples at tt) prints the Gm sigma and sigma(Gm+/Gm-).
    * - R3-3
      - serious
      - Start-up 1.22 us at ss_cold and 1.19 us at ff_cold: the bias lines slew from the rails one after another, the hold releases late and its delay capacitor draws a supply bump.
@@ -173,13 +173,13 @@ says schematic.
    * - R4-1
      - serious
      - The Q budget (+-7 % nominal, +-12 % at 3 sigma) exceeds +-15 %, and gm1's two output copies spread 1.4 : 1.
-     - Nominal Q within +-5 % is met on the extracted core (nominal Q 0.953 to 1.059 at both end codes and five corners, from signoff sim signoff/argo.toml q --samples 0 --at code=0,31); sigma(Gm1+/Gm1-) is 5.4 % against 2 %, see R3-2.
+     - Nominal Q 0.956 to 1.055 on the extracted core at both end codes and five corners (signoff sim signoff/argo.toml q --samples 0 --at code=0,31), 0.005 outside +-5 % at ff_hot code 31; sigma(Gm+/Gm-) of argo_gm1 is 2.79 % against 2 %, see R7-1 and q_budget in signoff/pending.
      - q_ends with its samples; make gm-sweep.
    * - R4-2
      - serious
      - Headroom at ss_hot: a current source sized to the cold corner runs out of room hot.
      - Checked at ss_hot in the gm sweep; the column sinks and top input cascodes set the limit, so their gm/ID was not lowered. At code 31 XM20 keeps -43 mV, XM11 -24 mV and XM18 -13 mV at ss_hot with +-190 mV on the input, listed in signoff/pending.
-     - make gm-sweep at five corners (schematic); thd at every corner in the sign-off run: THD 0.44 to 0.71 % at the five corners on the extracted core (0.77 % for the 250 mV stretch row at tt).
+     - make gm-sweep at five corners (schematic); thd at every corner in the sign-off run: 0.86 to 1.30 %, missed at ff_cold and ss_cold (signoff/pending).
    * - R4-3
      - serious
      - Power-down entry with a tone running moves VMID by 11 mV when A, B, C and VCM are tied to VMID at once.
@@ -203,7 +203,7 @@ says schematic.
    * - R4-7
      - minor
      - A 9.7 % step can leave the nearest code 4.7 % from 10 MHz.
-     - Not reached: the largest step is 9.94 % (ff_cold) in the sign-off run and 9.996 % at the ff_2v7_cold crossing, above the 9.2 % budget, while the codes nearest 3 and 10 MHz lie within 4.21 % (tune_10mhz at ff_hot), inside 4.5 %; listed in signoff/pending as a budget.
+     - Not reached: the largest step is 9.94 % (ff_cold) in the sign-off run and 9.996 % at the ff_2v7_cold crossing, above the 9.2 % budget, while the codes nearest 3 and 10 MHz lie within 3.36 % (tune_10mhz at ff_cold), inside 4.5 %; listed in signoff/pending as a budget.
      - tune at every corner in the sign-off run.
 
 Review of the drawn core and of plan version 4
@@ -227,22 +227,22 @@ unless it says schematic.
      - blocker
      - Noise 333 / 372 uV at ff_hot (3 / 10 MHz codes) on the first drawn core, whose wiring forced C1 to C3 down 21 % and gm2 to 0.53 of gm1.
      - Compact hand-drawn core; C back and scaled by 1.12 (12.5 um unit), gm2 at 0.78, the buffer at 49 uA and the current given to the cells.
-     - noise in `signoff run signoff/argo.toml`: met, at most 265.8 / 298.6 uV (ff_hot). The plan's 275 uV budget stays open (noise_budget in signoff/pending).
+     - noise in `signoff run signoff/argo.toml`: met, at most 260.3 / 293.0 uV (ff_hot). The plan's 275 uV budget stays open (noise_budget in signoff/pending).
    * - R5-2
      - blocker
      - Q mismatch at code 0 about three times its budget.
      - Not addressed here beyond the compact, matched drawing.
-     - q_ends in `signoff run signoff/argo.toml`: met, 0.914 to 1.128 over the 100 fixed samples. Held-out samples not run.
+     - q_ends in `signoff run signoff/argo.toml`: met, 0.872 to 1.101 over the 100 fixed samples; the 30-sample spread is R7-1.
    * - R5-3
      - serious
      - Source-tied wells simulated nowhere.
      - layout/wells.py adds each well's junction to Magic's netlist (make wells), signed off through the extracted key; pending row well_junctions starts with 'tool:'.
-     - core_q and every row of both configurations run on that netlist (27 wells, 1,481 fF); tests/test_wells.py.
+     - core_q and every row of both configurations run on that netlist (27 wells, 1,508 fF); tests/test_wells.py.
    * - R5-4
      - serious
      - Layout not matched and not compact (Gm cell 94 x 178 um, 959 fF; core 1.27e5 um2).
      - Hand placement from tables (layout/gm.py, dac.py, caps.py, argo_core.py), common-centroid pairs, interleaved mirrors and DAC legs, one capacitor unit with a dummy ring, guard rings.
-     - `signoff run signoff/core.toml`: SIGNOFF PASS; argo_gm 5,544 um2 and 424 fF, argo_dac 14,793 um2, argo_core 48,828 um2. Missed: 300 fF in the Gm cell, 100 fF on A and B (138 / 110 fF), PMOS cascodes not interleaved (signoff/pending).
+     - `signoff run signoff/core.toml`: SIGNOFF PASS; argo_gm1 6,206 um2 and 480 fF, argo_gm 5,965 um2 and 454 fF, argo_dac 14,793 um2, argo_core 50,154 um2. Missed: 6,000 um2 in argo_gm1, 50,000 um2 in the core, 300 fF in the Gm cells, 100 fF on A and B (140 / 115 fF), PMOS cascodes not interleaved (signoff/pending).
    * - R5-5
      - serious
      - 8 to 10 mV of rail drop on 0.2 um straps.
@@ -252,7 +252,7 @@ unless it says schematic.
      - serious
      - BP goes to VDD in power-down.
      - Not addressed. The buffer's output is now pulled to VDD at once at entry, so it no longer disturbs VMID after the handoff.
-     - wake in `signoff sim signoff/argo.toml wake --corner ss_cold`: 1.03 us, VMID 1.05 mV at entry and 1.60 mV at wake. bp_pd_level stays in signoff/pending.
+     - wake in `signoff run signoff/argo.toml`: 1.07 us at ss_cold, VMID 1.21 mV at entry and 1.60 mV at wake. bp_pd_level stays in signoff/pending.
    * - R5-7
      - minor
      - layout/rules.py copied checks that the sign-off makes.
@@ -276,23 +276,23 @@ unless it says schematic.
    * - R6-1
      - serious
      - C values predate the cells' 1.2 scaling.
-     - C1 = C3 = 2.36, C2 = 2.60, Cff = 0.47 pF (12.5 um unit), above the plan's 2.18 / 2.28 / 0.42 by the 1.12 that the current allowed.
-     - tune at ss_cold: f0 at code 31 9.98 MHz (`signoff sim signoff/argo.toml tune --corner ss_cold`).
+     - C1 = C3 = 2.36, C2 = 2.83, Cff = 0.47 pF (12.5 um unit), above the plan's 2.18 / 2.28 / 0.42; C2 took a twelfth unit with argo_gm1.
+     - tune at ss_cold: f0 at code 31 9.83 MHz (`signoff run signoff/argo.toml`).
    * - R6-2
      - serious
      - Power against noise.
      - Buffer 49.4 uA at tt; the Gm cells carry the rest.
-     - power 1.511 mW at code 31 at tt, within the plan's 1.55 mW; noise as R5-1.
+     - power 1.484 mW at code 31 at tt, within the plan's 1.55 mW; noise as R5-1.
    * - R6-3
      - blocker
      - f0 at code 31 at ss_cold falls below the 10 MHz window with wiring, wells and Cff.
      - Budget of 9.8 MHz after every refit; the capacitors grew only as far as that allows.
-     - 9.98 MHz at ss_cold (whole filter) and 9.90 MHz in the core bench.
+     - 9.83 MHz at ss_cold (whole filter) and 9.75 MHz in the core bench.
    * - R6-4
      - serious
      - Q budget and mirror areas.
-     - Not addressed in this round.
-     - q_ends met (R5-2); the budgets in signoff/pending.
+     - gm1's damping cell argo_gm1 with four and two times the mirror area (R7-1).
+     - q_ends met (R5-2); q_ends_3sigma and the budgets in signoff/pending.
    * - R6-5
      - serious
      - BP trickle in power-down.
@@ -323,3 +323,21 @@ unless it says schematic.
      - An extraction that names the extracted key returns the named file; wells counted with the wiring.
      - Magic's netlist from layout/magic.toml, which does not name the key; the Gm cell's wiring figure excludes the wells.
      - core configuration (argo_gm.wiring_fF from Magic's netlist).
+
+Review of the hand-drawn core
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - R7-1
+     - blocker
+     - Q at code 0 leaves 0.85 to 1.15 over 30 samples; the ten fixed samples hide it.
+     - Row q_ends_3sigma; damping cell argo_gm1 with larger mirrors.
+     - q_ends_3sigma in the sign-off run: missed at tt, ss_cold, ff_cold (signoff/pending).

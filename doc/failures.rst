@@ -144,11 +144,47 @@ Whole filter
        each, as before the drawing, 0.844 %, which gives back the 15 % of Gm that the larger
        capacitors were bought with.
      - None reaches 1 % with the extraction's share on top, so the row stays open in
-       signoff/pending with 1.207 %. On the buffer alone (`make buf-large` in a copy, 190 mV at
+       signoff/pending. With the damping cell argo_gm1 of the next entry it reads 1.296 % at
+       ff_cold and 1.051 % at ss_cold and is met at the other three corners. On the buffer alone (`make buf-large` in a copy, 190 mV at
        ff_cold), XCC at 0.8 pF cuts its THD from 0.354 to 0.239 % but leaves 44.8 degrees of phase
        margin at ff_hot against 45 (`signoff sim signoff/argo.toml stab`), XCC at 1.0 pF gives
        0.293 %, and XMI at 480 um 0.309 %; none of these was kept. The buffer's share falls with
        the current given back to XMI, and the core's with a lower swing at A and C.
+   * - Q at code 0 left 0.85 to 1.15 over 30 mismatch samples while the ten fixed samples of
+       q_ends passed: mean +-3 sigma 0.785 to 1.258 at ff_cold (`signoff sim signoff/argo.toml
+       q --corner ff_cold --at code=0 --samples 30`, extracted core of fc25896), 0.914 to 1.128
+       over the fixed samples.
+     - At code 0 the Gm cells run in weak inversion (gm/ID 22 to 33 at ff_cold), where a current
+       copy spreads by gm/ID times its threshold mismatch. Mismatch on one device group at a time
+       (30 paired seeds, ff_cold, code 0, schematic, the kit's draw scaled per instance in a copy
+       of its model, outside the project) put 39 of a Q variance of 47e-4 in gm1's NMOS bottom
+       mirrors, 6 in its top mirrors, 5 and 6 in the two cells' pair and column loops, 3 and 4 in
+       their bias chains and 0.7 in the DAC. gm1's ION copy is the damping and enters Q one to one.
+     - Three attempts, each at ff_cold, code 0, on netlist copies (`signoff sim signoff/argo.toml
+       q ... --schematic` and the tune, noise and thd benches in a copy of the project). (1) Both
+       cells' bottom mirrors at four times the area and the same W/L: sigma 6.2 % against 7.2 %
+       over 30 samples, but the lag in the loop raised the nominal Q by 0.06 at code 0 and 0.09
+       at code 31. With Cff at three units and the pair PMOS 1.5 times wider to win back f0, Q
+       stayed 0.04 to 0.07 high and THD read 1.20 % at ff_cold; each unit of Cff or C2 that takes
+       Q back costs 0.55 or 0.75 dB of BP gain. Not kept. (2) Lower gm/ID: the bottom mirrors at
+       half the W/L and four times the area left the pair PMOS 60 mV less headroom at ss_hot and
+       read 1.69 % THD at ff_cold; the pair and column devices at twice the area by their length
+       read sigma 4.7 %, but 303 uV of noise at ff_hot, 1.78 % THD at ss_hot and f0 at code 31 at
+       ss_hot 2.5 % lower. Not kept. (3) gm1 as a cell of its own, argo_gm1, whose damping (ION)
+       mirrors have four times and whose IOP mirrors twice the area, because the damping copy's
+       lag lowers Q instead of raising it; gm2's ION mirrors at twice the area, the column and
+       pair NMOS of both cells twice as wide, C2 at twelve units, gm1's IOP ratio 1.39 and gm2's
+       ION ratio 1.28 to keep Q and the BP gain centred. Sigma 6.0 % against 8.5 % over 100
+       samples (schematic). Kept. On the extracted core (`signoff run signoff/argo.toml`) the
+       row reads 0.833 to 1.129 at tt, 0.777 to 1.130 at ss_cold and 0.786 to 1.178 at ff_cold at
+       code 0 (sigma 5.0, 6.2 and 6.7 %) and is met at ss_hot, at ff_hot and at code 31 at every
+       corner, so it stays missed and open in signoff/pending. The other rows hold at every
+       corner, with noise at most 293.0 uV and THD met at ss_hot. The largest tune step rose from 9.55 to 9.94 %
+       (ff_cold), because the wider pairs bring Gm closer to proportional to the current. gm1's
+       own cell alone, without the later changes, read sigma 6.8 % over 100 samples on the
+       extracted core, and its new device order drew 5 of the 100 fixed samples of q_ends outside
+       0.85 to 1.15 (0.818 and 1.202): ten fixed samples a corner judge a spread of 6 to 7 % only
+       loosely.
 
 Gm cell and leak (argo_gm)
 --------------------------

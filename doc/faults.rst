@@ -19,16 +19,17 @@ short bench or at a layout check.
      - Slip
      - Caught by
    * - tests/faults/gm_ion_fingers.patch
-     - The ION output copies of argo_gm (XM31, XM33) are entered with three fingers instead of
-       four, in the netlist and in the mirror rows of layout/gm.py, where the fourth finger
-       becomes a dummy. The ION copy then runs at 1:1 while IOP stays at 4/3.
+     - The ION output copies of argo_gm1 (XM31, XM33), gm1's damping output, are entered with
+       three fingers instead of four, in the netlist and in that cell's mirror rows of
+       layout/gm.py, where the fourth finger becomes a dummy. The ION copy then runs at 1:1 while
+       IOP stays at 1.39.
      - spec:core_q in signoff/core.toml (Q at node B of the extracted core, 0.85 to 1.15)
    * - tests/faults/cff_via_open.patch
      - The line of layout/caps.py that drops Cff's bottom plates onto their Metal4 tracks on A is
        left out, so those plates float.
      - lvs:argo_core in signoff/core.toml
    * - tests/faults/c2_unit_count.patch
-     - C2 is entered with nine units instead of eleven: two unit lines are missing from the
+     - C2 is entered with ten units instead of twelve: two unit lines are missing from the
        netlist and their places in the array's pattern hold dummies. The layout follows the
        netlist, so DRC and LVS stay clean.
      - spec:core_q in signoff/core.toml
@@ -45,7 +46,7 @@ Figures
 
 The figures come from the faults check of `signoff run signoff/core.toml -j 3` on the extracted
 core with its wells (build/signoff/core/faults), with argo_vref and argo_buf as schematics in the
-core bench. Mismatch was not simulated. The check reported all three faults caught (3 of 3, 66 s)
+core bench. Mismatch was not simulated. The check reported all three faults caught (3 of 3, 92 s)
 and the configuration ended in SIGNOFF PASS.
 
 .. list-table::
@@ -57,16 +58,16 @@ and the configuration ended in SIGNOFF PASS.
      - With the patch
    * - gm_ion_fingers
      - core_q, codes 0 and 31 at tt, ss_cold and ff_cold
-     - 0.976 to 1.081, met
-     - 1.204 to 1.332, missed at all six points
+     - 0.957 to 1.092, met
+     - 1.393 to 1.668, missed at all six points
    * - cff_via_open
      - lvs, argo_core
-     - 304 devices and 25 ports match
-     - port A lacks one cap_cmim bottom plate, two unmatched Metal5 nets of the layout
+     - 295 devices match
+     - port A lacks one cap_cmim bottom plate, two unmatched nets of the layout
    * - c2_unit_count
      - core_q, codes 0 and 31 at tt, ss_cold and ff_cold
-     - 0.976 to 1.081, met
-     - 1.092 to 1.237, missed at three of six points (worst 1.237 at ff_cold, code 31)
+     - 0.957 to 1.092, met
+     - 1.070 to 1.258, missed at three of six points (worst 1.258 at ff_cold, code 31)
 
 To repeat a fault by hand, copy the project, apply the patch and rebuild the layout::
 

@@ -12,7 +12,7 @@ joins them:
    * - Script
      - Draws
    * - layout/gm.py
-     - argo_gm and argo_leak
+     - argo_gm1, argo_gm and argo_leak (both Gm cells from the same rows)
    * - layout/dac.py
      - argo_dac
    * - layout/caps.py
@@ -35,8 +35,8 @@ Build the layout with::
 
     make layout
 
-which writes build/gds/argo_core.gds and the block views argo_dac.gds, argo_gm.gds and
-argo_leak.gds. `make layout-png` renders the picture above. GDS files are never committed.
+which writes build/gds/argo_core.gds and the block views argo_dac.gds, argo_gm1.gds,
+argo_gm.gds and argo_leak.gds. `make layout-png` renders the picture above. GDS files are never committed.
 
 Floorplan
 ---------
@@ -64,17 +64,21 @@ No Metal5 runs over the capacitor array, whose plates are Metal5 and TopMetal1.
      - Area (um2)
      - Wiring (fF)
    * - argo_core
-     - 223.9 x 218.1
-     - 48,828
+     - 223.9 x 224.0
+     - 50,154
      - see below
    * - argo_dac
      - 174.0 x 85.0
      - 14,793
      - 1,731
-   * - argo_gm (each)
-     - 50.2 x 110.5
-     - 5,544
-     - 424
+   * - argo_gm1 (gm1)
+     - 50.2 x 123.7
+     - 6,206
+     - 480
+   * - argo_gm (gm2)
+     - 50.2 x 118.9
+     - 5,965
+     - 454
    * - argo_leak
      - 25.3 x 45.9
      - 1,161
@@ -86,11 +90,12 @@ No Metal5 runs over the capacitor array, whose plates are Metal5 and TopMetal1.
 
 Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of `signoff run
 signoff/core.toml` on the drawn layout (Magic's extraction, C only; the wells are counted apart,
-below). The plan's budgets are 6,000 um2 and 300 fF for argo_gm, 20,000 um2 for argo_dac, 50,000
-um2 for argo_core and 0.1 pF of wiring on A and on B. Of argo_gm's 424 fF, about 143 fF is the
-poly of the gates themselves, which Magic's extraction counts with the wiring (87.4 aF/um2 and
-44.5 aF/um over the 771 um2 and 1,692 um of gate), and a drawing with its devices, ties and wells
-but no wires extracts at 210 fF.
+below). The plan's budgets are 6,000 um2 and 300 fF for a Gm cell, 20,000 um2 for argo_dac,
+50,000 um2 for argo_core and 0.1 pF of wiring on A and on B. argo_gm1, argo_core and the wiring
+of both Gm cells miss them (signoff/pending). argo_gm1's larger output mirrors raise its mirror
+rows, and with them the upper row of the core, by 4.8 um. A large part of a Gm cell's wiring is
+the poly of the gates themselves, which Magic's extraction counts with the wiring (87.4 aF/um2
+and 44.5 aF/um of gate), so it grows with the gate area.
 
 The total capacitance on A and on B in Magic's netlist of argo_core, summed over every element
 that touches the net (`python3 layout/coupling.py build/extracted/argo_core.spice --nets A B` after
@@ -103,11 +108,11 @@ that touches the net (`python3 layout/coupling.py build/extracted/argo_core.spic
      - Total (fF)
      - Largest parts (fF)
    * - A
-     - 138.2
-     - VSS 39.6, VIN 26.9, B 25.6, C 8.5
+     - 139.5
+     - VSS 39.4, VIN 26.9, B 25.3, C 8.5
    * - B
-     - 110.1
-     - VSS 44.7, A 25.6, VDD 9.8, C 7.0
+     - 114.9
+     - VSS 47.7, A 25.3, VDD 9.7, C 8.0
 
 About 2.4 fF per unit is the edge of each unit's top plate over its own bottom-plate margin,
 which Magic reports as wiring, so A to VIN and B to VSS are mostly the array's own. The 0.1 pF
@@ -125,7 +130,9 @@ Gm cell
 - Each mirror row holds both inputs and all four output copies interleaved, mirrored about the
   row's centre (``d 27 31 19 21 27 31 19 | 21 31 27 19 21 31 27 d`` for the PMOS), so IOP's and
   ION's copies share the row's centroid and each input sits half a finger from it. The NMOS
-  mirrors (XM23, XM25, XM29, XM33) and their cascodes follow the same pattern.
+  mirrors (XM23, XM25, XM29, XM33) and their cascodes follow the same pattern. argo_gm1 and
+  argo_gm use the same rows, and their larger ION (and in argo_gm1 IOP) fingers only change the
+  rows' height and the gaps between fingers of unequal width.
 - The PMOS cascodes XM20, XM28, XM32 and XM22 need one well each, so they sit as four wells in a
   symmetric order, not interleaved.
 - Dummies end every interleaved row. A ptap ring surrounds the NMOS and an ntap ring the PMOS,
@@ -144,10 +151,11 @@ DAC
 Capacitors
 ~~~~~~~~~~
 
-Every capacitor is built from one cmim unit of 12.5 um square. The 33 units fill the inside of an
-8 x 8 array of 14.3 um pitch with a ring of dummy units (both plates on VSS) around them. C1 sits
-in the middle, C2 wraps round it on three sides, C3 forms two side columns and the two Cff units
-are a symmetric pair. C1's bottom plates are on VIN and Cff's on A, the driven sides, and the top
+Every capacitor is built from one cmim unit of 12.5 um square. The 34 units (C1 10, C2 12, C3
+10, Cff 2) fill the inside of an 8 x 8 array of 14.3 um pitch with a ring of dummy units (both
+plates on VSS) around them. C1 sits in the middle, C2 wraps round it on three sides, C3 forms two
+side columns and the two Cff units are a symmetric pair. C2's centroid lies 2.4 and 4.8 um from
+the array's centre, C1's 4.3 um. C1's bottom plates are on VIN and Cff's on A, the driven sides, and the top
 plates are joined by TopMetal1 bridges between neighbouring units. The pattern is the PATTERN
 table of layout/caps.py.
 
@@ -157,7 +165,7 @@ Wells
 Every PMOS whose body is its source sits in a well of its own potential, and every well tied to an
 inner node carries a junction capacitance that the netlist below adds. Each Gm cell has ten such
 wells (228 fF at zero bias in all, from 18.6 fF on col_p to 37.6 fF on src_a, which has two), and
-the leak one (29 fF on its tail). The VDD wells hold 996 fF.
+the leak one (29 fF on its tail). The VDD wells hold 1,023 fF.
 
 Supply rails and drop
 ---------------------
@@ -165,11 +173,14 @@ Supply rails and drop
 The drop is worked from the kit's sheet resistances in
 libs.tech/parasitics/itf/sg13g2_typ.itf (CONDUCTOR entries: Metal1 0.110 ohm/sq, Metal2 to
 Metal5 0.088 ohm/sq; VIA entries: 9 ohm per Via1 to Via4) for the currents at code 31 at
-ff_hot, where they are largest: 256 uA per Gm cell at gm1's scale (`make gm-ac`, schematic, 205
-uA for gm2 at 0.78), 89 uA into the DAC's VSS and 33 uA from its VDD (`python3 -m
-meas.blockrun benches/blocks/dac_law.sp ff_hot`, schematic), and about 31 uA in the leak. Each
-path is taken from the rail pin at the middle of the rail, with every block's current entering at
-its own joint.
+ff_hot, where they are largest: 256 uA in gm1 and 205 uA in gm2 (the cell of the first
+hand-drawn core in `make gm-ac`, schematic), 89 uA into the DAC's VSS and 33 uA from its VDD
+(`python3 -m meas.blockrun benches/blocks/dac_law.sp ff_hot`, schematic), and about 31 uA in the
+leak. argo_gm1 and argo_gm now draw 253 and 195 uA there (`make gm-ac` with CELL=argo_gm1 and
+without), less than the figures worked, so the drops below bound the rails and joints. Inside
+the Gm cells the taller mirror rows lengthen the paths by up to 13 um, about 10 %, which the
+table does not include. Each path is taken from the rail pin at the middle of the rail, with every
+block's current entering at its own joint.
 
 .. list-table::
    :header-rows: 1
@@ -235,14 +246,14 @@ DRC, LVS and extraction come from::
     make wells
     signoff run signoff/core.toml
 
-which judges argo_core and, on their own, argo_dac, argo_gm and argo_leak, against the
+which judges argo_core and, on their own, argo_dac, argo_gm1, argo_gm and argo_leak, against the
 netlists in ip/. The sign-off's DRC runs the kit's deck
 libs.tech/klayout/tech/drc/ihp-sg13g2.drc, table main, in two passes (drc/front.log with the
 front-end rules, among them LU.b, and drc/back.log with the metal rules, among them the
 wide-metal rules M1.e to M5.e and TM2.bR), so the project keeps no rule check of its own. The
-last run passes DRC and LVS on all four cells (argo_core with 304 devices and 25 ports, argo_dac 127,
-argo_gm 68 and argo_leak 8), extracts them, meets core_q and catches the three planted
-faults of doc/faults.rst.
+last run passes DRC and LVS on all five cells (netgen matches 295 devices in argo_core, 147 in
+argo_dac, 77 in each Gm cell and 15 in argo_leak), extracts them, meets core_q and catches the
+three planted faults of doc/faults.rst.
 
 To judge a layout built in another folder, set the folders of the configuration::
 
@@ -261,25 +272,25 @@ code as static levels through 1 kohm and puts 50 fF on A and C.
      - Q, code 31
      - f0, code 31 (MHz)
    * - tt
-     - 0.997
-     - 2.17
-     - 1.048
-     - 11.76
+     - 0.986
+     - 2.09
+     - 1.059
+     - 12.15
    * - ss_cold
-     - 0.976
-     - 1.76
-     - 1.027
-     - 9.90
+     - 0.957
+     - 1.62
+     - 1.023
+     - 9.75
    * - ff_cold
-     - 1.003
-     - 2.53
-     - 1.081
-     - 14.06
+     - 0.988
+     - 2.34
+     - 1.092
+     - 13.88
 
 The figures come from `signoff run signoff/core.toml` on the extracted core with its wells
 (build/signoff/core/spec/core). The core bench reads f0 about 1 % lower than the whole filter's
-tune bench, which gives 9.98 MHz at code 31 at ss_cold (`signoff sim signoff/argo.toml tune
---corner ss_cold`, extracted core).
+tune bench, which gives 9.83 MHz at code 31 at ss_cold (`signoff run signoff/argo.toml`,
+extracted core).
 
 The extracted DAC has one floating net, the body of the rhigh resistor XRCAS as Magic reads it
 (about 21 um2 of poly with 3.9 fF to VSS and a 1e15 ohm resistor to ground in Magic's netlist).
@@ -303,4 +314,4 @@ Each capacitor holds the zero-bias junction of the kit's ddnwpsub model (libs.te
 /diodes.lib, section isolbox): 70.13 aF/um2 of area, 471.3 aF/um of edge and 5.61 fF for the
 corners. The sign-off's match of an extracted netlist takes only kit devices, resistors and
 capacitors, so the kit's diode itself can't be used. The capacitors overstate each junction at
-its working reverse bias, by about 1.6 times at 2 V. The core has 27 wells, 1,481 fF in all.
+its working reverse bias, by about 1.6 times at 2 V. The core has 27 wells, 1,508 fF in all.

@@ -43,8 +43,8 @@ Parameters
 ----------
 
 Every parameter is set per corner and code from the characterisation below. The values
-at tt come from ``signoff sim signoff/argo.toml model -j 2 --out build/model/five`` on the
-extracted core.
+at tt come from ``make model-records`` on the extracted core (its tt run,
+build/model/records_runs/tt).
 
 .. list-table::
    :header-rows: 1
@@ -56,66 +56,68 @@ extracted core.
      - tt, code 31
    * - c1, cff
      - C1 (VIN to A) and Cff (A to B), wiring included (pF)
-     - 1.730, 0.414
-     - 1.730, 0.415
-     - 1.730, 0.416
+     - 2.391, 0.579
+     - 2.391, 0.586
+     - 2.391, 0.594
    * - cbc, cac, cvin
      - coupling B to C and A to C, and VIN's bottom-plate capacitance (fF)
-     - 41.7, 25.8, 73.8
-     - 41.7, 25.6, 73.8
-     - 41.7, 25.7, 73.8
+     - 8.0, 9.0, 57.9
+     - 8.0, 8.6, 57.9
+     - 8.0, 8.4, 57.9
    * - ca, cb, cc
      - node capacitance of A, B and C to ground (pF)
-     - 0.152, 1.921, 1.816
-     - 0.152, 1.920, 1.823
-     - 0.153, 1.919, 1.831
+     - -0.044, 2.849, 2.471
+     - -0.059, 2.842, 2.472
+     - -0.074, 2.835, 2.475
    * - gm1p, gm1m
      - gm1's IOP copy to B and ION copy to A (uS)
-     - 41.3, 41.1
-     - 87.7, 87.3
-     - 219.2, 218.3
+     - 46.6, 44.4
+     - 101.6, 96.6
+     - 259.6, 246.5
    * - gm2p, gm2m
      - gm2's IOP copy to C and ION copy to A (uS)
-     - 25.2, 25.3
-     - 56.4, 56.5
-     - 150.9, 150.7
+     - 35.9, 34.5
+     - 80.8, 77.2
+     - 212.5, 202.7
    * - gml
      - the leak's transconductance (uS)
-     - 8.94
-     - 17.1
-     - 38.7
+     - 11.7
+     - 21.7
+     - 47.9
    * - ga, gb, gc
      - output conductance at A, B and C (nS)
-     - 232, 15, -150
-     - 395, 26, -306
-     - 807, 68, -529
+     - 163, 27, -217
+     - 158, 38, -507
+     - -39, 65, -1139
    * - tau1, tau2, taul
      - excess-phase time constants (ns)
-     - 6.82, 10.7, 1.01
-     - 3.41, 5.01, 0.95
-     - 1.44, 2.02, 0.60
+     - 8.62, 6.91, 0.00
+     - 4.42, 3.41, 0.00
+     - 1.93, 1.46, 0.00
    * - k3_1, k5_1
      - gm1's compression (1/V^2, 1/V^4)
-     - 5.35, -5.26
-     - 1.53, 0.08
-     - 0.08, -0.48
+     - 6.66, -12.24
+     - 1.99, -1.27
+     - 0.14, -0.43
    * - k3_2, k5_2
      - gm2's compression
-     - 10.4, -19.6
-     - 3.38, -1.94
-     - 0.44, -0.01
+     - 8.81, -15.87
+     - 2.75, -1.57
+     - 0.29, -0.15
    * - k3_l, k5_l
      - the leak's compression
-     - -9.8, 45.6
-     - -4.7, 9.4
-     - -1.06, -0.33
+     - -7.86, 30.52
+     - -3.15, 2.50
+     - -0.71, -0.21
    * - vmax_1, vmax_2, vmax_l
      - end of the fitted range (V)
      - 0.3
      - 0.3
      - 0.3
 
-gc reads negative because the leak's transconductance seen from C, less the conductance that
+ca reads negative because argo_gm1's damping copy (ION) lags more than its IOP copy, while
+one lag serves both copies of a cell: the extra lag of gm1m acts at A as a negative capacitance
+of about tau x gm1m, and the fit puts it into ca. gc reads negative because the leak's transconductance seen from C, less the conductance that
 gm2's IOP output adds, is slightly smaller than the one seen from VCM. The sum gc + gml, which
 sets C's DC level and the LP corner, is positive at every code and corner. At code 0 both
 Gm cells expand (k3 above zero) with signal, because their class-AB floating pairs run in
@@ -159,9 +161,9 @@ a nearby solution, while the bench as built takes about 2 CPU-minutes.
 To check the interpolation, set ``ARGO_MODEL_CHECK_CODES`` to a list of codes. The bench then
 also runs the transistors at those codes and prints check_f0_err_pct_<code> and
 check_q_err_pct_<code>, outside the rows. ``ARGO_MODEL_CHECK_CODES=8,24 signoff sim
-signoff/argo.toml model --corner tt -j 2 --out build/model/extra`` gives the model's f0 0.19 %
-above the transistors at code 8 and 0.08 % below at code 24, and Q 1.4 % above at both, the
-same as at the full codes.
+signoff/argo.toml model --corner tt -j 2 --out build/model/extra`` gives the model's f0 0.22 %
+below the transistors at code 8 and 0.58 % below at code 24, and Q 2.0 and 2.5 % above, close to
+the full codes on either side.
 
 Running the model
 -----------------
@@ -172,7 +174,7 @@ model card and instantiate it on the five pins:
 
 .. code-block:: text
 
-   .model argo_fit argo_core_va c1=1.73p cff=0.414p gm1p=41.3u gm1m=41.1u ...
+   .model argo_fit argo_core_va c1=2.391p cff=0.579p gm1p=46.6u gm1m=44.4u ...
    Ncore vin a b c vcm argo_fit
    .control
    pre_osdi argo_core.osdi
@@ -187,9 +189,9 @@ log, and writes the model's tuning to tuning.csv in its run folder.
 Model against transistors
 -------------------------
 
-f0 and Q at B at codes 0, 16 and 31 from ``signoff sim signoff/argo.toml model -j 2 --out
-build/model/five``, the model against the extracted core in the core fixture at the same
-corner. Each cell gives model / transistors.
+f0 and Q at B at codes 0, 16 and 31 from ``make model-records`` (the model bench at each
+corner, build/model/records_runs), the model against the extracted core in the core fixture at
+the same corner. Each cell gives model / transistors.
 
 .. list-table::
    :header-rows: 1
@@ -204,57 +206,58 @@ corner. Each cell gives model / transistors.
      - model_f0 (%)
      - model_q (%)
    * - tt
-     - 2.227 / 2.217
-     - 4.845 / 4.847
-     - 12.50 / 12.54
-     - 0.999 / 0.987
-     - 1.037 / 1.022
-     - 1.086 / 1.069
-     - 0.48
-     - 8.57
+     - 2.096 / 2.094
+     - 4.641 / 4.664
+     - 12.03 / 12.13
+     - 1.002 / 0.986
+     - 1.044 / 1.020
+     - 1.087 / 1.059
+     - 0.81
+     - 8.75
    * - ss_hot
-     - 1.992 / 1.985
-     - 4.287 / 4.288
-     - 10.66 / 10.66
-     - 0.995 / 0.983
-     - 1.024 / 1.010
-     - 1.068 / 1.054
-     - 0.38
-     - 6.78
+     - 1.857 / 1.856
+     - 4.049 / 4.069
+     - 10.16 / 10.21
+     - 1.000 / 0.984
+     - 1.029 / 1.009
+     - 1.056 / 1.033
+     - 0.56
+     - 5.58
    * - ss_cold
-     - 1.774 / 1.754
-     - 3.876 / 3.865
-     - 10.08 / 10.09
-     - 0.964 / 0.956
-     - 1.000 / 0.990
-     - 1.048 / 1.036
-     - 1.13
-     - 4.80
+     - 1.633 / 1.621
+     - 3.686 / 3.691
+     - 9.66 / 9.71
+     - 0.966 / 0.957
+     - 1.006 / 0.989
+     - 1.044 / 1.023
+     - 0.71
+     - 4.44
    * - ff_cold
-     - 2.461 / 2.445
-     - 5.372 / 5.372
-     - 13.96 / 14.01
-     - 1.003 / 0.992
-     - 1.053 / 1.038
-     - 1.118 / 1.099
-     - 0.64
-     - 11.76
+     - 2.347 / 2.343
+     - 5.250 / 5.280
+     - 13.71 / 13.85
+     - 1.006 / 0.989
+     - 1.059 / 1.034
+     - 1.126 / 1.092
+     - 1.03
+     - 12.57
    * - ff_hot
-     - 2.675 / 2.669
-     - 5.773 / 5.787
-     - 14.79 / 14.84
-     - 1.040 / 1.023
-     - 1.080 / 1.061
-     - 1.141 / 1.118
-     - 0.34
-     - 14.10
+     - 2.569 / 2.578
+     - 5.594 / 5.642
+     - 14.35 / 14.52
+     - 1.042 / 1.019
+     - 1.088 / 1.058
+     - 1.148 / 1.113
+     - 1.16
+     - 14.82
 
-model_f0 (at most 3 %) is met at every corner. The model's Q reads 0.8 to 2.1 % above the
-transistors' at these codes, and at the interpolated codes alike. Above f0 the cells'
+model_f0 (at most 3 %) is met at every corner. The model's Q reads 0.9 to 3.3 % above the
+transistors' at these codes, most at code 31 at the fast corners, because argo_gm1's damping
+copy lags more than its IOP copy and one lag per cell follows only part of it. Above f0 the cells'
 transconductances fall faster in magnitude than one lag with their phase allows (the model's
 gm1 and gm2 terms read 1.2 to 1.5 % high at 2.7 f0 at code 16), which one lag per cell cannot
-follow. model_q, which judges the model's own Q, therefore reads up to about 2.3 points higher
-than the transistors' Q would give.
+follow. model_q, which judges the model's own Q, therefore reads up to about 3.5 points higher
+than the transistors' Q would give (14.8 % at ff_hot against 11.3 % for the transistors).
 
 Tuning
 ------
@@ -268,38 +271,38 @@ the others are set from the DAC currents as above.
 ====  =======  =======  =======  =======  =======  =====  ==============
 Code  tt       ss_hot   ss_cold  ff_cold  ff_hot   Q, tt  Q, 5 corners
 ====  =======  =======  =======  =======  =======  =====  ==============
-0     2.227    1.992    1.774    2.461    2.675    0.999  0.964 to 1.040
-1     2.345    2.097    1.867    2.591    2.816    1.001  0.966 to 1.043
-2     2.461    2.201    1.959    2.718    2.954    1.003  0.967 to 1.045
-3     2.574    2.302    2.049    2.842    3.089    1.005  0.969 to 1.047
-4     2.682    2.399    2.135    2.962    3.219    1.006  0.970 to 1.048
-5     2.791    2.496    2.222    3.082    3.350    1.008  0.971 to 1.050
-6     2.899    2.592    2.307    3.200    3.478    1.010  0.973 to 1.052
-7     3.005    2.685    2.391    3.316    3.605    1.011  0.974 to 1.054
-8     3.115    2.778    2.484    3.442    3.728    1.014  0.979 to 1.057
-9     3.355    2.990    2.676    3.708    4.013    1.018  0.982 to 1.060
-10    3.588    3.195    2.862    3.966    4.289    1.022  0.985 to 1.064
-11    3.813    3.393    3.043    4.215    4.557    1.025  0.988 to 1.067
-12    4.024    3.579    3.210    4.447    4.809    1.026  0.988 to 1.069
-13    4.237    3.765    3.381    4.682    5.061    1.028  0.991 to 1.072
-14    4.444    3.946    3.547    4.912    5.307    1.031  0.993 to 1.074
-15    4.646    4.122    3.709    5.136    5.547    1.033  0.995 to 1.077
-16    4.845    4.287    3.876    5.372    5.773    1.037  1.000 to 1.080
-17    5.294    4.675    4.239    5.873    6.303    1.041  1.005 to 1.085
-18    5.722    5.042    4.584    6.351    6.808    1.046  1.009 to 1.089
-19    6.131    5.392    4.914    6.807    7.290    1.049  1.013 to 1.093
-20    6.506    5.716    5.210    7.217    7.739    1.050  1.012 to 1.095
-21    6.884    6.036    5.516    7.640    8.185    1.053  1.015 to 1.099
-22    7.248    6.344    5.811    8.048    8.614    1.056  1.018 to 1.102
-23    7.600    6.640    6.096    8.442    9.029    1.059  1.021 to 1.105
-24    7.952    6.930    6.393    8.847    9.431    1.062  1.026 to 1.108
-25    8.719    7.569    7.018    9.710    10.333   1.067  1.031 to 1.114
-26    9.439    8.165    7.604    10.522   11.180   1.071  1.036 to 1.120
-27    10.119   8.723    8.157    11.288   11.979   1.075  1.040 to 1.125
-28    10.732   9.234    8.637    11.956   12.716   1.076  1.038 to 1.128
-29    11.347   9.733    9.139    12.652   13.438   1.079  1.042 to 1.132
-30    11.935   10.208   9.620    13.318   14.130   1.083  1.045 to 1.137
-31    12.499   10.660   10.078   13.957   14.793   1.086  1.048 to 1.141
+0     2.096    1.857    1.633    2.347    2.569    1.002  0.966 to 1.042
+1     2.211    1.957    1.725    2.478    2.706    1.005  0.969 to 1.045
+2     2.323    2.055    1.816    2.606    2.841    1.008  0.971 to 1.048
+3     2.434    2.152    1.905    2.731    2.973    1.010  0.973 to 1.051
+4     2.542    2.246    1.993    2.856    3.103    1.012  0.976 to 1.053
+5     2.649    2.339    2.078    2.977    3.230    1.014  0.978 to 1.055
+6     2.754    2.430    2.163    3.096    3.355    1.016  0.980 to 1.058
+7     2.856    2.520    2.245    3.213    3.478    1.018  0.981 to 1.060
+8     2.961    2.607    2.331    3.332    3.598    1.021  0.984 to 1.062
+9     3.195    2.809    2.519    3.597    3.876    1.024  0.987 to 1.066
+10    3.420    3.004    2.701    3.854    4.144    1.028  0.991 to 1.070
+11    3.639    3.193    2.877    4.103    4.404    1.031  0.994 to 1.074
+12    3.850    3.374    3.048    4.344    4.656    1.034  0.996 to 1.077
+13    4.056    3.551    3.214    4.578    4.901    1.036  0.999 to 1.079
+14    4.257    3.724    3.376    4.807    5.140    1.039  1.001 to 1.082
+15    4.453    3.891    3.534    5.030    5.373    1.041  1.003 to 1.085
+16    4.641    4.049    3.686    5.250    5.594    1.044  1.006 to 1.088
+17    5.075    4.418    4.036    5.745    6.109    1.048  1.010 to 1.093
+18    5.488    4.767    4.370    6.217    6.599    1.052  1.013 to 1.097
+19    5.882    5.101    4.688    6.667    7.067    1.055  1.016 to 1.101
+20    6.257    5.417    4.989    7.093    7.514    1.057  1.018 to 1.104
+21    6.621    5.723    5.283    7.509    7.946    1.060  1.021 to 1.107
+22    6.971    6.016    5.567    7.911    8.362    1.062  1.023 to 1.110
+23    7.310    6.299    5.841    8.299    8.763    1.064  1.025 to 1.113
+24    7.648    6.580    6.116    8.681    9.160    1.067  1.027 to 1.116
+25    8.385    7.190    6.713    9.527    10.033   1.071  1.031 to 1.121
+26    9.076    7.759    7.272    10.320   10.851   1.074  1.034 to 1.126
+27    9.728    8.292    7.800    11.069   11.623   1.078  1.037 to 1.131
+28    10.337   8.794    8.288    11.762   12.352   1.080  1.038 to 1.135
+29    10.926   9.271    8.765    12.440   13.048   1.082  1.040 to 1.139
+30    11.489   9.725    9.221    13.088   13.714   1.085  1.042 to 1.144
+31    12.028   10.158   9.658    13.710   14.351   1.087  1.044 to 1.148
 ====  =======  =======  =======  =======  =======  =====  ==============
 
 Records
@@ -330,20 +333,20 @@ couples A to B.
 THD comes from model transients at BP (the buffer is transistors) with the cells' DC
 compression only, so it leaves out the cells' dynamic distortion.
 
-THD at BP from the same run at tt (build/model/records/thd_tt.csv), at code 7 (3.00 MHz) and
-code 27 (10.12 MHz):
+THD at BP from the same run at tt (build/model/records/thd_tt.csv), at code 8 (2.96 MHz) and
+code 27 (9.73 MHz):
 
 =========  ==============  ===============
 Peak (mV)  3 MHz code (%)  10 MHz code (%)
 =========  ==============  ===============
-50         0.004           0.052
-100        0.012           0.104
-150        0.045           0.160
-200        0.136           0.220
-250        0.289           0.288
-300        0.484           0.367
+50         0.044           0.095
+100        0.154           0.192
+150        0.283           0.292
+200        0.380           0.399
+250        0.421           0.513
+300        0.417           0.639
 =========  ==============  ===============
 
-At 150 mV the model gives 0.16 % at the 10 MHz code, against 0.44 % from the thd bench on the
-whole filter with the extracted core in the sign-off run. Use the model's THD for its trend
+At 150 mV the model gives 0.29 % at the 10 MHz code, against 0.91 % from the thd bench on the
+whole filter with the extracted core at tt in the sign-off run. Use the model's THD for its trend
 with amplitude, not for its level.

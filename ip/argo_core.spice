@@ -3,7 +3,7 @@
 + PDB IBR IBB
 
 * transconductors
-Xgm1 VDD VSS A VCM B A IBT1 IBF1 PDB argo_gm
+Xgm1 VDD VSS A VCM B A IBT1 IBF1 PDB argo_gm1
 Xgm2 VDD VSS B VCM C A IBT2 IBF2 PDB argo_gm
 Xleak VDD VSS VCM C C IBL PDB argo_leak
 
@@ -22,7 +22,8 @@ XC1_6 A VIN cap_cmim w=12.5u l=12.5u
 XC1_7 A VIN cap_cmim w=12.5u l=12.5u
 XC1_8 A VIN cap_cmim w=12.5u l=12.5u
 XC1_9 A VIN cap_cmim w=12.5u l=12.5u
-* C2 one unit above C1, for the wiring and the buffer input on B
+* C2 two units above C1, for the wiring, the buffer input on B and the noise, which falls as
+* 1/C2 at a fixed Q
 XC2_0 B VSS cap_cmim w=12.5u l=12.5u
 XC2_1 B VSS cap_cmim w=12.5u l=12.5u
 XC2_2 B VSS cap_cmim w=12.5u l=12.5u
@@ -34,6 +35,7 @@ XC2_7 B VSS cap_cmim w=12.5u l=12.5u
 XC2_8 B VSS cap_cmim w=12.5u l=12.5u
 XC2_9 B VSS cap_cmim w=12.5u l=12.5u
 XC2_10 B VSS cap_cmim w=12.5u l=12.5u
+XC2_11 B VSS cap_cmim w=12.5u l=12.5u
 * Cff from A to B adds a phase lead to gm1's IOP that cancels part of the excess phase of
 * both cells in the two-integrator loop. The lag scales with 1/Gm at a fixed ratio, so one
 * fixed capacitor serves every code. Its bottom plate sits on A, which C1 drives from VIN.

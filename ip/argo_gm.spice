@@ -31,12 +31,14 @@ XM8 bias_n bias_n VSS VSS sg13_hv_nmos w=38.4u l=1.5u ng=4 as=10.176p ad=7.296p 
 * down-shift columns, 0.6 (I+P) each
 * Each column is a copy of a floating pair with its pmos diode-connected. The pair nmos has its
 * source near mid-rail, and only a column nmos at the same level cancels that body effect in the loop.
-* The column nmos is short because its gate loads the up-shifted node.
-XM9 VDD inp_up col_p VSS sg13_hv_nmos w=4.8u l=0.5u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+* The column nmos is short because its gate loads the up-shifted node. The column and pair nmos
+* are wide for their current: their thresholds set most of the spread of the pair current at
+* code 0, and the wider pair gives more Gm for the same current.
+XM9 VDD inp_up col_p VSS sg13_hv_nmos w=9.6u l=0.5u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 XM10 inp_dn inp_dn col_p col_p sg13_hv_pmos w=10.8u l=0.5u ng=2 as=3.672p ad=2.052p ps=22.96u pd=11.56u
 * W/L of 38.4/1 for the ss_cold headroom, 1.5 um long for matching
 XM11 inp_dn bias_n VSS VSS sg13_hv_nmos w=57.6u l=1.5u ng=6 as=13.824p ad=10.944p ps=79.68u pd=59.88u
-XM12 VDD inn_up col_n VSS sg13_hv_nmos w=4.8u l=0.5u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XM12 VDD inn_up col_n VSS sg13_hv_nmos w=9.6u l=0.5u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 XM13 inn_dn inn_dn col_n col_n sg13_hv_pmos w=10.8u l=0.5u ng=2 as=3.672p ad=2.052p ps=22.96u pd=11.56u
 XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=57.6u l=1.5u ng=6 as=13.824p ad=10.944p ps=79.68u pd=59.88u
 
@@ -45,9 +47,9 @@ XM14 inn_dn bias_n VSS VSS sg13_hv_nmos w=57.6u l=1.5u ng=6 as=13.824p ad=10.944
 * pair current through the loop. The NMOS are two fingers, as drawn for their common centroid.
 * The kit's two-finger device of the same width carries more current in this loop than one
 * finger, so the pair current and Gm are about 15 % above the one-finger cell's.
-XM15 top_a inp_up src_a VSS sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM15 top_a inp_up src_a VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XM16 bottom_a inn_dn src_a src_a sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
-XM17 top_b inn_up src_b VSS sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM17 top_b inn_up src_b VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XM18 bottom_b inp_dn src_b src_b sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
 
 * top mirrors, low-voltage cascode
@@ -56,27 +58,31 @@ XM18 bottom_b inp_dn src_b src_b sg13_hv_pmos w=13.2u l=0.5u ng=2 as=4.488p ad=2
 * systematic offset.
 XM19 top_a_c top_a VDD VDD sg13_hv_pmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
 XM20 top_a casc_p top_a_c top_a_c sg13_hv_pmos w=18.9u l=0.5u ng=3 as=4.536p ad=4.536p ps=26.64u pd=26.64u
-XM21 top_b_c top_b VDD VDD sg13_hv_pmos w=12.6u l=0.5u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+XM21 top_b_c top_b VDD VDD sg13_hv_pmos w=18u l=0.7u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 XM22 top_b casc_p top_b_c top_b_c sg13_hv_pmos w=18.9u l=0.5u ng=3 as=4.536p ad=4.536p ps=26.64u pd=26.64u
 
 * bottom mirrors, low-voltage cascode
-* The NMOS mirror devices are 0.625 um long, which cuts their share of the Gm spread by a third.
-* Longer devices put more gate capacitance on bottom_a and bottom_b and cost excess phase.
-XM23 bottom_a_c bottom_a VSS VSS sg13_hv_nmos w=12.6u l=0.625u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
+* The NMOS mirror devices are 0.625 um long (0.875 um on ION's bottom_a), which cuts their
+* share of the Gm spread. Longer devices put more gate capacitance on bottom_a and bottom_b and
+* cost excess phase.
+XM23 bottom_a_c bottom_a VSS VSS sg13_hv_nmos w=18u l=0.875u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 XM24 bottom_a casc_n bottom_a_c VSS sg13_hv_nmos w=15.12u l=0.5u ng=3 as=3.6288p ad=3.6288p ps=21.6u pd=21.6u
 XM25 bottom_b_c bottom_b VSS VSS sg13_hv_nmos w=12.6u l=0.625u ng=3 as=3.024p ad=3.024p ps=18.24u pd=18.24u
 XM26 bottom_b casc_n bottom_b_c VSS sg13_hv_nmos w=15.12u l=0.5u ng=3 as=3.6288p ad=3.6288p ps=21.6u pd=21.6u
 
-* outputs, ratio 4/3 from four fingers against three of the same width
-* The pmos cascodes are 1.5 times and the nmos cascodes 1.2 times wider than their mirror
+* outputs, IOP at 4/3 from four fingers against three of the same width
+* ION is gm2's feedback into A and sets Q with IOP of argo_gm1, so its mirrors (top_b, bottom_a)
+* have twice the area of IOP's at the same W/L. Its copy ratio is 1.28 rather than 4/3, which
+* takes the Q that argo_gm1's larger mirrors add in the loop back out without moving the BP gain.
+* The pmos cascodes are 1.5 times and the nmos cascodes 1.2 times wider than the IOP mirror
 * devices, for a lower vdsat at code 31.
 XM27 iop_p top_a VDD VDD sg13_hv_pmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
 XM28 IOP casc_p iop_p iop_p sg13_hv_pmos w=25.2u l=0.5u ng=4 as=6.678p ad=4.788p ps=39.92u pd=26.72u
 XM29 iop_n bottom_b VSS VSS sg13_hv_nmos w=16.8u l=0.625u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
 XM30 IOP casc_n iop_n VSS sg13_hv_nmos w=20.16u l=0.5u ng=4 as=5.3424p ad=3.8304p ps=32.36u pd=21.68u
-XM31 ion_p top_b VDD VDD sg13_hv_pmos w=16.8u l=0.5u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
+XM31 ion_p top_b VDD VDD sg13_hv_pmos w=23u l=0.7u ng=4 as=6.095p ad=4.37p ps=36.62u pd=24.52u
 XM32 ION casc_p ion_p ion_p sg13_hv_pmos w=25.2u l=0.5u ng=4 as=6.678p ad=4.788p ps=39.92u pd=26.72u
-XM33 ion_n bottom_a VSS VSS sg13_hv_nmos w=16.8u l=0.625u ng=4 as=4.452p ad=3.192p ps=27.32u pd=18.32u
+XM33 ion_n bottom_a VSS VSS sg13_hv_nmos w=23u l=0.875u ng=4 as=6.095p ad=4.37p ps=36.62u pd=24.52u
 XM34 ION casc_n ion_n VSS sg13_hv_nmos w=20.16u l=0.5u ng=4 as=5.3424p ad=3.8304p ps=32.36u pd=21.68u
 
 * nmos cascode bias, 0.16 (I+P)

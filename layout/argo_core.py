@@ -11,7 +11,7 @@ sys.path.insert(0, str(HERE))
 from caps import draw_caps  # noqa: E402
 from dac import draw_dac  # noqa: E402
 from draw import Canvas, snap, via  # noqa: E402
-from gm import draw_gm, draw_leak  # noqa: E402
+from gm import draw_gm, draw_gm1, draw_leak  # noqa: E402
 from kit import KitError, read_subcircuits  # noqa: E402
 
 ROOT = HERE.parent
@@ -32,7 +32,7 @@ PAD = 0.38           # via landing, over the least Metal4 area
 # capacitor array and gm2; the DAC and the leak sit under it. Each entry is the instance, its
 # block, the row, and whether it is mirrored about its vertical axis.
 PLACEMENT = [
-    ("Xgm1", "gm", "upper", True),
+    ("Xgm1", "gm1", "upper", True),
     ("caps", "caps", "upper", False),
     ("Xgm2", "gm", "upper", False),
     ("Xdac", "dac", "lower", False),
@@ -265,9 +265,9 @@ def main():
     core = read_subcircuits(ROOT / "ip/argo_core.spice")["argo_core"]
 
     # draw the blocks; the signed-off ones also go out alone
-    blocks = {"gm": draw_gm(canvas), "leak": draw_leak(canvas), "dac": draw_dac(canvas),
+    blocks = {"gm1": draw_gm1(canvas), "gm": draw_gm(canvas), "leak": draw_leak(canvas), "dac": draw_dac(canvas),
               "caps": draw_caps(canvas)}
-    for kind in ("gm", "leak", "dac"):
+    for kind in ("gm1", "gm", "leak", "dac"):
         cell = blocks[kind].cell
         extent = cell.dbbox()
         print(f"{cell.name}: {extent.width():.1f} x {extent.height():.1f} um", flush=True)

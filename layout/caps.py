@@ -25,7 +25,7 @@ PATTERN = [
     "d321113d",
     "d321113d",
     "d3211f3C",
-    "d32222dd",
+    "d322222d",
     "dCdddddd",
 ]
 GROUPS = {"1": "XC1", "2": "XC2", "3": "XC3", "f": "XCff"}

@@ -1,4 +1,4 @@
-# Hand layout of argo_gm and argo_leak
+# Hand layout of argo_gm1, argo_gm and argo_leak
 
 import os
 import sys
@@ -431,7 +431,8 @@ def draw_block(canvas, name, netlist, nmos, pmos):
     return Drawn(block.cell, pins, block.wells)
 
 
-# argo_gm, bottom row first
+# argo_gm1 and argo_gm, bottom row first. Both cells share the rows, and argo_gm1's wider
+# mirror fingers only raise its N1 and P3 rows.
 
 GM_NMOS = [
     Row("N5", ["XM36 XM54 XM53 XM40 XM51 XM52", "XM37 XM37 XM37"],
@@ -478,6 +479,10 @@ LEAK_PMOS = [
 ]
 
 
+def draw_gm1(canvas):
+    return draw_block(canvas, "argo_gm1", "argo_gm1.spice", GM_NMOS, GM_PMOS)
+
+
 def draw_gm(canvas):
     return draw_block(canvas, "argo_gm", "argo_gm.spice", GM_NMOS, GM_PMOS)
 
@@ -489,7 +494,7 @@ def draw_leak(canvas):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     canvas = Canvas()
-    for draw in (draw_gm, draw_leak):
+    for draw in (draw_gm1, draw_gm, draw_leak):
         drawn = draw(canvas)
         box = drawn.cell.bbox()
         print(f"{drawn.cell.name}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "

@@ -137,8 +137,19 @@ def limit_text(row):
 # sign-off run
 
 def parse_where(text):
-    """Corner, condition and sample number of a values.csv 'where' field."""
-    fields = text.split()
+    """Corner, condition, sample number and statistic of a values.csv 'where' field.
+
+    A row judged as a statistic of its samples gives the statistic after a comma, as in
+    'tt code=0, 3sigma of 30 samples'; it comes back as ('3sigma', 30).
+    """
+    head, comma, tail = text.partition(", ")
+    statistic = None
+    if comma:
+        words = tail.split()
+        if len(words) != 4 or words[1] != "of" or words[3] != "samples" or not words[2].isdigit():
+            raise MeasError(f"garbled statistic in {text!r}")
+        statistic = (words[0], int(words[2]))
+    fields = head.split()
     if not fields:
         raise MeasError("empty 'where' field")
     corner, condition, sample = fields[0], [], None
@@ -154,7 +165,9 @@ def parse_where(text):
             index += 1
         else:
             raise MeasError(f"garbled 'where' field {text!r}")
-    return corner, " ".join(condition), sample
+    if statistic and sample is not None:
+        raise MeasError(f"a statistic and a sample in {text!r}")
+    return corner, " ".join(condition), sample, statistic
 
 
 def read_values(path):
@@ -178,11 +191,11 @@ def read_values(path):
             if not math.isfinite(value):
                 raise MeasError(f"{path}:{number_}: value is not finite")
             try:
-                corner, condition, sample = parse_where(fields[1])
+                corner, condition, sample, statistic = parse_where(fields[1])
             except MeasError as error:
                 raise MeasError(f"{path}:{number_}: {error}") from None
             entries.append({"row": fields[0], "corner": corner, "condition": condition,
-                            "sample": sample, "value": value, "unit": fields[3]})
+                            "sample": sample, "statistic": statistic, "value": value, "unit": fields[3]})
     if not entries:
         raise MeasError(f"{path}: no values")
     return entries
@@ -411,7 +424,15 @@ def result_lines(sources):
                         raise MeasError(f"values.csv: row {name} has no value at {corner} {condition}".rstrip())
                     cells[corner] = "not measured"
                     continue
-                if samples:
+                statistics = {entry["statistic"] for entry in found}
+                wanted = (row["statistic"], samples) if row.get("statistic") else None
+                if statistics != {wanted}:
+                    raise MeasError(f"values.csv: row {name} at {corner} {condition} gives {sorted(map(str, statistics))}, "
+                                    f"expected {wanted}")
+                if wanted:
+                    if len(found) > 2:
+                        raise MeasError(f"values.csv: row {name} has {len(found)} values at {corner} {condition}")
+                elif samples:
                     numbers = sorted(entry["sample"] for entry in found)
                     if numbers != list(range(1, samples + 1)):
                         raise MeasError(f"values.csv: row {name} at {corner} {condition} has samples {numbers}, "

@@ -248,10 +248,10 @@ def labelled(items):
     return logs
 
 
-def simulated(corner, seed=None):
+def simulated(corner, seed=None, cell=None):
     from meas.blockrun import simulate
 
-    folder, log = simulate(DECK, corner, seed)
+    folder, log = simulate(DECK, corner, seed, cell)
     return parse(log, folder / "run.log")
 
 
@@ -261,16 +261,17 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=[], help="simulate these corners first")
     parser.add_argument("--seeds", type=int, default=10, help="mismatch samples at tt with --corners")
     parser.add_argument("--spread", action="store_true", help="Gm spread at code 0 over the files")
+    parser.add_argument("--cell", help="Gm cell in place of argo_gm, such as argo_gm1")
     args = parser.parse_args(argv)
     if not args.logs and not args.corners:
         parser.error("give log files or --corners")
     try:
         if args.corners:
             for corner in args.corners:
-                table(corner, *simulated(corner))
+                table(corner, *simulated(corner, cell=args.cell))
             if args.seeds:
                 print("\nmismatch at tt, code 0")
-                spread([(f"seed{seed}", simulated("tt", seed)) for seed in range(1, args.seeds + 1)])
+                spread([(f"seed{seed}", simulated("tt", seed, args.cell)) for seed in range(1, args.seeds + 1)])
         logs = labelled(args.logs)
         if args.spread:
             spread([(label, read_log(path)) for label, path in logs])

@@ -18,9 +18,9 @@ BAND = (1e6, 20e6)
 TOLERANCE = 0.01
 TOTAL = "onoise_spectrum"
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
-CELLS = ("argo_gm", "argo_leak", "argo_dac", "argo_ctrl", "argo_vref", "argo_hold", "argo_buf")
+CELLS = ("argo_gm1", "argo_gm", "argo_leak", "argo_dac", "argo_ctrl", "argo_vref", "argo_hold", "argo_buf")
 
-# argo_gm devices by role, named as in ip/argo_gm.spice
+# Gm cell devices by role, named as in ip/argo_gm.spice and ip/argo_gm1.spice
 GM_GROUPS = (
     ("bias chain", (1, 2, 7, 8)),
     ("follower sources", (3, 4)),

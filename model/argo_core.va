@@ -7,44 +7,45 @@ module argo_core_va(vin, a, b, c, vcm);
     electrical vin, a, b, c, vcm;
     electrical x1, x2, xl;
 
-    // The defaults are the extracted core's at tt, code 16. The model bench sets every one.
+    // The defaults are the extracted core's at tt, code 16, from make model-records. The model
+    // bench sets every one at its own corner and code.
 
     // capacitors
-    parameter real c1 = 1.73e-12 from [0:inf);
-    parameter real cff = 0.415e-12 from [0:inf);
-    parameter real cbc = 41.7e-15;
-    parameter real cac = 25.6e-15;
-    parameter real cvin = 73.8e-15;
-    parameter real ca = 0.152e-12;
-    parameter real cb = 1.92e-12 from [0:inf);
-    parameter real cc = 1.823e-12 from [0:inf);
+    parameter real c1 = 2.391e-12 from [0:inf);
+    parameter real cff = 0.586e-12 from [0:inf);
+    parameter real cbc = 8.0e-15;
+    parameter real cac = 8.6e-15;
+    parameter real cvin = 57.9e-15;
+    parameter real ca = -0.059e-12;
+    parameter real cb = 2.842e-12 from [0:inf);
+    parameter real cc = 2.472e-12 from [0:inf);
 
     // transconductances, two output copies per Gm cell
-    parameter real gm1p = 87.7e-6 from [0:inf);
-    parameter real gm1m = 87.3e-6 from [0:inf);
-    parameter real gm2p = 56.4e-6 from [0:inf);
-    parameter real gm2m = 56.5e-6 from [0:inf);
-    parameter real gml = 17.1e-6 from [0:inf);
+    parameter real gm1p = 101.6e-6 from [0:inf);
+    parameter real gm1m = 96.6e-6 from [0:inf);
+    parameter real gm2p = 80.8e-6 from [0:inf);
+    parameter real gm2m = 77.2e-6 from [0:inf);
+    parameter real gml = 21.7e-6 from [0:inf);
 
     // output conductances, to VCM
-    parameter real ga = 395e-9;
-    parameter real gb = 26e-9;
-    parameter real gc = -306e-9;
+    parameter real ga = 158e-9;
+    parameter real gb = 38e-9;
+    parameter real gc = -507e-9;
 
     // excess phase, first order per cell
-    parameter real tau1 = 3.41e-9 from [0:inf);
-    parameter real tau2 = 5.01e-9 from [0:inf);
-    parameter real taul = 0.95e-9 from [0:inf);
+    parameter real tau1 = 4.42e-9 from [0:inf);
+    parameter real tau2 = 3.41e-9 from [0:inf);
+    parameter real taul = 0 from [0:inf);
 
     // compression, odd polynomial up to vmax, linear beyond
-    parameter real k3_1 = 1.53;
-    parameter real k5_1 = 0.08;
+    parameter real k3_1 = 1.99;
+    parameter real k5_1 = -1.27;
     parameter real vmax_1 = 0.3 from (0:inf);
-    parameter real k3_2 = 3.38;
-    parameter real k5_2 = -1.94;
+    parameter real k3_2 = 2.75;
+    parameter real k5_2 = -1.57;
     parameter real vmax_2 = 0.3 from (0:inf);
-    parameter real k3_l = -4.7;
-    parameter real k5_l = 9.4;
+    parameter real k3_l = -3.15;
+    parameter real k5_l = 2.50;
     parameter real vmax_l = 0.3 from (0:inf);
 
     real v1, v2, vl;

@@ -46,6 +46,15 @@ at = {code = [0, 31]}
 samples = 3
 
 [[spec]]
+name = "q_ends_3sigma"
+figure = "q.q"
+min = 0.85
+max = 1.15
+at = {code = [0, 31]}
+samples = 3
+statistic = "3sigma"
+
+[[spec]]
 name = "thd"
 figure = "thd.thd_pct"
 max = 1.0
@@ -107,6 +116,8 @@ def write_values(path, skip=None, extra=""):
         for code in (0, 31):
             for sample in range(1, 4):
                 lines.append(f"q_ends,{corner} code={code} sample {sample},{0.9 + 0.05 * sample + 0.01 * index},,schematic")
+            for bound in (0.82 + 0.01 * index, 1.16):
+                lines.append(f'q_ends_3sigma,"{corner} code={code}, 3sigma of 3 samples",{bound},,schematic')
         lines.append(f"thd,{corner} vpk=0.15,{0.4 + 0.1 * index},%,schematic")
         lines.append(f"noise_10mhz,{corner},{250 + 10 * index},uV rms,schematic")
     lines.append("thd_250mv,tt vpk=0.25,0.77,%,schematic")
@@ -118,6 +129,7 @@ def write_values(path, skip=None, extra=""):
 def write_report(path, drop=None):
     items = [{"name": name, "status": "pass", "text": ""} for name in ("tune_3mhz", "thd", "noise_10mhz", "wake")]
     items.append({"name": "q_ends", "status": "fail", "text": "1 outside"})
+    items.append({"name": "q_ends_3sigma", "status": "fail", "text": "4 outside"})
     items.append({"name": "model_f0", "status": "fail", "text": "there is no [[bench]] named model yet"})
     items = [item for item in items if item["name"] != drop]
     report = {"version": "1.6c", "verdict": "FAIL",
@@ -237,6 +249,7 @@ def test_generates_marked_tables_and_plots(setup):
     assert "extracted core" in results and "argo_buf as schematics" in results
     assert "on the schematic" not in results
     assert "     - 0.950 to 1.05\n" in results
+    assert "     - 0.820 to 1.16\n" in results and "     - 0.830 to 1.16\n" in results
     core = (tmp_path / "text" / "core.rst").read_text()
     assert "core_q, code 31" in core and "     - 1.07\n" in core and "passed, no violation" in core
     assert "met (stretch)" in results and "missed" in results
@@ -304,10 +317,26 @@ def test_lp_corner_refuses_a_second_order_ratio():
 
 
 def test_where_fields():
-    assert datasheet.parse_where("tt code=0 sample 3") == ("tt", "code=0", 3)
-    assert datasheet.parse_where("ss_hot vpk=0.15") == ("ss_hot", "vpk=0.15", None)
-    with pytest.raises(MeasError):
-        datasheet.parse_where("tt sample x")
+    assert datasheet.parse_where("tt code=0 sample 3") == ("tt", "code=0", 3, None)
+    assert datasheet.parse_where("ss_hot vpk=0.15") == ("ss_hot", "vpk=0.15", None, None)
+    assert datasheet.parse_where("ff_cold code=31, 3sigma of 30 samples") == ("ff_cold", "code=31", None, ("3sigma", 30))
+    for garbled in ("tt sample x", "tt code=0, 3sigma of thirty samples", "tt code=0, 3sigma 30",
+                    "tt code=0 sample 2, 3sigma of 30 samples"):
+        with pytest.raises(MeasError):
+            datasheet.parse_where(garbled)
+
+
+def test_statistic_of_another_count_fails(setup, capsys):
+    tmp_path, arguments = setup
+    text = (tmp_path / "run" / "spec" / "values.csv").read_text().replace("3sigma of 3 samples", "3sigma of 30 samples", 1)
+    (tmp_path / "run" / "spec" / "values.csv").write_text(text)
+    fails(arguments, tmp_path, capsys, "row q_ends_3sigma at tt code=0 gives")
+
+
+def test_sample_values_in_a_statistic_row_fail(setup, capsys):
+    tmp_path, arguments = setup
+    write_values(tmp_path / "run" / "spec" / "values.csv", extra="q_ends_3sigma,tt code=0 sample 1,0.9,,schematic\n")
+    fails(arguments, tmp_path, capsys, "row q_ends_3sigma at tt code=0 gives")
 
 
 def test_all_schematic_is_marked_schematic(tmp_path):

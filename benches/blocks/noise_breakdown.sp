@@ -1,4 +1,5 @@
 Argo-bandpass output noise by device at one code
+.include ip/argo_gm1.spice
 .include ip/argo_gm.spice
 .include ip/argo_leak.spice
 .include ip/argo_dac.spice

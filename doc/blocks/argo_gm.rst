@@ -1,5 +1,5 @@
-argo_gm transconductor
-======================
+argo_gm and argo_gm1 transconductors
+=====================================
 
 Design
 ------
@@ -49,6 +49,31 @@ Gm spread, so the bias devices are long and the bottom mirror devices 0.625 um l
 on the signal path trades matching against excess phase, because a mirror or column device keeps
 its W/L for headroom at code 31, so its area grows as L squared and its gate capacitance with it.
 
+The biquad uses two sizings of this cell. gm1 (argo_gm1) takes A at INP, drives B from IOP and
+feeds ION back into A as the damping. gm2 (argo_gm) takes B, drives C (the LP tap) from IOP and
+feeds ION back into A. Q follows the Gm of gm1's IOP and gm2's ION, which close the loop, over
+the Gm of gm1's ION, so the copy ratio of gm1's damping output enters Q one to one. At code 0
+every mirror runs in weak inversion (gm/ID 22 to 30 at ff_cold), where a copy ratio spreads by
+gm/ID times the threshold mismatch, and the two cells differ only in the area of their output
+mirrors:
+
+=================================  ===============================  ==========================
+Mirror (input, copy)               argo_gm1 (gm1)                   argo_gm (gm2)
+=================================  ===============================  ==========================
+top_a (XM19, XM27), feeds IOP      2 x area, copy ratio 1.39        1 x area, ratio 4/3
+bottom_b (XM25, XM29), feeds IOP   2 x area, copy ratio 1.39        1 x area, ratio 4/3
+top_b (XM21, XM31), feeds ION      4 x area, ratio 4/3              2 x area, ratio 1.28
+bottom_a (XM23, XM33), feeds ION   4 x area, ratio 4/3              2 x area, ratio 1.28
+=================================  ===============================  ==========================
+
+The area is against the first mirrors (12.6/0.5 um PMOS and 12.6/0.625 um NMOS inputs), and
+every mirror keeps their W/L, so its gate voltage and the headroom of the pair above it stay the
+same. A larger mirror adds lag at its gate node. In gm1's ION the lag sits in the damping path,
+where it lowers Q slightly and raises f0, so that mirror takes four times the area. In gm1's IOP
+and gm2's ION the lag is inside the loop and raises Q, so those mirrors take twice the area, and
+gm2's ION copy ratio of 1.28 takes the added Q back out. gm1's IOP ratio of 1.39 restores the BP
+gain that the twelfth unit of C2 takes. gm2's IOP only drives C, so its mirrors stay small.
+
 Most of the cell's noise comes from the devices that bias the signal path rather than from the
 pairs (see the noise breakdown below). The level-shift followers and their sources give the most
 noise for the least current, so they run at 0.6 (I+P), 1.5 times the scale of the rest of the
@@ -91,11 +116,14 @@ cascode bias                    XM35 to XM38  0.16 and 0.23 (I+P)
 
 The cascode bias branches carry three times the current their diodes need, so the cascode
 gates recharge soon after power-down. The follower sources are 0.5 um long against the 1 um
-diode, so their width was set in simulation for 0.6 (I+P). The shares are nominal. The supply current of one cell at
-code 31 is 199 uA at tt (``make gm-sweep``, schematic).
+diode, so their width was set in simulation for 0.6 (I+P). The shares are nominal. The supply
+current of one cell at code 31 is 202 uA (argo_gm) and 204 uA (argo_gm1) at tt (``make
+gm-sweep``, schematic).
 
 Sizes
 -----
+
+The table gives argo_gm (gm2). argo_gm1 (gm1) differs only in the mirror devices listed after it.
 
 ========  ==========  ==============  ===  ==========================================
 Device    Type        W/L (um)        ng   Role
@@ -106,18 +134,22 @@ XM3, 4    pmos        18.8/0.5        2    follower sources
 XM5, 6    pmos        9/0.5           1    up-shift followers
 XM7       pmos        36/1            4    NMOS bias copy
 XM8       nmos        38.4/1.5        4    NMOS bias diode
-XM9, 12   nmos        4.8/0.5         1    column NMOS
+XM9, 12   nmos        9.6/0.5         1    column NMOS
 XM10, 13  pmos        10.8/0.5        2    column PMOS diodes
 XM11, 14  nmos        57.6/1.5        6    column sinks
-XM15, 17  nmos        6/0.5           1    pair NMOS
+XM15, 17  nmos        12/0.5          2    pair NMOS
 XM16, 18  pmos        13.2/0.5        2    pair PMOS, well tied to the pair source
-XM19, 21  pmos        12.6/0.5        3    top mirror input devices
+XM19      pmos        12.6/0.5        3    top mirror input, IOP side
+XM21      pmos        18/0.7          3    top mirror input, ION side
 XM20, 22  pmos        18.9/0.5        3    top input cascodes
-XM23, 25  nmos        12.6/0.625      3    bottom mirror input devices
+XM25      nmos        12.6/0.625      3    bottom mirror input, IOP side
+XM23      nmos        18/0.875        3    bottom mirror input, ION side
 XM24, 26  nmos        15.12/0.5       3    bottom input cascodes
-XM27, 31  pmos        16.8/0.5        4    output sources
+XM27      pmos        16.8/0.5        4    IOP source
+XM31      pmos        23/0.7          4    ION source
 XM28, 32  pmos        25.2/0.5        4    output source cascodes
-XM29, 33  nmos        16.8/0.625      4    output sinks
+XM29      nmos        16.8/0.625      4    IOP sink
+XM33      nmos        23/0.875        4    ION sink
 XM30, 34  nmos        20.16/0.5       4    output sink cascodes
 XM35      pmos        14.4/1          2    casc_n bias source
 XM36      nmos        1.8/6           1    casc_n diode
@@ -133,6 +165,19 @@ XM53      nmos        10/8            1    bias_n start-up step
 XM54      nmos        6.4/4           1    casc_n start-up step
 XM55-64   nmos        1/0.5           1    power-down ties to VSS
 XM65-68   pmos        1/0.5           1    power-down ties to VDD
+========  ==========  ==============  ===  ==========================================
+
+========  ==========  ==============  ===  ==========================================
+argo_gm1  Type        W/L (um)        ng   Role
+========  ==========  ==============  ===  ==========================================
+XM19      pmos        18/0.7          3    top mirror input, IOP side
+XM21      pmos        25.2/1          3    top mirror input, ION side
+XM25      nmos        18/0.875        3    bottom mirror input, IOP side
+XM23      nmos        25.2/1.25       3    bottom mirror input, ION side
+XM27      pmos        25/0.7          4    IOP source
+XM31      pmos        33.6/1          4    ION source
+XM29      nmos        25/0.875        4    IOP sink
+XM33      nmos        33.6/1.25       4    ION sink
 ========  ==========  ==============  ===  ==========================================
 
 Every PMOS has its n-well tied to its source. Fingers are at most 10 um wide, the upper limit of
@@ -205,8 +250,9 @@ ngspice there. To run the five corners and then ten mismatch samples at tt, use:
 
     make gm-sweep
 
-which calls ``python -m meas.gm_sweep --corners tt ss_hot ss_cold ff_cold ff_hot``. Use
-``--seeds 0`` to skip the mismatch samples. The script prints, per corner, the least margin over
+which calls ``python -m meas.gm_sweep --corners tt ss_hot ss_cold ff_cold ff_hot``. Both block
+benches instantiate argo_gm; ``make gm-sweep CELL=argo_gm1`` (``--cell argo_gm1``) puts argo_gm1 in
+its place. Use ``--seeds 0`` to skip the mismatch samples. The script prints, per corner, the least margin over
 the codes of range 3 (codes 24 to 31, where the 10 MHz code lies at every corner) and at code 31
 with the device named, and a table of gm/ID and least margin of every device at codes 0, 24 and
 31. Over the mismatch samples it prints the sigma of Gm at code 0 and of the copy ratio
@@ -241,65 +287,37 @@ The script (``meas/noise_breakdown.py``) integrates each device's own spectrum f
 fails unless the device spectra add up to the total output noise within 1 %. It also lists the
 largest single devices. One run takes about 10 s once the code is known.
 
-The two tables below give each group in uV rms, as gm1 / gm2 for the groups of the Gm cells, from
-``make noise-breakdown CORNER=... CODE=...`` on the schematic. The codes are those nearest 3 and
-10 MHz at each corner. "Before" is the cell, DAC and core of the earlier cut (bias diode at I+P,
-cascode bias at three times its need, C1 = C3 = 1.82 pF, C2 = 1.90 pF, Cff = 0.39 pF).
+The table below gives each group in uV rms, as gm1 / gm2 for the groups of the Gm cells, from
+``make noise-breakdown CORNER=... CODE=...`` on the schematic, at the codes nearest 3 and 10 MHz
+in the sign-off run of the extracted core.
 
-.. table:: Noise by group before the rework (uV rms, schematic)
+.. table:: Noise by group (uV rms, schematic)
 
-   ======================  ============  ============  =============  =============
-   group                   tt, code 7    tt, code 27   ff_hot, code 2 ff_hot, code 24
-   ======================  ============  ============  =============  =============
-   follower sources        86 / 90       87 / 114      100 / 106      102 / 131
-   followers               77 / 83       72 / 96       92 / 99        87 / 113
-   column sinks            64 / 68       66 / 86       76 / 80        78 / 100
-   column devices          43 / 47       41 / 55       51 / 55        49 / 64
-   pairs                   42 / 45       39 / 53       49 / 52        46 / 60
-   top mirrors             81 / 43       87 / 49       94 / 50        100 / 56
-   bottom mirrors          91 / 48       104 / 59      104 / 54       117 / 66
-   outputs                 105 / 56      118 / 67      121 / 64       134 / 76
-   cascode bias            4 / 2         3 / 1         5 / 2          4 / 2
-   bias chain              3 / 1         2 / 1         4 / 2          3 / 2
-   gm1 / gm2 in all        217 / 176     230 / 214     252 / 207      265 / 247
-   buffer                  45            43            52             50
-   reference               35            36            42             43
-   DAC                     18            18            24             23
-   leak                    1             2             2              3
-   fixture                 12            12            15             15
-   total                   286           320           334            369
-   ======================  ============  ============  =============  =============
+   ======================  ==============  ==============  ==============  ==============
+   group                   tt, code 8      tt, code 27     ff_hot, code 3  ff_hot, code 25
+   ======================  ==============  ==============  ==============  ==============
+   follower sources        57 / 58         61 / 78         66 / 68         71 / 90
+   followers               52 / 54         54 / 69         62 / 64         63 / 81
+   column sinks            55 / 57         56 / 72         64 / 66         65 / 83
+   column devices          37 / 39         35 / 46         44 / 46         42 / 54
+   pairs                   35 / 37         34 / 44         41 / 43         39 / 51
+   top mirrors             66 / 35         71 / 39         77 / 40         81 / 46
+   bottom mirrors          72 / 38         80 / 45         83 / 43         92 / 52
+   outputs                 84 / 45         92 / 53         96 / 52         105 / 61
+   cascode bias            3 / 1           3 / 1           4 / 2           4 / 1
+   bias chain              2 / 1           1 / 0           2 / 1           2 / 1
+   gm1 / gm2 in all        168 / 131       178 / 163       195 / 152       206 / 189
+   buffer                  44              43              52              50
+   reference               34              36              41              42
+   DAC                     15              15              19              20
+   leak                    1               2               2               3
+   fixture                 8               9               10              11
+   total                   221             249             257             288
+   ======================  ==============  ==============  ==============  ==============
 
-.. table:: Noise by group after the rework (uV rms, schematic)
-
-   ======================  ============  ============  =============  =============
-   group                   tt, code 6    tt, code 27   ff_hot, code 2 ff_hot, code 24
-   ======================  ============  ============  =============  =============
-   follower sources        58 / 60       61 / 79       68 / 71        71 / 91
-   followers               54 / 56       54 / 71       63 / 67        63 / 82
-   column sinks            59 / 61       60 / 78       69 / 72        70 / 90
-   column devices          40 / 42       37 / 50       46 / 50        44 / 58
-   pairs                   38 / 41       36 / 48       44 / 47        42 / 55
-   top mirrors             73 / 39       79 / 44       85 / 45        91 / 51
-   bottom mirrors          82 / 43       94 / 53       94 / 49        106 / 59
-   outputs                 95 / 50       107 / 60      109 / 58       121 / 68
-   cascode bias            3 / 2         3 / 1         5 / 2          4 / 2
-   bias chain              3 / 2         2 / 1         4 / 2          3 / 1
-   gm1 / gm2 in all        184 / 141     198 / 175     213 / 165      228 / 200
-   buffer                  44            42            51             49
-   reference               35            36            42             43
-   DAC                     18            18            23             23
-   leak                    1             2             2              3
-   fixture                 12            12            15             15
-   total                   239           271           279            312
-   ======================  ============  ============  =============  =============
-
-Every noise source of the cells fell by 1.2 in power with the common scale, and the followers
-and their sources by a further 1.5. The largest groups left are gm1's output, bottom and top
-mirrors and gm2's follower sources and column sinks. At ff_hot the cells reach 10 MHz at code 24,
-where the current sources run near weak inversion, so the budget of 175 uV for each cell and
-about 255 uV in all is not met there (228 and 200 uV for gm1 and gm2). Lower gm/ID in the column
-sinks and mirrors needs room that ss_hot does not leave (see Results).
+The largest groups are gm1's outputs and mirrors and both cells' follower sources, followers and
+column sinks. Larger mirror area at the same W/L leaves a mirror's gm, and so its noise, as it
+was, so argo_gm1's mirrors add no noise of their own.
 
 Only gm1's output stage reaches BP at full weight. gm2's IOP drives node C, which feeds nothing
 back, so of gm2 only the input side (followers, columns, pairs) and the ION copy count. The bias
@@ -308,105 +326,86 @@ chain and the cascode bias are common to both halves of the cell and cancel at t
 Results
 -------
 
-All figures below are schematic, from ``make gm-sweep`` (``benches/blocks/gm_sweep.sp`` at each
-corner, then 10 mismatch seeds at tt) and from ``make gm-ac``, run on the cell as committed. The
-bench feeds IBT and IBF with a third of the DAC's law and pedestal, scaled by T/300.15 K.
+All figures below are schematic, from ``make gm-sweep`` and ``make gm-ac`` on argo_gm and the
+same targets with ``CELL=argo_gm1`` (``benches/blocks/gm_sweep.sp`` and ``gm_ac.sp`` at each
+corner, then 10 mismatch seeds at tt), run on the cells as committed. The bench feeds IBT and IBF
+with a third of the DAC's law and pedestal, scaled by T/300.15 K, and reads Gm at IOP.
 
-===============================  ========  ========  ========  ========  =========
-Figure                           tt        ss_hot    ss_cold   ff_cold   ff_hot
-===============================  ========  ========  ========  ========  =========
-Gm code 0 (uS)                   40.9      39.9      35.4      41.1      44.8
-Gm code 31 (uS)                  218.0     200.2     191.0     220.8     234.5
-span                             5.32      5.02      5.40      5.37      5.24
-largest step, codes 24-25 (%)    9.26      8.82      9.35      9.34      9.17
-least margin, code 31 (mV)       24 XM20   -43 XM20  41 XM11   90 XM20   -139 XM20
-least margin, codes 24-31 (mV)   24 XM20   -43 XM20  41 XM11   58 XM19   -139 XM20
-supply, code 31 (uA)             199       227       146       163       248
-lag at f0, code 0 (deg)          3.66      3.82      3.41      3.49      3.84
-lag at f0, code 16 (deg)         3.98      4.04      3.75      3.88      4.15
-lag at f0, code 31 (deg)         4.34      4.16      4.11      4.35      4.61
-output offset, code 0 (%)        -1.02     -0.95     -0.90     -1.11     -1.10
-output offset, code 31 (%)       -0.34     -0.21     -0.31     -0.53     -0.32
-THD of IOP, code 31, 10 MHz (%)  3.37      3.55      3.30      3.35      3.31
-THD of IOP, code 0, 2.5 MHz (%)  4.35      3.84      5.20      5.25      3.95
-===============================  ========  ========  ========  ========  =========
+===============================  =========  =========  =========  =========  =========
+argo_gm (gm2)                    tt         ss_hot     ss_cold    ff_cold    ff_hot
+===============================  =========  =========  =========  =========  =========
+Gm code 0 (uS)                   44.7       43.1       39.1       45.7       48.5
+Gm code 31 (uS)                  246.0      227.8      218.2      252.2      263.2
+span                             5.51       5.29       5.57       5.52       5.43
+least margin, code 31 (mV)       19 XM20    -48 XM20   67 XM11    87 XM20    -142 XM20
+least margin, codes 24-31 (mV)   19 XM20    -48 XM20   27 XM19    37 XM19    -142 XM20
+supply, code 31 (uA)             202        230        149        167        250
+lag IOP / ION, code 0 (deg)      4.3 / 5.3  4.5 / 5.5  4.0 / 5.0  4.1 / 5.1  4.5 / 5.5
+lag IOP / ION, code 31 (deg)     5.3 / 6.7  5.1 / 6.4  5.1 / 6.4  5.3 / 6.8  5.6 / 7.0
+THD of IOP, code 31, 10 MHz (%)  3.40       3.42       3.34       3.39       3.34
+THD of IOP, code 0, 2.5 MHz (%)  4.72       4.11       5.69       5.74       4.24
+===============================  =========  =========  =========  =========  =========
 
-The lag is taken at f0 = Gm/(2 pi x 2.58 pF). The THD is that of the IOP current with 150 mV
-peak on INP and both outputs held at VCM, so it has no loop around it. The codes of range 3
-hold the code nearest 10 MHz at every corner.
+===============================  =========  =========  =========  =========  =========
+argo_gm1 (gm1)                   tt         ss_hot     ss_cold    ff_cold    ff_hot
+===============================  =========  =========  =========  =========  =========
+Gm code 0 (uS)                   46.3       44.7       40.5       47.1       50.2
+Gm code 31 (uS)                  255.2      237.0      226.3      261.1      273.1
+span                             5.51       5.30       5.58       5.54       5.44
+least margin, code 31 (mV)       36 XM20    -38 XM20   67 XM11    95 XM20    -129 XM20
+least margin, codes 24-31 (mV)   36 XM20    -38 XM20   32 XM27    43 XM23    -129 XM20
+supply, code 31 (uA)             204        233        151        169        253
+lag IOP / ION, code 0 (deg)      5.7 / 7.9  5.9 / 8.1  5.4 / 7.5  5.5 / 7.8  6.0 / 8.3
+lag IOP / ION, code 31 (deg)     7.1 / 10.1 6.9 / 9.7  6.8 / 9.7  7.3 / 10.4 7.5 / 10.6
+THD of IOP, code 31, 10 MHz (%)  3.41       3.42       3.34       3.41       3.38
+THD of IOP, code 0, 2.5 MHz (%)  4.67       4.07       5.58       5.69       4.22
+===============================  =========  =========  =========  =========  =========
 
-gm/ID at zero input and the least saturation margin over INP = VCM +-190 mV of the devices
-nearest the edge at the two slow corners (same run):
+The lag is taken at f0 = Gm/(2 pi x 2.58 pF), on IOP and on ION. ION's lag in argo_gm1 sits in
+the damping path, so it does not add to the Q of the filter the way IOP's does. The THD is that
+of the IOP current with 150 mV peak on INP and both outputs held at VCM, so it has no loop around
+it. The output offset of either output is within 2.1 % of its quiescent current at every corner.
+The codes of range 3 hold the code nearest 10 MHz at every corner.
 
-========  ===================  =========================  =========================
-Device    gm/ID at code 24     ss_hot margin 24 / 31      ss_cold margin 24 / 31
-          (ss_hot / ss_cold)   (mV)                       (mV)
-========  ===================  =========================  =========================
-XM20      10.2 / 15.7          28 / -43                   267 / 228
-XM11      14.8 / 22.2          59 / -24                   103 / 41
-XM18      9.0 / 13.7           54 / -13                   130 / 78
-XM24      15.5 / 24.5          165 / 76                   341 / 288
-XM19      8.9 / 13.5           117 / 222                  47 / 106
-XM27      8.9 / 13.5           120 / 226                  49 / 108
-XM3       11.0 / 15.1          225 / 108                  186 / 108
-========  ===================  =========================  =========================
+The least saturation margin over INP = VCM +-190 mV of the devices nearest the edge at the two
+slow corners (same run, argo_gm / argo_gm1):
 
-At tt the devices at code 24 run at gm/ID 12.5 (follower sources), 18.0 (column sinks), 14.5 and
-10.9 (pair NMOS and PMOS), 10.7 (top mirrors) and 15.9 (bottom mirrors). The negative margins at
-codes 0 to 8 (down to -50 mV) belong to the mirror inputs in weak inversion, where the model's
-vdss is about 4 kT/q and the devices still carry their current.
+========  ===============================  ===============================
+Device    ss_hot margin, code 24 / 31 (mV)  ss_cold margin, code 24 / 31 (mV)
+========  ===============================  ===============================
+XM20      22 / -48, 31 / -38               265 / 225, 279 / 239
+XM11      96 / 18, 96 / 18                 124 / 67, 124 / 67
+XM18      87 / 24, 101 / 34                148 / 100, 149 / 98
+XM24      142 / 57, 123 / 41               328 / 278, 314 / 267
+XM19      99 / 201, 101 / 202              27 / 83, 34 / 91
+XM27      102 / 205, 98 / 199              29 / 85, 32 / 88
+XM3       225 / 108, 225 / 108             186 / 108, 186 / 108
+========  ===============================  ===============================
+
+The negative margins at codes 0 to 8 (down to -82 mV) belong to the mirror inputs in weak
+inversion, where the model's vdss is about 4 kT/q and the devices still carry their current.
 
 Ten mismatch samples at code 0 and tt (section mos_tt_mismatch, seeds 1 to 10) give:
 
-================================  ===========  =====================
-Figure                            this cell    earlier cut (same
-                                               bench and seeds)
-================================  ===========  =====================
-mean Gm (uS)                      41.37        34.81
-sigma of Gm (%)                   6.01         6.61
-sigma of Gm1+/Gm1- (%)            5.39         6.07
-Gm1+/Gm1- range                   0.950-1.115  0.942-1.131
-================================  ===========  =====================
+================================  ===========  ===========
+Figure                            argo_gm1     argo_gm
+================================  ===========  ===========
+mean Gm (uS)                      46.65        45.25
+sigma of Gm (%)                   4.61         5.46
+sigma of Gm+/Gm- (%)              2.79         4.19
+Gm+/Gm- range                     1.011-1.104  0.998-1.140
+================================  ===========  ===========
 
-The copy ratio is set by the four output mirrors. Each output takes one top and one bottom
-copy, so their mismatch does not cancel between IOP and ION.
+Gm+/Gm- is the Gm of IOP over that of ION, 1.042 by design in both cells (1.39 against 4/3 in
+argo_gm1, 4/3 against 1.28 in argo_gm). Each output takes one top and one bottom copy, so their
+mismatch does not cancel between IOP and ION. The first cut, with every mirror at argo_gm's IOP
+size, read 5.39 % on the same seeds.
 
 Whole filter
 ~~~~~~~~~~~~
 
-The sign-off benches give the figures below with these cells, the DAC and the core
-(``signoff sim signoff/argo.toml BENCH --corner CORNERS -j 2``, schematic, one bench at a
-time). The first column was run with the earlier argo_buf, argo_hold, argo_vref and argo_ctrl,
-the last with the reworked ones. The power-down ties that argo_gm carried for a while (see Open
-points) were still in the cell for the first column and for the reworked noise and power. They
-are off in operation, and they cost about 0.06 us of wake.
-
-=====================================  =====================================  ===========
-Figure                                 earlier buf, hold, vref, ctrl          reworked
-=====================================  =====================================  ===========
-noise, 3 / 10 MHz code, tt (uV)        239 / 271                              no result
-noise, 3 / 10 MHz code, ss_hot (uV)    261 / 292
-noise, 3 / 10 MHz code, ff_hot (uV)    279 / 312                              280 / 312
-tune, 10 MHz error, worst corner (%)   3.77 (ff_hot)
-tune, largest step, worst corner (%)   9.65 (ff_cold)
-Q nominal, codes 0 / 31, tt            0.983 / 0.969
-q_ends, 10 samples, five corners       0.814 to 1.129, 4 of 100 outside
-BP gain spread, code 0, tt (dB)        -1.47 to +0.10
-THD, 150 / 250 mV peak, tt (%)         0.55 / 0.92
-func gain, code 16, tt (dB)            -0.64
-power, code 31, tt (mW)                1.557                                  1.567
-wake, code 0, ss_cold (us)             1.61                                   1.47
-start-up, code 0, five corners (us)    0.59 to 1.37
-=====================================  =====================================  ===========
-
-With the reworked reference (argo_vref) the operating point of the whole filter fails at tt,
-code 31, so the tune and noise benches give no result at tt. The same run with the earlier
-argo_vref and everything else unchanged converges (``signoff sim signoff/argo.toml q --corner tt
---samples 0 --at code=31``).
-
-Before the rework the same benches gave 286 / 320 uV at tt and 334 / 369 uV at ff_hot, a
-THD of 0.62 % at tt, 1.44 mW and 4 of 100 Q values outside 0.85 to 1.15. The tune rows are met
-at every corner, and noise_10mhz is missed at ff_hot only.
+The figures of the whole filter with these cells, from the sign-off run on the extracted core,
+are in the README.
 
 argo_leak
 ---------
@@ -425,43 +424,33 @@ IB the q bench put LP at a rail in most mismatch samples. The stronger leak move
 to about f0/4, which costs the LP tap about 0.3 dB at f0.
 
 The gm_sweep testbench runs it on its own supply at IB = (I+P)/10 with OUT held at VDD/2
-(``make gm-sweep``, schematic). The ratio is against gm1's Gm at the same code:
+(``make gm-sweep CELL=argo_gm1``, schematic). The ratio is against gm1's Gm at the same code:
 
 =======  ==================  ==================  ============  =============
 Corner   Gm_leak code 0      Gm_leak code 31     Ratio code 0  Ratio code 31
 =======  ==================  ==================  ============  =============
-tt       8.88 uS             39.4 uS             4.6           5.5
-ss_hot   8.46 uS             37.3 uS             4.7           5.4
-ss_cold  8.70 uS             38.5 uS             4.1           5.0
-ff_cold  9.29 uS             41.0 uS             4.4           5.4
-ff_hot   8.95 uS             39.6 uS             5.0           5.9
+tt       8.88 uS             39.4 uS             5.2           6.5
+ss_hot   8.46 uS             37.3 uS             5.3           6.4
+ss_cold  8.70 uS             38.5 uS             4.7           5.9
+ff_cold  9.29 uS             41.0 uS             5.1           6.4
+ff_hot   8.95 uS             39.6 uS             5.6           6.9
 =======  ==================  ==================  ============  =============
 
 Open points
 -----------
 
-- The 1 to 20 MHz BP noise on the code nearest 10 MHz is 312 uV at ff_hot (``make
-  noise-breakdown CORNER=ff_hot CODE=24``), above the 300 uV limit, with 228 and 200 uV from gm1
-  and gm2 against about 175 uV each. The remaining sources are gm1's mirrors and outputs and the
-  level shifters of both cells, whose gm/ID cannot come down without headroom.
-- At ss_hot and code 31 with +-190 mV input the top input cascodes (XM20, XM22) sit 43 mV and
-  the column sink XM11 and the pair PMOS XM18 24 and 13 mV below the model's vdss, and at ff_hot
-  XM20 139 mV below it. The single-diode cascode bias cannot track the mirror threshold over
-  temperature. At ss_cold XM11 keeps 41 mV at code 31 and XM19 47 mV at code 24, below the
-  50 mV that the plan asks.
-- The Gm sigma at code 0 is 6.0 % and sigma(Gm1+/Gm1-) 5.4 % in ten samples, against 4 and 2 %.
-  Mirror and output devices with 2.56 times the area gave 5.0 and 3.2 % but 1.7 degrees more
-  lag, which Cff alone could not take back without moving f0 at code 31 down by 6 %.
-- Cff is 0.42 pF rather than 0.47 pF, because the followers at 1.5 times the current cut the
-  cells' lag to 3.4 to 4.6 degrees at f0.
-- The cascode bias runs at three times its need rather than 1.5 times, and the follower sources
-  are 0.5 um long, because the wake bench at ss_cold read 2.09 us otherwise (see
-  doc/failures.rst).
-- The THD of one output current at 150 mV peak is 3.3 to 3.6 % at code 31 and 3.8 to 5.3 % at
-  code 0, well above the cell's 0.4 % budget, while the whole filter stays within 1 % (thd
-  bench). The drive is single-ended on INP, as in the filter.
+- At ss_hot and code 31 with +-190 mV input the top input cascode XM20 sits 48 mV (argo_gm) and
+  38 mV (argo_gm1) below the model's vdss, and at ff_hot 142 and 129 mV below it. The
+  single-diode cascode bias cannot track the mirror threshold over temperature. At ss_cold XM19
+  keeps 27 and 34 mV at code 24, below the 50 mV that the plan asks.
+- sigma(Gm+/Gm-) of argo_gm1 at code 0 is 2.79 % and its Gm sigma 4.61 % in ten samples, against
+  the plan's 2.5 and 4 %. The pair and column loops and the bias chains, which set each cell's Gm,
+  now carry about half of the Q spread of the filter at code 0, and larger devices there add lag
+  inside the loop (doc/failures.rst).
+- The THD of one output current at 150 mV peak is 3.3 to 3.4 % at code 31 and 4.1 to 5.7 % at
+  code 0, well above the cell's 0.4 % budget. The drive is single-ended on INP, as in the filter.
 - The wells of the source-tied PMOS devices (XM5, XM6, XM10, XM13, XM16, XM18 and the PMOS
   cascodes) add n-well to substrate capacitance on internal nodes, which the schematic does not
-  contain.
+  contain and layout/wells.py adds to the extracted netlist.
 
 Design failures met on this block are listed in doc/failures.rst.

@@ -28,68 +28,62 @@ A current DAC sets the transconductance, so the centre frequency follows the cod
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/argo.toml` in the run of
-`.ci/run` on a clean clone of commit 208534f (16.4 minutes on 8 cores, with an empty home), on
-the whole filter with the hand-drawn argo_core extracted (Magic, C only, with its n-well
-junctions added by layout/wells.py) and the other blocks as schematics with estimated wire
-loads. The model rows compare the Verilog-A model, characterised on the extracted core at the
-same corner, with the extracted core. The verdict is SIGNOFF OPEN: thd is missed and stands in
-`signoff/pending` with its reason. In the same run `signoff run signoff/core.toml` gave SIGNOFF
-PASS: DRC clean, LVS matched, core_q 0.976 to 1.081 at codes 0 and 31 at tt, ss_cold and
+Every figure in the first table comes from `signoff run signoff/argo.toml` on this design, on the
+whole filter with the hand-drawn argo_core extracted (Magic, C only, with its n-well junctions
+added by layout/wells.py) and the other blocks as schematics with estimated wire loads. The
+model rows compare the Verilog-A model, characterised on the extracted core at the same corner,
+with the extracted core. The verdict is SIGNOFF OPEN: thd and q_ends_3sigma are missed and stand
+in `signoff/pending` with their reasons. In the same run `signoff run signoff/core.toml` gave
+SIGNOFF PASS: DRC clean, LVS matched, core_q 0.957 to 1.092 at codes 0 and 31 at tt, ss_cold and
 ff_cold, and all three planted faults caught.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 1.35 | 0.21 | 2.05 | 1.85 | 0.03 | met |
-| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 2.55 | 3.66 | 0.19 | 0.61 | 2.55 | met |
-| tune_step, largest adjacent-code step (%) | at most 10 | 9.39 | 8.92 | 9.52 | 9.55 | 9.30 | met |
-| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.950 to 1.092 | 0.954 to 1.072 | 0.914 to 1.092 | 0.943 to 1.128 | 0.982 to 1.107 | met |
-| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.84 | 1.14 | 1.03 | 1.21 | 0.73 | missed at three corners |
-| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 1.43 | | | | | not judged (stretch) |
-| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 230, 261 | 250, 279 | 193, 220 | 202, 234 | 266, 299 | met |
-| startup, code 0 (us) | at most 1 | 0.52 | 0.46 | 0.65 | 0.63 | 0.45 | met |
-| wake, code 0 (us) | at most 2 | | | 1.03 | | | met |
-| wake_supply_on, code 0 (us) | at most 2 | | | 1.35 | | | met |
-| main_typ, main_corners, BP gain at f0, code 16 (dB) | -1 to 1, -1.5 to 1 | -0.82 | -0.92 | -0.97 | -0.71 | -0.67 | met |
+| tune_3mhz, error of the code nearest 3 MHz (%) | at most 4.5 | 1.19 | 0.29 | 1.47 | 0.77 | 0.53 | met |
+| tune_10mhz, error of the code nearest 10 MHz (%) | at most 4.5 | 1.11 | 0.90 | 1.70 | 3.36 | 2.12 | met |
+| tune_step, largest adjacent-code step (%) | at most 10 | 9.83 | 9.46 | 9.93 | 9.94 | 9.74 | met |
+| q_ends, Q at codes 0 and 31, 10 samples each | 0.85 to 1.15 | 0.915 to 1.069 | 0.926 to 1.049 | 0.872 to 1.055 | 0.896 to 1.101 | 0.955 to 1.099 | met |
+| q_ends_3sigma, code 0, mean +-3 sigma of 30 samples | 0.85 to 1.15 | 0.833 to 1.129 | 0.863 to 1.098 | 0.777 to 1.130 | 0.786 to 1.178 | 0.879 to 1.147 | missed at three corners |
+| q_ends_3sigma, code 31, mean +-3 sigma of 30 samples | 0.85 to 1.15 | 0.937 to 1.078 | 0.938 to 1.041 | 0.903 to 1.060 | 0.939 to 1.131 | 0.988 to 1.121 | met |
+| thd, 150 mV peak at the 10 MHz code (%) | at most 1 | 0.91 | 0.87 | 1.05 | 1.30 | 0.86 | missed at two corners |
+| thd_250mv, stretch, 250 mV peak (%) | at most 1 | 1.54 | | | | | not judged (stretch) |
+| noise_3mhz, noise_10mhz (uV rms) | at most 300 | 223, 252 | 243, 270 | 186, 211 | 197, 226 | 260, 293 | met |
+| startup, code 0 (us) | at most 1 | 0.53 | 0.46 | 0.65 | 0.64 | 0.45 | met |
+| wake, code 0 (us) | at most 2 | | | 1.07 | | | met |
+| wake_supply_on, code 0 (us) | at most 2 | | | 1.42 | | | met |
+| main_typ, main_corners, BP gain at f0, code 16 (dB) | -1 to 1, -1.5 to 1 | -0.61 | -0.71 | -0.90 | -0.52 | -0.32 | met |
 | stab_ref, stab_buf (deg) | at least 60, 45 | 89.5, 55.3 | 89.5, 57.4 | 89.5, 58.4 | 89.3, 53.6 | 89.4, 52.5 | met |
-| power, code 31 (mW) | at most 1.6 | 1.51 | | | | | met |
+| power, code 31 (mW) | at most 1.6 | 1.48 | | | | | met |
 | pd_total, pd_divider (uA) | at most 2, 1 | | | | | 1.19, 0.76 | met |
-| model_f0, model against transistors at codes 0, 16, 31 (%) | at most 3 | 0.30 | 0.20 | 0.74 | 0.44 | 0.43 | met |
-| model_q, the model's largest \|Q - 1\| over 32 codes (%) | at most 15 | 5.8 | 3.7 | 3.5 | 9.3 | 9.6 | met |
+| model_f0, model against transistors at codes 0, 16, 31 (%) | at most 3 | 0.81 | 0.56 | 0.71 | 1.03 | 1.16 | met |
+| model_q, the model's largest \|Q - 1\| over 32 codes (%) | at most 15 | 8.7 | 5.6 | 4.4 | 12.6 | 14.8 | met |
 
 f0 at the end codes in the same run (tune bench, MHz):
 
 | Code | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 2.17 | 1.88 | 1.76 | 2.54 | 2.60 |
-| 31 | 11.91 | 9.63 | 9.98 | 14.29 | 13.89 |
+| 0 | 2.09 | 1.85 | 1.62 | 2.34 | 2.57 |
+| 31 | 12.32 | 10.35 | 9.83 | 14.10 | 14.79 |
 
-The same rows on the schematic (`signoff sim signoff/argo.toml tune q thd noise power pd func
-start stab wake --schematic -j 6` on the netlists of commit 208534f, no drawn wiring and no wells)
-beside the extracted run above. The extraction lowers f0 by 3 to 4 %, raises Q by about 0.07
-and adds 0.1 to 0.2 % of THD:
+The Q spread at code 0 comes from the Gm cells' mirrors and pair loops, which run in weak
+inversion there. gm1 therefore has a cell of its own, argo_gm1, whose damping output's mirrors
+have four times the area of argo_gm's (doc/blocks/argo_gm.rst). The 30-sample row is still missed
+at tt, ss_cold and ff_cold, and doc/failures.rst records the three attempts on it.
 
-| Figure, schematic / extracted | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| q_ends, code 0 | 0.880-1.027 / 0.950-1.092 | 0.889-1.002 / 0.954-1.072 | 0.858-1.037 / 0.914-1.092 | 0.865-1.068 / 0.943-1.128 | 0.899-1.030 / 0.982-1.107 |
-| q_ends, code 31 | 0.897-0.964 / 0.978-1.031 | 0.897-0.957 / 0.976-1.012 | 0.889-0.968 / 0.961-1.024 | 0.906-0.992 / 0.997-1.071 | 0.913-0.981 / 1.009-1.056 |
-| f0, code 0 (MHz) | 2.23 / 2.17 | 1.92 / 1.88 | 1.80 / 1.76 | 2.62 / 2.54 | 2.68 / 2.60 |
-| f0, code 31 (MHz) | 12.31 / 11.91 | 9.91 / 9.63 | 10.28 / 9.98 | 14.85 / 14.29 | 14.42 / 13.89 |
-| noise, 3 / 10 MHz code (uV rms) | 226, 257 / 230, 261 | 247, 276 / 250, 279 | 189, 217 / 193, 220 | 201, 231 / 202, 234 | 261, 294 / 266, 299 |
-| THD, 150 mV (%) | 0.67 / 0.84 | 1.10 / 1.14 | 0.89 / 1.03 | 0.98 / 1.21 | 0.61 / 0.73 |
-| main_corners, BP gain at code 16 (dB) | -1.17 / -0.82 | -1.26 / -0.92 | -1.28 / -0.97 | -1.04 / -0.71 | -1.07 / -0.67 |
-
-On the schematic main_typ reads -1.17 dB against -1 and THD misses at ss_hot; the design is
-set for the extracted core, which the sign-off judges.
+On the schematic (`signoff sim signoff/argo.toml q --samples 0 --at code=0,31 --schematic`, no
+drawn wiring and no wells) the same design reads Q 0.04 to 0.08 lower and f0 2.7 to 4.1 % higher
+at the end codes than on the extracted core; the design is set for the extracted core, which the
+sign-off judges.
 
 The drawn core, from `signoff run signoff/core.toml` in the same run (doc/layout.rst gives the
 floorplan, matching and rail drop):
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
-| argo_core | 48,828 | 4,607 with its wells |
+| argo_core | 50,154 | 4,728 with its wells |
 | argo_dac | 14,793 | 1,731 |
-| argo_gm (each) | 5,544 | 424 |
+| argo_gm1 (gm1) | 6,206 | 480 |
+| argo_gm (gm2) | 5,965 | 454 |
 | argo_leak | 1,161 | 51 |
 
 ![Drawn core](doc/img/layout_core.png)
@@ -102,8 +96,8 @@ fc86d85 on the first drawn core and were not regenerated for the hand-drawn core
 The node shunts of 1e10 ohm that the configuration needs for its operating points draw current
 from the supply in every run. In power-down, where the filter itself draws little, they account
 for about 0.4 uA of pd_total, so the true power-down current is lower than the row shows. The
-wake bench moves VMID by 1.05 mV at power-down entry and 1.60 mV at wake at ss_cold. LP sits
-within -131 to +127 mV of VCM over the 100 mismatch samples of the q bench in the same run.
+wake bench moves VMID by 1.21 mV at power-down entry and 1.60 mV at wake at ss_cold. LP sits
+within -70 to +66 mV of VCM over the 100 fixed mismatch samples of the q bench in the same run.
 
 Run times on this machine (8 cores): `.ci/run` on a clean clone, 16.4 minutes, of which the
 sign-off of both configurations takes almost all; `make main` on a fresh clone with an empty
@@ -142,8 +136,8 @@ SIGNOFF OPEN, and no release is cut.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/argo.toml | models | every row of the specification on the whole filter at the five corners and the mismatch samples, with argo_core as its extracted layout (C only) and the other blocks as schematics with estimated wire loads; it includes signoff/argo.limits.toml, an equal copy of the locked file, and adds the rows wake_supply_on and model_q |
-| signoff/core.toml | analog | DRC, LVS and C-only extraction of argo_core, argo_dac, argo_gm and argo_leak, and row core_q on the extracted core at tt, ss_cold and ff_cold; it includes signoff/core.limits.toml and lists the planted faults |
+| signoff/argo.toml | models | every row of the specification on the whole filter at the five corners and the mismatch samples, with argo_core as its extracted layout (C only) and the other blocks as schematics with estimated wire loads; it includes signoff/argo.limits.toml, an equal copy of the locked file, and adds the rows q_ends_3sigma, wake_supply_on and model_q |
+| signoff/core.toml | analog | DRC, LVS and C-only extraction of argo_core, argo_dac, argo_gm1, argo_gm and argo_leak, and row core_q on the extracted core at tt, ss_cold and ff_cold; it includes signoff/core.limits.toml and lists the planted faults |
 
 `make test` runs signoff/core.toml on two cores beside signoff/argo.toml, because the filter's
 run leaves cores idle while its longest benches finish, and prints the core run's log after the
@@ -156,7 +150,7 @@ within 15 % of 1 (row model_q, the project's own). doc/model.rst describes the m
 figures.
 
 Three planted faults, each a patch in tests/faults that the sign-off applies to a copy of the
-project, must be caught by signoff/core.toml: a Gm-cell output mirror with one finger too few
+project, must be caught by signoff/core.toml: gm1's damping output mirror with one finger too few
 (core_q), C2 built from two units too few (core_q) and the line of the capacitor array's script
 that joins Cff's bottom plates to A left out (LVS). doc/faults.rst lists them with the runs that
 caught them. The macro contains no logic, because the decoder is static HV CMOS at transistor
@@ -180,8 +174,8 @@ model records come from the model characterised on the extracted core.
 
 | Target | Run | Recorded in |
 |---|---|---|
-| `make gm-sweep` | DC sweep of one Gm cell over the 32 code currents at five corners, gm/ID and saturation margins at VCM +-190 mV, 10-sample Gm spread at code 0 | doc/blocks/argo_gm.rst |
-| `make gm-ac` | AC of one Gm cell, excess phase at f0, output offset and output-current THD at five corners | doc/blocks/argo_gm.rst |
+| `make gm-sweep` | DC sweep of one Gm cell (argo_gm, or argo_gm1 with CELL=argo_gm1) over the 32 code currents at five corners, gm/ID and saturation margins at VCM +-190 mV, 10-sample Gm spread at code 0 | doc/blocks/argo_gm.rst |
+| `make gm-ac` | AC of one Gm cell (CELL= as above), excess phase at f0, output offset and output-current THD at five corners | doc/blocks/argo_gm.rst |
 | `make buf-ac` | AC of argo_buf alone into 1 pF at five corners | doc/blocks/argo_buf.rst |
 | `make dac-law` | DAC law, IBT2/IBT1 ratio, compliance and power-down at tt (other corners by `meas.blockrun`) | doc/blocks/argo_dac.rst |
 | `make noise-breakdown` | .noise of the whole filter at one corner and code (CORNER=, CODE=), each device group's share of the 1 to 20 MHz BP noise | doc/blocks/argo_gm.rst |
@@ -198,7 +192,7 @@ model records come from the model characterised on the extracted core.
 | VIN | preamplifier output, any DC (C1 blocks it) |
 | BP | buffered BP output near VCM + 0.8 V, for a 1 pF ADC load |
 | HP, LP | unbuffered test taps, at most 50 fF of probe load |
-| IREF | 10 uA at 27 C, proportional to absolute temperature, sourced into the pin |
+| IREF | exactly 10 uA x T/300.15 K (10 uA at 27 C, proportional to absolute temperature), sourced into the pin; every tune row is measured with IREF exact, and IREF 4 % low is the most that the 10 MHz window at ss_cold takes (doc/datasheet.rst) |
 | T4..T0 | tune code, static CMOS, changed only in power-down |
 | PD | high for power-down, static CMOS |
 
@@ -207,7 +201,8 @@ model records come from the model characterised on the extracted core.
 The DAC current is I(code) = I0 2.36^r (1 + 0.17 k) with r = T4T3 and k = T2T1T0, from 1.0 to
 28.8 uA at 27 C. The first Gm cell also carries a fixed pedestal of 1.5 uA, so its bias runs from
 2.5 to 30.3 uA and the range-start steps stay under 10 % in f0. The second cell runs at 0.78
-of that bias, which sets Q without changing the BP gain. The tune bench finds the code nearest
+of that bias, and its feedback output (ION) copies the pair current at 1.28 rather than 4/3,
+which sets Q without changing the BP gain. gm1's IOP copies at 1.39 against its ION's 4/3. The tune bench finds the code nearest
 3 MHz and nearest 10 MHz at each corner, and every code between them is usable.
 
 ## Power-down and supply-on
@@ -219,9 +214,9 @@ at ss_cold) the bias is removed and VCM is tied to VMID. The bias removal dumps 
 returns a charge that grows with VDD in the same way. At wake the bias returns at once, and
 A, B and C are released 0.25 to 0.52 us after PD falls. BP is pulled to VDD while PD is high.
 These timings and charges come from the wake and start benches on the first drawn core (run of
-fc86d85 and `make crossings`) and were not rerun; on the hand-drawn core the wake bench reads
-VMID 1.05 mV at entry and 1.60 mV at wake at ss_cold (`signoff sim signoff/argo.toml wake
---corner ss_cold`, extracted core).
+fc86d85 and `make crossings`) and were not rerun; on the current core the wake bench reads
+VMID 1.21 mV at entry and 1.60 mV at wake at ss_cold (`signoff run signoff/argo.toml`,
+extracted core).
 
 | Rule | Value |
 |---|---|
