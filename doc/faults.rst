@@ -44,9 +44,9 @@ preprocessed modules under a fixed name there.
 Figures
 -------
 
-The figures come from the faults check of `signoff run signoff/core.toml -j 3` on the extracted
+The figures come from the faults check of `signoff run signoff/core.toml -j 2` (in `.ci/run`) on the extracted
 core with its wells (build/signoff/core/faults), with argo_vref and argo_buf as schematics in the
-core bench. Mismatch was not simulated. The check reported all three faults caught (3 of 3, 92 s)
+core bench. Mismatch was not simulated. The check reported all three faults caught (3 of 3, 121 s)
 and the configuration ended in SIGNOFF PASS.
 
 .. list-table::
@@ -62,7 +62,7 @@ and the configuration ended in SIGNOFF PASS.
      - 1.393 to 1.668, missed at all six points
    * - cff_via_open
      - lvs, argo_core
-     - 295 devices match
+     - 305 devices and 25 ports match
      - port A lacks one cap_cmim bottom plate, two unmatched nets of the layout
    * - c2_unit_count
      - core_q, codes 0 and 31 at tt, ss_cold and ff_cold

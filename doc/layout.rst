@@ -251,9 +251,9 @@ netlists in ip/. The sign-off's DRC runs the kit's deck
 libs.tech/klayout/tech/drc/ihp-sg13g2.drc, table main, in two passes (drc/front.log with the
 front-end rules, among them LU.b, and drc/back.log with the metal rules, among them the
 wide-metal rules M1.e to M5.e and TM2.bR), so the project keeps no rule check of its own. The
-last run passes DRC and LVS on all five cells (netgen matches 295 devices in argo_core, 147 in
-argo_dac, 77 in each Gm cell and 15 in argo_leak), extracts them, meets core_q and catches the
-three planted faults of doc/faults.rst.
+last run passes DRC and LVS on all five cells (argo_core with 305 devices and 25 ports, argo_dac
+127, each Gm cell 68 and argo_leak 8), extracts them, meets core_q and catches the three planted
+faults of doc/faults.rst.
 
 To judge a layout built in another folder, set the folders of the configuration::
 
