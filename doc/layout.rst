@@ -23,7 +23,7 @@ joins them:
      - PCells, vias, the kit's layer map and the netlist reader
 
 A table row names the devices of one row of a block in their order, finger by finger, with the
-dummies and the well ties. Device sizes are read from ip/*.spice when the script runs, so a
+dummies and the well ties. Device sizes are read from ``ip/*.spice`` when the script runs, so a
 resized device moves without an edit of the table, and a script stops with an error where a
 device is missing, has the wrong number of fingers or sits on a net without a track. Nets are
 joined by straight wires on tracks fixed in the tables.

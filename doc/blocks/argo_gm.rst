@@ -331,35 +331,35 @@ same targets with ``CELL=argo_gm1`` (``benches/blocks/gm_sweep.sp`` and ``gm_ac.
 corner, then 10 mismatch seeds at tt), run on the cells as committed. The bench feeds IBT and IBF
 with a third of the DAC's law and pedestal, scaled by T/300.15 K, and reads Gm at IOP.
 
-===============================  =========  =========  =========  =========  =========
-argo_gm (gm2)                    tt         ss_hot     ss_cold    ff_cold    ff_hot
-===============================  =========  =========  =========  =========  =========
-Gm code 0 (uS)                   44.7       43.1       39.1       45.7       48.5
-Gm code 31 (uS)                  246.0      227.8      218.2      252.2      263.2
-span                             5.51       5.29       5.57       5.52       5.43
-least margin, code 31 (mV)       19 XM20    -48 XM20   67 XM11    87 XM20    -142 XM20
-least margin, codes 24-31 (mV)   19 XM20    -48 XM20   27 XM19    37 XM19    -142 XM20
-supply, code 31 (uA)             202        230        149        167        250
-lag IOP / ION, code 0 (deg)      4.3 / 5.3  4.5 / 5.5  4.0 / 5.0  4.1 / 5.1  4.5 / 5.5
-lag IOP / ION, code 31 (deg)     5.3 / 6.7  5.1 / 6.4  5.1 / 6.4  5.3 / 6.8  5.6 / 7.0
-THD of IOP, code 31, 10 MHz (%)  3.40       3.42       3.34       3.39       3.34
-THD of IOP, code 0, 2.5 MHz (%)  4.72       4.11       5.69       5.74       4.24
-===============================  =========  =========  =========  =========  =========
+===============================  ===========  ===========  ===========  ===========  ===========
+argo_gm (gm2)                    tt           ss_hot       ss_cold      ff_cold      ff_hot
+===============================  ===========  ===========  ===========  ===========  ===========
+Gm code 0 (uS)                   44.7         43.1         39.1         45.7         48.5
+Gm code 31 (uS)                  246.0        227.8        218.2        252.2        263.2
+span                             5.51         5.29         5.57         5.52         5.43
+least margin, code 31 (mV)       19 XM20      -48 XM20     67 XM11      87 XM20      -142 XM20
+least margin, codes 24-31 (mV)   19 XM20      -48 XM20     27 XM19      37 XM19      -142 XM20
+supply, code 31 (uA)             202          230          149          167          250
+lag IOP / ION, code 0 (deg)      4.3 / 5.3    4.5 / 5.5    4.0 / 5.0    4.1 / 5.1    4.5 / 5.5
+lag IOP / ION, code 31 (deg)     5.3 / 6.7    5.1 / 6.4    5.1 / 6.4    5.3 / 6.8    5.6 / 7.0
+THD of IOP, code 31, 10 MHz (%)  3.40         3.42         3.34         3.39         3.34
+THD of IOP, code 0, 2.5 MHz (%)  4.72         4.11         5.69         5.74         4.24
+===============================  ===========  ===========  ===========  ===========  ===========
 
-===============================  =========  =========  =========  =========  =========
-argo_gm1 (gm1)                   tt         ss_hot     ss_cold    ff_cold    ff_hot
-===============================  =========  =========  =========  =========  =========
-Gm code 0 (uS)                   46.3       44.7       40.5       47.1       50.2
-Gm code 31 (uS)                  255.2      237.0      226.3      261.1      273.1
-span                             5.51       5.30       5.58       5.54       5.44
-least margin, code 31 (mV)       36 XM20    -38 XM20   67 XM11    95 XM20    -129 XM20
-least margin, codes 24-31 (mV)   36 XM20    -38 XM20   32 XM27    43 XM23    -129 XM20
-supply, code 31 (uA)             204        233        151        169        253
-lag IOP / ION, code 0 (deg)      5.7 / 7.9  5.9 / 8.1  5.4 / 7.5  5.5 / 7.8  6.0 / 8.3
-lag IOP / ION, code 31 (deg)     7.1 / 10.1 6.9 / 9.7  6.8 / 9.7  7.3 / 10.4 7.5 / 10.6
-THD of IOP, code 31, 10 MHz (%)  3.41       3.42       3.34       3.41       3.38
-THD of IOP, code 0, 2.5 MHz (%)  4.67       4.07       5.58       5.69       4.22
-===============================  =========  =========  =========  =========  =========
+===============================  ===========  ===========  ===========  ===========  ===========
+argo_gm1 (gm1)                   tt           ss_hot       ss_cold      ff_cold      ff_hot
+===============================  ===========  ===========  ===========  ===========  ===========
+Gm code 0 (uS)                   46.3         44.7         40.5         47.1         50.2
+Gm code 31 (uS)                  255.2        237.0        226.3        261.1        273.1
+span                             5.51         5.30         5.58         5.54         5.44
+least margin, code 31 (mV)       36 XM20      -38 XM20     67 XM11      95 XM20      -129 XM20
+least margin, codes 24-31 (mV)   36 XM20      -38 XM20     32 XM27      43 XM23      -129 XM20
+supply, code 31 (uA)             204          233          151          169          253
+lag IOP / ION, code 0 (deg)      5.7 / 7.9    5.9 / 8.1    5.4 / 7.5    5.5 / 7.8    6.0 / 8.3
+lag IOP / ION, code 31 (deg)     7.1 / 10.1   6.9 / 9.7    6.8 / 9.7    7.3 / 10.4   7.5 / 10.6
+THD of IOP, code 31, 10 MHz (%)  3.41         3.42         3.34         3.41         3.38
+THD of IOP, code 0, 2.5 MHz (%)  4.67         4.07         5.58         5.69         4.22
+===============================  ===========  ===========  ===========  ===========  ===========
 
 The lag is taken at f0 = Gm/(2 pi x 2.58 pF), on IOP and on ION. ION's lag in argo_gm1 sits in
 the damping path, so it does not add to the Q of the filter the way IOP's does. The THD is that
@@ -370,17 +370,17 @@ The codes of range 3 hold the code nearest 10 MHz at every corner.
 The least saturation margin over INP = VCM +-190 mV of the devices nearest the edge at the two
 slow corners (same run, argo_gm / argo_gm1):
 
-========  ===============================  ===============================
-Device    ss_hot margin, code 24 / 31 (mV)  ss_cold margin, code 24 / 31 (mV)
-========  ===============================  ===============================
-XM20      22 / -48, 31 / -38               265 / 225, 279 / 239
-XM11      96 / 18, 96 / 18                 124 / 67, 124 / 67
-XM18      87 / 24, 101 / 34                148 / 100, 149 / 98
-XM24      142 / 57, 123 / 41               328 / 278, 314 / 267
-XM19      99 / 201, 101 / 202              27 / 83, 34 / 91
-XM27      102 / 205, 98 / 199              29 / 85, 32 / 88
-XM3       225 / 108, 225 / 108             186 / 108, 186 / 108
-========  ===============================  ===============================
+========  =================================  =================================
+Device    ss_hot margin, code 24 / 31 (mV)   ss_cold margin, code 24 / 31 (mV)
+========  =================================  =================================
+XM20      22 / -48, 31 / -38                 265 / 225, 279 / 239
+XM11      96 / 18, 96 / 18                   124 / 67, 124 / 67
+XM18      87 / 24, 101 / 34                  148 / 100, 149 / 98
+XM24      142 / 57, 123 / 41                 328 / 278, 314 / 267
+XM19      99 / 201, 101 / 202                27 / 83, 34 / 91
+XM27      102 / 205, 98 / 199                29 / 85, 32 / 88
+XM3       225 / 108, 225 / 108               186 / 108, 186 / 108
+========  =================================  =================================
 
 The negative margins at codes 0 to 8 (down to -82 mV) belong to the mirror inputs in weak
 inversion, where the model's vdss is about 4 kT/q and the devices still carry their current.
