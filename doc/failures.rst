@@ -167,8 +167,8 @@ Whole filter
        at code 31. With Cff at three units and the pair PMOS 1.5 times wider to win back f0, Q
        stayed 0.04 to 0.07 high and THD read 1.20 % at ff_cold; each unit of Cff or C2 that takes
        Q back costs 0.55 or 0.75 dB of BP gain. Not kept. (2) Lower gm/ID: the bottom mirrors at
-       half the W/L and four times the area left the pair PMOS 60 mV less headroom at ss_hot and
-       read 1.69 % THD at ff_cold; the pair and column devices at twice the area by their length
+       half the W/L and four times the area left the pair PMOS 60 mV less headroom at ss_hot, and
+       in gm1's damping mirrors alone read 1.69 % THD at ff_cold; the pair and column devices at twice the area by their length
        read sigma 4.7 %, but 303 uV of noise at ff_hot, 1.78 % THD at ss_hot and f0 at code 31 at
        ss_hot 2.5 % lower. Not kept. (3) gm1 as a cell of its own, argo_gm1, whose damping (ION)
        mirrors have four times and whose IOP mirrors twice the area, because the damping copy's

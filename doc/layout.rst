@@ -92,8 +92,8 @@ Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of `signoff ru
 signoff/core.toml` on the drawn layout (Magic's extraction, C only; the wells are counted apart,
 below). The plan's budgets are 6,000 um2 and 300 fF for a Gm cell, 20,000 um2 for argo_dac,
 50,000 um2 for argo_core and 0.1 pF of wiring on A and on B. argo_gm1, argo_core and the wiring
-of both Gm cells miss them (signoff/pending). argo_gm1's larger output mirrors raise its mirror
-rows, and with them the upper row of the core, by 4.8 um. A large part of a Gm cell's wiring is
+of both Gm cells miss them (signoff/pending). argo_gm1's larger output mirrors make it 4.8 um
+taller than argo_gm, and the core's upper row with it. A large part of a Gm cell's wiring is
 the poly of the gates themselves, which Magic's extraction counts with the wiring (87.4 aF/um2
 and 44.5 aF/um of gate), so it grows with the gate area.
 

@@ -431,8 +431,8 @@ def draw_block(canvas, name, netlist, nmos, pmos):
     return Drawn(block.cell, pins, block.wells)
 
 
-# argo_gm1 and argo_gm, bottom row first. Both cells share the rows, and argo_gm1's wider
-# mirror fingers only raise its N1 and P3 rows.
+# argo_gm1 and argo_gm, bottom row first. Both cells share the rows and take their sizes from
+# their own netlists.
 
 GM_NMOS = [
     Row("N5", ["XM36 XM54 XM53 XM40 XM51 XM52", "XM37 XM37 XM37"],

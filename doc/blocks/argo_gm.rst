@@ -29,9 +29,9 @@ with their sources at nearly the same level, so their body effect cancels. The p
 to 0.75 (I+P) by the width ratio of pair to column. The pair NMOS are two fingers each, as
 drawn for their common centroid, and in the kit's model that device carries more current in the
 loop than one finger of the same width, so the pair current and Gm are about 15 % above the
-one-finger figures (gm-ac bench at ss_cold: Gm 219 against 191 uS and 156 against 146 uA of
-supply at code 31). The figures in the tables below were taken before that change unless a
-table says otherwise.
+one-finger figures (gm-ac bench at ss_cold, on the cell before its pair NMOS were widened: Gm
+219 against 191 uS and 156 against 146 uA of supply at code 31). The tables below are from the
+cells as committed.
 
 The pair NMOS drains go to low-voltage cascode PMOS mirrors at the top (XM19 to XM22) and the
 pair PMOS drains to low-voltage cascode NMOS mirrors at the bottom (XM23 to XM26). Each output
